@@ -7,7 +7,7 @@ switch and seed, .temp, .param vdd) and the listed cells ($SIGNOFF_NETLIST), the
 above them (the slices and tf_core) from cells/. Nothing is shared between benches or kept
 between runs.
 
-Cost (measured on tf_core at tt, docs/ci-budget.md): ngspice spends about two minutes parsing
+Cost (measured on tf_core at tt, doc/ci-budget.md): ngspice spends about two minutes parsing
 tf_core with the kit's models in the plain mode that DC sweeps need, and each DC analysis starts
 with a fresh operating point (about 10 s) while a sweep point costs about 70 ms. So a bench
 parses its deck once and drives one ngspice process (Session) through all its analyses, sets the

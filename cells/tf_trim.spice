@@ -1,7 +1,7 @@
 * tf_trim: 3-bit offset-binary trim DAC of one tatflash slice.
 * Ports: VDDA VSSA X VBP VCP VBN VCN T2 T1 T0 (T pins are CMOS levels 0/VDDA).
 * Net current into X = (c - 3.5) x 1 uA, c = 4*T2 + 2*T1 + T0: a higher code lowers the threshold.
-* Binary PMOS sources (4/2/1 separate 1 uA units, each a pfet W=1 L=2 on VBP under its own pfet
+* Binary PMOS sources (4/2/1 cascoded 1 uA units, each bit one kit instance with m = mult, each a pfet W=1 L=2 on VBP under its own pfet
 * W=1 L=0.5 cascode on VCP) are steered by a pair of pfet switches either into X or into DUMP; a
 * fixed 3.5 uA sink (2 + 1 + 0.5 uA nfet units on VBN under W=1 L=0.5 cascodes on VCN) pulls from X.
 * DUMP is held near X's voltage by a self-biased inverter, so a unit sees about the same drain
@@ -21,26 +21,18 @@ XMIN0 TB0 T0 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 XMDP0 TD0 TB0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second inverter for the dump gate
 XMDN0 TD0 TB0 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second inverter, minimum size
 * bit 2: 4 x 1 uA into S2, steered to X (T2 = 1) or to DUMP (T2 = 0)
-XMU2_0 C2_0 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA unit: copy of the W=1 L=2 bias pfet on VBP, own instance for its own mismatch
-XMC2_0 S2 VCP C2_0 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCP: unit drain held at the bias diode's voltage whatever X is
-XMU2_1 C2_1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA unit: copy of the W=1 L=2 bias pfet on VBP, own instance for its own mismatch
-XMC2_1 S2 VCP C2_1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCP: unit drain held at the bias diode's voltage whatever X is
-XMU2_2 C2_2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA unit: copy of the W=1 L=2 bias pfet on VBP, own instance for its own mismatch
-XMC2_2 S2 VCP C2_2 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCP: unit drain held at the bias diode's voltage whatever X is
-XMU2_3 C2_3 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA unit: copy of the W=1 L=2 bias pfet on VBP, own instance for its own mismatch
-XMC2_3 S2 VCP C2_3 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCP: unit drain held at the bias diode's voltage whatever X is
+XMU2 C2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 x 1 uA units as one kit instance (m = mult = 4): copy of the W=1 L=2 bias pfet on VBP, mismatch scaled by the kit as for separate units
+XMC2 S2 VCP C2 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 unit cascodes on VCP: unit drain held at the bias diode's voltage whatever X is
 XMSX2 X TB2 S2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to X: minimum size keeps capacitance and injected charge on X small
 XMSD2 DUMP TD2 S2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to DUMP: same size as the X switch
 * bit 1: 2 x 1 uA into S1, steered to X (T1 = 1) or to DUMP (T1 = 0)
-XMU1_0 C1_0 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA unit: copy of the W=1 L=2 bias pfet on VBP, own instance for its own mismatch
-XMC1_0 S1 VCP C1_0 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCP: unit drain held at the bias diode's voltage whatever X is
-XMU1_1 C1_1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA unit: copy of the W=1 L=2 bias pfet on VBP, own instance for its own mismatch
-XMC1_1 S1 VCP C1_1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCP: unit drain held at the bias diode's voltage whatever X is
+XMU1 C1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 x 1 uA units as one kit instance (m = mult = 2): copy of the W=1 L=2 bias pfet on VBP, mismatch scaled by the kit as for separate units
+XMC1 S1 VCP C1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 unit cascodes on VCP: unit drain held at the bias diode's voltage whatever X is
 XMSX1 X TB1 S1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to X: minimum size keeps capacitance and injected charge on X small
 XMSD1 DUMP TD1 S1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to DUMP: same size as the X switch
 * bit 0: 1 x 1 uA into S0, steered to X (T0 = 1) or to DUMP (T0 = 0)
-XMU0_0 C0_0 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA unit: copy of the W=1 L=2 bias pfet on VBP, own instance for its own mismatch
-XMC0_0 S0 VCP C0_0 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCP: unit drain held at the bias diode's voltage whatever X is
+XMU0 C0 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA unit: copy of the W=1 L=2 bias pfet on VBP
+XMC0 S0 VCP C0 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCP: unit drain held at the bias diode's voltage whatever X is
 XMSX0 X TB0 S0 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to X: minimum size keeps capacitance and injected charge on X small
 XMSD0 DUMP TD0 S0 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to DUMP: same size as the X switch
 * fixed 3.5 uA sink = 2 + 1.5 uA: the 2 uA unit is the ladder's unit; the 1.5 uA device is the

@@ -3,7 +3,7 @@ Design review: cases held against the plan
 
 Cases found by reading the plan and the specification, kept here when they held. Each names
 the part that answers it and how it is shown. The review table of the findings R1 to R13 is
-docs/review.md.
+doc/design_review.rst.
 
 Case 1: the delay steps could not separate t0 and q
 ---------------------------------------------------

@@ -3,7 +3,9 @@
 
 The slices differ only in the number of 2 uA reference units, 5 + 2k, which sets the slice's
 threshold T_k = (k + 0.5) LSB above the 8 uA pedestal: (5 + 2k) * 2 uA = 8 uA + (k + 0.5) * 4 uA.
-Each unit is a separate instance (never m=): copies made with m share one mismatch draw.
+A slice's reference units add at all four terminals: tf_refunit takes their count n and makes each
+side one kit instance with m = mult = n (the kit scales the one mismatch draw by 1/sqrt(mult), as n
+separate units average; doc/notes/unit-collapse.md). There is no m= on the project's own cells.
 
 Usage: python3 tools/gen_slices.py cells/tf_slices.spice
 """
@@ -13,9 +15,11 @@ SLICES = 15
 UNIT_UA = 2.0
 LSB_UA = 4.0
 PEDESTAL_UA = 8.0
-# Estimated wiring on the slice's node X: the comparator node runs on a shielded track about
-# 40 um long past the branch, the trim DAC and the reference units (about 0.1 fF/um with the shield).
-X_WIRE_FF = 4.0
+# Estimated wiring on the slice's node X, from the drawn slices' floorplan: X runs on a shielded
+# track past the branch, the trim DAC and the reference units, which are interdigitated with the
+# neighbouring slices' units; about 18 to 30 fF on the top slices. 25 fF on every slice until
+# extraction replaces it.
+X_WIRE_FF = 25.0
 
 
 def units(k):
@@ -30,10 +34,9 @@ def slice_text(k):
         f".subckt tf_slice_{k} VDDA VSSA VGP VCP VBN VCN VBP VBC T2 T1 T0 V",
         "* PMOS branch: sources IIN + 8 uA into X",
         "Xbr VDDA VGP VCP X tf_branch",
-        f"* reference branch: {n} separate cascoded 2 uA units sink {n * UNIT_UA:g} uA from X",
-    ]
-    lines += [f"Xu{i} VSSA VBN VCN X tf_refunit" for i in range(n)]
-    lines += [
+        f"* reference branch: {n} cascoded 2 uA units sink {n * UNIT_UA:g} uA from X",
+        f"Xref VSSA VBN VCN X tf_refunit n={n}",
+
         "* trim DAC: sources (c - 3.5) x 1 uA into X, c = 4 T2 + 2 T1 + T0",
         "Xtrim VDDA VSSA X VBP VCP VBN VCN T2 T1 T0 tf_trim",
         "* comparator: V = 1 when the net current into X is positive (IIN above T_k)",

@@ -54,7 +54,7 @@ says so; the reasons are in signoff/pending.
 
 What the mismatch runs show: untrimmed, the thresholds sit up to 0.97 LSB from ideal (0.90 LSB
 of DNL); the 3-bit trim brings every run that finished within 0.27 LSB of INL and 0.36 LSB of
-DNL. The failed runs are tf_cmp's second DC state at -10 C (docs/notes/tf_cmp-hang-cold-mismatch.md),
+DNL. The failed runs are tf_cmp's second DC state at -10 C (doc/notes/tf_cmp-hang-cold-mismatch.md),
 the first thing to mend.
 
 Threshold figures are read from DC sweeps whose points are 0.08 uA apart about each threshold,
@@ -77,15 +77,15 @@ that failed is on the pending list, signoff/pending, which CI prints.
 
 - Corners and mismatch are not closed (milestone 2): the decision delay, the decision charge and
   the trim span miss their limits at some corners or samples, and runs at -10 C fail on tf_cmp's
-  second DC state (docs/notes/tf_cmp-hang-cold-mismatch.md).
+  second DC state (doc/notes/tf_cmp-hang-cold-mismatch.md).
 - The whole `signoff run` takes about 100 minutes on 8 cores, over CI's 30-minute target and
-  close to its 120-minute limit (docs/ci-budget.md).
+  close to its 120-minute limit (doc/ci-budget.md).
 - The logic is synthesised with Yosys and written as a Verilog cell netlist, which
   tools/netlist_to_spice.py turns into SPICE by pin name; Yosys's own write_spice is not used
   because it lists a kit cell's pins in the Liberty's order, not the kit SPICE's
-  (docs/notes/logic-spice-pin-order.md). The kit's cell SPICE has no junction areas.
+  (doc/notes/logic-spice-pin-order.md). The kit's cell SPICE has no junction areas.
 - tf_bias's regulated IREF input takes its own bias (about 1.5 uA) from a kit poly resistor, not
-  from IREF (docs/design-mirrors.md).
+  from IREF (doc/design-mirrors.md).
 
 ## Layout of the repository
 
@@ -102,5 +102,5 @@ that failed is on the pending list, signoff/pending, which CI prints.
 - tools/gmid.py: gm/ID tables of the kit's devices (`make tables`, not committed).
 - signoff/: tatflash.limits.toml (the specification's locked limits), tatflash.toml (this
   implementation's configuration) and pending (every row, part and fault not met or not built).
-- docs/: review.md (the design-review findings and what shows each), ci-budget.md (CI's runs and
+- doc/: review.md (the design-review findings and what shows each), ci-budget.md (CI's runs and
   their times), notes/ (design failures, cause and fix), design notes of the blocks.

@@ -12,4 +12,4 @@ Run that showed it: the DC deck of bias + splitter + 15 slices at tt, X = 0.9 V:
 Fix: the VBN diode is now 64 parallel units, each exactly the reference unit (W/L = 1/2 at 2 uA under
 a W/L = 1/0.5 cascode at gate VCN), fed by a 16x copy of IREF (128 cascoded 1 uA PMOS units from
 VBP). With the bench's 10 MOhm removed the reference error is then 0.003 uA at slice 14 (tt).
-The copy chain now carries its own mismatch (see docs/design-mirrors.md).
+The copy chain now carries its own mismatch (see doc/design-mirrors.md).

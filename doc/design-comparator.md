@@ -64,7 +64,7 @@ with NMOS resistive feedback):
 - XMFB: nfet W=0.42 L=2 in triode from A to X. Its gate G is X + about 1 V, from a pfet follower
   W=0.42 L=0.3 biased with about 2 uA from VPL. With its gate at VDDA, XMFB took the whole
   pull-up of stage 1 when X fell and the circuit had a second DC state with X at 0 V
-  (docs/notes/tf_cmp-feedback-hang.md). With G, XMFB saturates at a few uA. G is derived from
+  (doc/notes/tf_cmp-feedback-hang.md). With G, XMFB saturates at a few uA. G is derived from
   VBC (bias) and X (level). At ss_cold X + 1 V is above the supply and G sits at VDDA.
 - Stage 2: a copy of stage 1 at 2/3 of the width (8 uA), so its switching point is A's value at
   zero current. Then two plain inverters (L=0.3) to V, which drives a sky130_fd_sc_hd__dfrtp_1 D
@@ -130,7 +130,7 @@ What is not met, and what the next step is:
   and the delays with the real tf_bias.
 
 ## Trim of the sink's 1.5 uA part
-See docs/notes/tf_trim-sink-stack.md.
+See doc/notes/tf_trim-sink-stack.md.
 
 ## Feedback capacitor XMFBC (added after the whole-core stability run)
 
@@ -140,4 +140,4 @@ The stability bench on the whole core (tt, schematic) read 34.6 deg (slice 0) an
 above, 5 reference units: phase margin 56 / 55 / 47 deg at tt / ss_cold / ff_hot; decision delay
 -2 -> +2 uA 4.4 / 7.8 / 3.4 ns and +2 -> -2 uA 3.1 / 5.0 / 3.2 ns (before: 3.7 / 5.5 / 3.0 and
 2.6 / 4.0 / 2.8 ns). The tables above are from before the capacitor. Cause and trials:
-docs/notes/tf_cmp-phase-margin.md. Whole-core figures: the README's results table.
+doc/notes/tf_cmp-phase-margin.md. Whole-core figures: the README's results table.

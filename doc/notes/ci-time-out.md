@@ -39,4 +39,4 @@ Fix (benches/tfbench.py, tfmeas/sweep.py):
   instead of all eight codes;
 - every transient caps its step at 0.25 ns (`tran TSTEP TSTOP 0 0.25n`).
 
-Measured run times after the fix are in docs/ci-budget.md.
+Measured run times after the fix are in doc/ci-budget.md.

@@ -16,7 +16,7 @@ stage 2's output S2 = 1.61 V, so V reads 1. A correct slice in the same run (sli
 X = 0.63 V, A = 1.56 V, S2 = 0.001 V. The sweep leaves the state only once the net current
 has fallen to a few uA (slice 13 in sample 1 stays at 1 up to IIN of 2 to 10 uA).
 
-Cause: the state of docs/notes/tf_cmp-feedback-hang.md. With X pulled to 0 V, the level shifter
+Cause: the state of doc/notes/tf_cmp-feedback-hang.md. With X pulled to 0 V, the level shifter
 still holds XMFB's gate about 1.2 V above X (1.05 V designed at ss_cold; mismatch and -10 C
 add the rest), and XMFB (W = 0.42, L = 2) then carries the whole 12 uA pull-up of stage 1 at
 0.6 V from A to X. A stays at 0.63 V, where the nfet follower XMFN (Vgs 0.61 V, near its

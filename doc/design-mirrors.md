@@ -23,7 +23,7 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
 
 - **Head ratio N = 4.** VGP's time constant (15 + N)·Cb/(N·gm_b) falls with N, but the input node
   IIN carries the bench's 200 fF plus (2 + 2N) NMOS unit gates and is the slower pole. Runs at tt
-  (settling to 0.2 uA, before the bias decoupling of docs/notes/tf_bias-cascode-bias-kick.md,
+  (settling to 0.2 uA, before the bias decoupling of doc/notes/tf_bias-cascode-bias-kick.md,
   worst of the six steps): N = 2: 14.1 ns, N = 4: 12.3 ns, N = 8: 15.9 ns; N = 4 with 3 um NMOS
   units: 11.6 ns (but less headroom). Head current 40 + 4·38 = 192 uA at IIN = 30 uA (+4 uA VCH).
 - **Branch: pfet 16/0.5 under a pfet 32/0.5 cascode** (gate VCP). Area 8 um2; sigma(ID)/ID 1.23 %
@@ -42,7 +42,7 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
   pedestal, trim and VBP units (gate VCP). VCN ~1.1 V, VCP 0.08 (ss_cold) .. 0.47 V (ff_hot).
 - **VBN diode:** 64 separate reference units in parallel at 2 uA under 64 unit cascodes, fed by
   128 uA (a 16x copy of IREF through the VBP diode). A stacked 64-unit diode fed by IREF directly
-  read +9 % (docs/notes/tf_bias-vbn-composite-diode.md).
+  read +9 % (doc/notes/tf_bias-vbn-composite-diode.md).
 - **Bias current:** 128 (VBN diode) + 8 (VBP diode) + 1 (VCN) + 4 (VCP) + 4 (VBC) = 145 uA from
   VDDA, plus 3 x 1.3..1.9 uA for the IREF input's regulator (about 150 uA in all), plus IREF's own
   8 uA from the bench.
@@ -57,7 +57,7 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
   from IREF and not from the chain: no self-biased loop, no start-up circuit. The copy side's
   cascodes (gate VRG, at XRFB's current density) hold the copy's drains within 0..30 mV of the pin.
   Loop node for a stability bench: VBI, the first node of XRFB in tf_bias.
-- **Splitter boost current IB = 24 uA** (docs/notes/tf_split-settling-boost.md): 24 x 1 uA units
+- **Splitter boost current IB = 24 uA** (doc/notes/tf_split-settling-boost.md): 24 x 1 uA units
   into the NMOS diode's node nd and 96 x 1 uA into the output's node no, below the cascodes, so the
   NMOS mirror devices run at IIN + 32 uA (diode) while the cascodes, the PMOS diode and the
   branches carry N (IIN + 8 uA) and IIN + 8 uA. No loop. Head current at IIN = 30 uA: 8 + 24 + 96 +
@@ -82,7 +82,7 @@ Runs: DC operating points of tf_bias + tf_split + 15 x (tf_branch + (5+2k) x tf_
 8 uA with 10 MOhm (0.5 pF in the transients), IIN = 0 / 30 / 60 uA. The X = 0.9 V rows, the
 ss_cold X = 1.05 V row, the mismatch run and the ss_cold and ff_hot transients are from the final
 cells; the other rows are from the cells before the last change in tf_bias (the small VCP sink
-XNPS, docs/notes/tf_bias-power-up-dead-state.md), which moves none of these figures by more
+XNPS, doc/notes/tf_bias-power-up-dead-state.md), which moves none of these figures by more
 than 0.01 uA in the rows run both ways.
 
 Systematic error, worst over the 15 slices, X = 0.75 / 0.9 / 1.05 V:
@@ -110,7 +110,7 @@ the time to within 2 uA (slice 0's branch past its reference):
 
 Budget 5 ns: met at tt and ss_cold for the near steps, missed by ~0.2 ns at ff_hot (4 -> 0 uA),
 and missed for the far step 60 -> 0 uA at every corner (~6.6..7.4 ns to 0.2 uA; ~4.1..4.5 ns to
-within 2 uA). The slow pole is now VGP (docs/notes/tf_split-settling-boost.md).
+within 2 uA). The slow pole is now VGP (doc/notes/tf_split-settling-boost.md).
 
 Supply current of bias + head + 15 branches + ladder at IIN = 30 uA (DC operating point, not a
 transient): 1.570 mA at tt (1.564 ss_cold, 1.573 ff_hot), was 1.440 mA: +120 uA of boost, +~6 uA for the IREF regulator. Bias block alone ~150 uA (147 ss_cold .. 152 ff_hot, power-up transient at 19 us),

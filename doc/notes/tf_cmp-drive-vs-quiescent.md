@@ -18,7 +18,7 @@ pair with its gates on A and its sources on X clamps X at large current (X 0.57 
 point tracks A's zero-current value. The current at the trip is now 6 uA (ss_cold) to 36 uA
 (ff_hot), most of the rest at ff_hot being the two plain inverters' crowbar current. The
 decision delay (2.6 to 6.2 ns) and the loop's phase margin (29 to 47 deg) are still open; see
-docs/design-comparator.md.
+doc/design-comparator.md.
 
 Runs that showed it: /work/dev/B/deltran.py (first cut) and the second cut's scratch decks
 (run.py / bench.py: DC trip, four steps and Tian's loop gain per corner, slice load of 33 or 5

@@ -3,7 +3,7 @@
 Target 30 minutes on 8 cores, hard limit 120. Times below are wall-clock times measured on this
 machine (8 cores) with `signoff sim` on 2026-12-24, while 3 to 9 other ngspice runs shared the
 cores (as in the whole sign-off, which runs one run a core). Renewed whenever a bench changes.
-What made the benches this cheap, and what they cost before, is in docs/notes/ci-time-out.md.
+What made the benches this cheap, and what they cost before, is in doc/notes/ci-time-out.md.
 
 ## Cost drivers measured here (tf_core at tt, scratch decks)
 
@@ -41,7 +41,7 @@ the 120-minute limit. Its verdict was SIGNOFF FAIL: one failed run (delay at ff_
 left the row threshold_code4 without a figure and with no pending row; the row was added to
 signoff/pending after the run, and the whole run was not repeated with it. Under eight runs at
 once each run took about twice its time alone: a delay run about 20 minutes, a trim run about 11. Ten runs failed early (tf_cmp's second DC state,
-docs/notes/tf_cmp-hang-cold-mismatch.md); once they finish, the run will take longer.
+doc/notes/tf_cmp-hang-cold-mismatch.md); once they finish, the run will take longer.
 
 The commits after 0e3b192 changed pending rows, documents, docstrings and the Python around the
 decks (an unused argument, one helper for the saved vectors, the sequencer's search step moved
@@ -49,7 +49,7 @@ into tfmeas with tests); the decks the command benches write were compared befor
 (fixture text at two code sets, with and without the flip-flop loads) and are the same, so the
 run above stands for their simulations; it was not repeated.
 
-An earlier whole run (commit d171236) ran out of memory: see docs/notes/ci-out-of-memory.md.
+An earlier whole run (commit d171236) ran out of memory: see doc/notes/ci-out-of-memory.md.
 
 Open: the trim runs (30 of about 11 minutes under load) are nearly half of the time; next to cut are
 their per-sweep costs (fresh operating point and gmin fall-backs, about 20 s a sweep) and the

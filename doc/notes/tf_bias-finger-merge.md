@@ -14,4 +14,4 @@ carried 1.74 uA against 2.78 uA for 128 units, and L = 0.5 differed by 25 %
 (scratch deck: one unit against one nf instance at the same terminal voltages).
 
 Fix: reverted to separate unit instances, as the matching plan asks anyway. The deck-size cost
-stays; it is met instead by the benches' settings (docs/ci-budget.md).
+stays; it is met instead by the benches' settings (doc/ci-budget.md).

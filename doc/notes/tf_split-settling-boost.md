@@ -18,4 +18,4 @@ input node). At ff_hot, IB = 24 uA: 4.6 / 5.2 / 7.3 ns against 5.0 / 5.7 / 7.8 n
 Not fixed: after the input node was made fast, VGP is the slow pole (its time constant ~1 ns at
 40 uA in the PMOS diode); the far step 60 -> 0 uA still takes ~7 ns to come within 0.2 uA
 (it is within 2 uA, i.e. past slice 0's reference, after ~4.2 ns at tt). The cost is 120 uA more
-head current (docs/design-mirrors.md).
+head current (doc/design-mirrors.md).

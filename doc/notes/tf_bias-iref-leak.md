@@ -11,7 +11,7 @@ Fix: a regulated input (flipped voltage follower). The input devices' drains are
 common-gate nfet XRFB from VBI to the pin, biased by a few uA from a kit poly resistor, holds the
 pin at V(nrs) = 0.25 (ss_cold) .. 0.39 V (ff_hot); the same bias current is taken back on the copy
 side, so the VBP diode carries IREF alone. Reference error at slice 14 after the fix: see
-docs/design-mirrors.md (dc.py runs, X = 0.75 / 0.9 / 1.05 V).
+doc/design-mirrors.md (dc.py runs, X = 0.75 / 0.9 / 1.05 V).
 
 Failure on the way: the first regulated version kept the 4/16 input units and a 1/0.5 regulator.
 The pin sat at 0.22 V and the copy's drains at 0.20 V; the units (Vdsat ~0.15 V at 2.4 uA) were

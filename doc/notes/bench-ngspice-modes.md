@@ -4,7 +4,7 @@
    of a DC sweep of tf_bias fell back to gmin stepping (26 000 Newton iterations for 21 points,
    against 1 700 with no compatibility mode; scratch decks). Fix: the command benches write
    their own .spiceinit (one thread, no compatibility mode) in their run folder
-   (benches/tfbench.py). Cost: the plain mode's slower subcircuit expansion (docs/ci-budget.md).
+   (benches/tfbench.py). Cost: the plain mode's slower subcircuit expansion (doc/ci-budget.md).
 2. Transients spent most of their time factoring with the sparse solver. Fix: `.option klu`
    in every command-bench deck and `options = "klu"` in signoff/tatflash.toml (40 ns of the power
    deck: factor time 58 s -> 5 s).
