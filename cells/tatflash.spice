@@ -1,6 +1,6 @@
-* tatflash: top level. Analog core (tf_core) and the conversion logic (tf_convert), with the trim
-* pins T44..T0 brought out: in this version they are driven from outside (the trim sequencer,
-* tf_cal, is not built yet).
+* tatflash: top level
+* Analog core (tf_core) and the conversion logic (tf_convert). The trim pins T44..T0 are brought
+* out: in this version they are driven from outside (the trim sequencer, tf_cal, is not built yet).
 * Ports: VDDA VSSA VDDD VSSD IIN IREF CLK RST_N T44..T0 CODE3..CODE0.
 * tf_convert's netlist is synthesised at build time (make logic -> build/logic/tf_convert.spice).
 .subckt tatflash VDDA VSSA VDDD VSSD IIN IREF CLK RST_N

@@ -1,5 +1,5 @@
-* tf_core: the analog core of tatflash: bias, input splitter, 15 slices, on-die decoupling.
-* Hand-written. Ports: VDDA VSSA IIN IREF T44..T0 V14..V0.
+* tf_core: analog core of tatflash
+* Bias, input splitter, 15 slices and on-die decoupling. Ports: VDDA VSSA IIN IREF T44..T0 V14..V0.
 * T[3k+2:3k] is slice k's trim code (MSB first); V[k] = 1 when IIN is above slice k's threshold.
 * Wire loads are estimates for a column-pitch floorplan (15 slices in a row, about 20 um pitch);
 * a drawn block carries its extraction instead.

@@ -1,4 +1,5 @@
-* tf_refunit: cascoded 2 uA reference units of the ladder, n of them in parallel.
+* tf_refunit: reference units of the ladder
+* Cascoded 2 uA units, n of them in parallel.
 * Ports: VSSA VBN VCN D; parameter n (units, default 1). Sinks n x 2 uA from D.
 * The n units add at all four terminals, so each side is one kit instance with m = mult = n at the
 * unit's own W and L: the kit scales its one mismatch draw by 1/sqrt(l*w*mult), as n separate
