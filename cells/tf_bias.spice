@@ -2,9 +2,10 @@
 * Every mirrored current comes from IREF (8 uA into pin IREF). The only other current is the
 * 1.3..1.9 uA (in three branches) of the input regulator's own bias (kit poly resistor from VDDA);
 * it sets no output current.
-* Chain: IREF -> regulated NMOS input (VBI) -> NMOS copy 1:1 -> PMOS diode VBP (8 x 1 uA units)
-* -> 128 PMOS 1 uA units (a 16x scaled copy of IREF) -> VBN diode of 64 units at 2 uA each.
-* One self-biased loop: VCP sets the cascodes of the 128 copies that feed the VBN diode, and VBN
+* Chain: IREF -> regulated NMOS input (VBI) -> NMOS copy 1:1 -> PMOS diode VBP (7 units, so that
+* each PMOS unit on VBP carries Iu = IREF/7 = 8/7 uA: the trim DAC's step, doc/notes/tf_trim-reach.md)
+* -> 112 PMOS units (128 uA, a 16x scaled copy of IREF) -> VBN diode of 64 units at 2 uA each.
+* One self-biased loop: VCP sets the cascodes of the 112 copies that feed the VBN diode, and VBN
 * sets VCP's own sinks. Its dead state at power-up is left by XNPS, a small sink on VBI, which IREF
 * alone sets (doc/notes/tf_bias-power-up-dead-state.md); the start-up bench shows it (startup_bias).
 .subckt tf_bias VDDA VSSA IREF VBN VBP VCN VCP VBC
@@ -42,23 +43,26 @@ XRP2 pbd nrp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4
 * voltage (same unit, same density, same gate)
 XIO nio VBI VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
 XIOC pbd VRG nio VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
-* VBP diode: 8 cascoded 1 uA PMOS units (W/L = 1/2, the pedestal/trim unit) with cascodes
-* (1/0.5, gate VCP); wide-swing diode (gates on the cascode drain pbd) so that its drains sit at
-* the pedestal and trim units' drain voltage
-XPB pb VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8 units as one kit instance (m = mult = 8)
-XPBC pbd VCP pb VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8 units as one kit instance (m = mult = 8)
+* VBP diode: 7 cascoded PMOS units (W/L = 1/2, the pedestal/trim unit) at IREF/7 = 8/7 uA each,
+* with cascodes (1/0.5, gate VCP); wide-swing diode (gates on the cascode drain pbd) so that its
+* drains sit at the pedestal and trim units' drain voltage. 7 units, not 8: every PMOS unit on VBP
+* then carries 8/7 uA, the trim step (reach 3.5 x 8/7 uA = 1.0 LSB), and every current made of
+* these units stays a whole count: pedestal 7 (8 uA), boost 21 and 84 (24 and 96 uA), VBN feed
+* 112 (128 uA), VBC feed 7 (8 uA), trim sink 3.5 x 8/7 = 4 uA = two ladder units
+XPB pb VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 $ 7 units as one kit instance (m = mult = 7): IREF/7 a unit
+XPBC pbd VCP pb VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 $ 7 unit cascodes as one kit instance (m = mult = 7)
 Rvbp pbd VBP sky130_fd_pr__res_generic_m1 w=0.5 l=2
-* 16x scaled copy of IREF: 128 cascoded 1 uA PMOS units feed the VBN diode (128 uA)
-XPF pf VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128 $ 128 units as one kit instance (m = mult = 128)
-XPFC nbd VCP pf VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128 $ 128 units as one kit instance (m = mult = 128)
+* 16x scaled copy of IREF: 112 cascoded 8/7 uA PMOS units feed the VBN diode (112 x 8/7 = 128 uA)
+XPF pf VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=112 mult=112 $ 112 units as one kit instance (m = mult = 112)
+XPFC nbd VCP pf VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=112 mult=112 $ 112 units as one kit instance (m = mult = 112)
 * VBN diode: 64 reference units (W/L = 1/2 at 2 uA) under 64 unit cascodes (1/0.5,
 * gate VCN), so its drains sit at the ladder units' drain voltage; area 128 um2 gives
 * sigma(VBN) ~0.3 mV, shared by every reference. Gate VBN on the cascode drain nbd.
 XB nb VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 $ 64 units as one kit instance (m = mult = 64)
 XBC nbd VCN nb VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 $ 64 units as one kit instance (m = mult = 64)
 Rvbn nbd VBN sky130_fd_pr__res_generic_m1 w=0.5 l=2
-* VCN: NMOS diode W/L = 0.5/16 at 1 uA: VCN ~ Vgs(unit cascode) + ~0.25 V, so every NMOS
-* mirror device under a VCN cascode keeps Vds ~0.33..0.38 V (> Vdsat ~0.1 V); fed by a 1 uA unit
+* VCN: NMOS diode W/L = 0.5/16 at one 8/7 uA unit: VCN ~ Vgs(unit cascode) + ~0.25 V, so every NMOS
+* mirror device under a VCN cascode keeps Vds ~0.33..0.38 V (> Vdsat ~0.1 V)
 XVCN VCN VCN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPN0 pn0 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPNC0 VCN VCP pn0 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,9 +80,9 @@ XNPS VCP VBI VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.3 L=8 nf=1 ad=0.377 as=0.377 
 XCVCP VDDA VCP sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 * decoupling of VCN to VSSA (~0.9 pF), against the kicks of the ladder cascodes' Cgs
 XCVCN VCN VSSA sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
-* VBC: NMOS diode W/L = 1/1 at 4 uA, the comparator bias device's size and density, fed by 4
-* cascoded 1 uA PMOS units
-XVBC0 VBC VBC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPV pv VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
-XPVC VBC VCP pv VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
+* VBC: two NMOS diodes W/L = 1/1 at 4 uA each (the comparator bias device's size and density),
+* fed by 7 cascoded 8/7 uA PMOS units (8 uA): the same VBC as one diode at 4 uA, in whole units
+XVBC0 VBC VBC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 diodes as one kit instance (m = mult = 2): 4 uA each
+XPV pv VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 $ 7 units as one kit instance (m = mult = 7): 8 uA
+XPVC VBC VCP pv VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 $ 7 unit cascodes as one kit instance (m = mult = 7)
 .ends tf_bias

@@ -1,9 +1,15 @@
 * tf_trim: 3-bit offset-binary trim DAC of one tatflash slice.
 * Ports: VDDA VSSA X VBP VCP VBN VCN T2 T1 T0 (T pins are CMOS levels 0/VDDA).
-* Net current into X = (c - 3.5) x 1 uA, c = 4*T2 + 2*T1 + T0: a higher code lowers the threshold.
-* Binary PMOS sources (4/2/1 cascoded 1 uA units, each bit one kit instance with m = mult, each a pfet W=1 L=2 on VBP under its own pfet
-* W=1 L=0.5 cascode on VCP) are steered by a pair of pfet switches either into X or into DUMP; a
-* fixed 3.5 uA sink (2 + 1 + 0.5 uA nfet units on VBN under W=1 L=0.5 cascodes on VCN) pulls from X.
+* Net current into X = (c - 3.5) x Iu, c = 4*T2 + 2*T1 + T0, Iu = 8/7 uA (the PMOS unit on VBP,
+* IREF/7 in tf_bias): a higher code lowers the threshold. Reach about the untrimmed threshold
+* 3.5 x Iu / G_k = 1.0 LSB / G_k (G_k: the branch's gain from IIN, 2..3 % sigma), so that it stays
+* >= 0.84 LSB in every draw (doc/notes/tf_trim-reach.md).
+* Binary PMOS sources (4/2/1 cascoded units, each bit one kit instance with m = mult, each a pfet
+* W=1 L=2 on VBP under its own pfet W=1 L=0.5 cascode on VCP) are steered by a pair of pfet
+* switches either into X or into DUMP; a fixed sink of 3.5 x Iu = 4 uA pulls from X: two ladder
+* units (2 uA nfet W=1 L=2 on VBN under W=1 L=0.5 cascodes on VCN), exact by unit count because
+* the VBN unit is 112/64 = 1.75 PMOS units (tf_bias). Zero trim current is then the midpoint of
+* codes 3 and 4, as "untrimmed" is defined.
 * DUMP is held near X's voltage by a self-biased inverter, so a unit sees about the same drain
 * voltage whether steered or dumped and the switch-over glitch stays small.
 .subckt tf_trim VDDA VSSA X VBP VCP VBN VCN T2 T1 T0
@@ -20,29 +26,27 @@ XMIP0 TB0 T0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0
 XMIN0 TB0 T0 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ driver inverter, minimum size; no static current
 XMDP0 TD0 TB0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second inverter for the dump gate
 XMDN0 TD0 TB0 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second inverter, minimum size
-* bit 2: 4 x 1 uA into S2, steered to X (T2 = 1) or to DUMP (T2 = 0)
-XMU2 C2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 x 1 uA units as one kit instance (m = mult = 4): copy of the W=1 L=2 bias pfet on VBP, mismatch scaled by the kit as for separate units
+* bit 2: 4 x Iu into S2, steered to X (T2 = 1) or to DUMP (T2 = 0)
+XMU2 C2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units of Iu as one kit instance (m = mult = 4): copies of the W=1 L=2 VBP diode unit, mismatch scaled by the kit as for separate units
 XMC2 S2 VCP C2 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 unit cascodes on VCP: unit drain held at the bias diode's voltage whatever X is
 XMSX2 X TB2 S2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to X: minimum size keeps capacitance and injected charge on X small
 XMSD2 DUMP TD2 S2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to DUMP: same size as the X switch
-* bit 1: 2 x 1 uA into S1, steered to X (T1 = 1) or to DUMP (T1 = 0)
-XMU1 C1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 x 1 uA units as one kit instance (m = mult = 2): copy of the W=1 L=2 bias pfet on VBP, mismatch scaled by the kit as for separate units
+* bit 1: 2 x Iu into S1, steered to X (T1 = 1) or to DUMP (T1 = 0)
+XMU1 C1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 units of Iu as one kit instance (m = mult = 2): copies of the W=1 L=2 VBP diode unit, mismatch scaled by the kit as for separate units
 XMC1 S1 VCP C1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 unit cascodes on VCP: unit drain held at the bias diode's voltage whatever X is
 XMSX1 X TB1 S1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to X: minimum size keeps capacitance and injected charge on X small
 XMSD1 DUMP TD1 S1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to DUMP: same size as the X switch
-* bit 0: 1 x 1 uA into S0, steered to X (T0 = 1) or to DUMP (T0 = 0)
-XMU0 C0 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA unit: copy of the W=1 L=2 bias pfet on VBP
+* bit 0: 1 x Iu into S0, steered to X (T0 = 1) or to DUMP (T0 = 0)
+XMU0 C0 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit of Iu: copy of the W=1 L=2 VBP diode unit
 XMC0 S0 VCP C0 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCP: unit drain held at the bias diode's voltage whatever X is
 XMSX0 X TB0 S0 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to X: minimum size keeps capacitance and injected charge on X small
 XMSD0 DUMP TD0 S0 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to DUMP: same size as the X switch
-* fixed 3.5 uA sink = 2 + 1.5 uA: the 2 uA unit is the ladder's unit; the 1.5 uA device is the
-* same width at the length that gives 1.5 uA on VBN (set by simulation at the three corners)
-XMK2 K2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA unit, copy of the W=1 L=2 VBN diode
-XMKC2 X VCN K2 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCN, as in the reference units
-XMK15 K15 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 uA: W=1 on VBN, L=2.7 puts the code 3/4 midpoint within +0.01 uA (tt) of zero
-XMKC15 X VCN K15 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCN
+* fixed sink 3.5 x Iu = 4 uA: two of the ladder's 2 uA units, the same devices as tf_refunit (an
+* odd-length 1.5 uA device tuned at one bias came out 0.07 uA off at tt with the real tf_bias)
+XMK K VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 ladder units (2 uA each) as one kit instance (m = mult = 2): copies of the W=1 L=2 VBN diode unit
+XMKC X VCN K VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ their cascodes on VCN (m = mult = 2), as in the reference units
 * DUMP holder: a self-biased inverter (gates and drains on DUMP) sits at its switching point,
-* about VDDA/2 like X, and sinks the dumped current (0 to 7 uA)
+* about VDDA/2 like X, and sinks the dumped current (0 to 7 Iu = 8 uA)
 XMHP DUMP DUMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holder pfet W=1 L=2: keeps DUMP up when nothing is dumped; own current 0 to 2.7 uA over corners
-XMHN DUMP DUMP VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holder nfet: sinks up to 7 uA
+XMHN DUMP DUMP VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holder nfet: sinks up to 8 uA (DUMP 0.59..0.97 V over codes and corners, X held at 0.9 V)
 .ends tf_trim

@@ -11,7 +11,7 @@ simulations (ngspice, sky130A continuous models); none are from a drawn layout.
 | device | current | gm/ID (1/V) | sigma(ID)/ID | sigma(Vt) |
 |---|---|---|---|---|
 | nfet 1/2 (reference unit, VBN diode unit) | 2 uA | 10.0 | 2.35 % | 2.35 mV |
-| pfet 1/2 (pedestal, trim, VBP unit) | 1 uA | 7.7 | 2.51 % | 3.26 mV |
+| pfet 1/2 (pedestal, trim, VBP unit; at 8/7 uA since the trim-reach change, not retabled) | 1 uA | 7.7 | 2.51 % | 3.26 mV |
 | nfet 4/16 (IREF input diode and its copy until the regulated input; now 16/8, area 128 um2, not tabled) | 2 uA | 7.5 | 0.25 % | 0.34 mV |
 | pfet 16/0.5 (branch, PMOS diode unit) | 10 / 38 / 66 uA | 14.5 / 9.7 / 7.6 | 2.34 / 1.56 / 1.23 % | 1.61 mV |
 | nfet 6/0.5 (head NMOS unit) | 19 / 33 uA | 14.8 / 12.2 | 2.52 / 2.08 % | 1.71 mV |
@@ -41,11 +41,16 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
   the drains so that the output cascode fits under VGP at ss_cold); PMOS diode and branches, and
   pedestal, trim and VBP units (gate VCP). VCN ~1.1 V, VCP 0.08 (ss_cold) .. 0.47 V (ff_hot).
 - **VBN diode:** 64 separate reference units in parallel at 2 uA under 64 unit cascodes, fed by
-  128 uA (a 16x copy of IREF through the VBP diode). A stacked 64-unit diode fed by IREF directly
+  128 uA (a 16x copy of IREF through the VBP diode: 112 units of 8/7 uA). A stacked 64-unit diode fed by IREF directly
   read +9 % (doc/notes/tf_bias-vbn-composite-diode.md).
-- **Bias current:** 128 (VBN diode) + 8 (VBP diode) + 1 (VCN) + 4 (VCP) + 4 (VBC) = 145 uA from
-  VDDA, plus 3 x 1.3..1.9 uA for the IREF input's regulator (about 150 uA in all), plus IREF's own
-  8 uA from the bench.
+- **PMOS unit = IREF/7 = 8/7 uA** (doc/notes/tf_trim-reach.md): the VBP diode is 7 units, so the
+  trim step is 8/7 uA and the trim sink two ladder units; pedestal 7 units, boost 21 + 84, VBN feed
+  112, VBC feed 7 units into two W=1 L=1 diodes, VCH feed 4 units into 5 diodes (so the figures
+  below that name 1 uA units, 8 or 24 or 96 or 128 of them, are from the cells before this change).
+- **Bias current:** 128 (VBN diode) + 8 (VBP diode) + 1.14 (VCN) + 4 (VCP) + 8 (VBC) = 149 uA from
+  VDDA, plus 3 x 1.3..1.9 uA for the IREF input's regulator (about 154 uA in all, ~4 uA over the
+  150 uA line since VBC is fed by 7 units; the scratch DC operating point of tf_bias + one tf_trim
+  at tt drew 4.1 uA more than before, besides the trim's own +1 uA), plus IREF's own 8 uA.
 - **IREF input: a regulated (flipped voltage follower) input.** The bench's 10 MOhm on IREF took
   ~1 % of IREF while the pin sat at a Vgs (~0.8 V). A wide input device does not reach low
   enough with this kit's nfet (W/L = 200/1 needs 0.50 V at tt, 0.55 V at ss_cold for 8 uA), so
@@ -68,7 +73,7 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
 | term | sigma | LSB | budget |
 |---|---|---|---|
 | VBN diode, 64 units vs the 33 units of slice 14 | 0.29 % | 0.05 | 0.05 |
-| IREF copy chain: input devices 4 x nfet 16/8 vs their copy (~0.2 %, estimated from the 4/16 data), VBP diode 8 units vs 128 copies (0.92 %) | 0.94 % | 0.16 | not in the plan |
+| IREF copy chain: input devices 4 x nfet 16/8 vs their copy (~0.2 %, estimated from the 4/16 data), VBP diode 7 units vs 112 copies (0.98 %; 8 vs 128 gave 0.92 %) | 1.0 % | 0.17 | not in the plan |
 | head: NMOS diode (2 units) vs output (8 units) 1.65 %, PMOS diode (4 units) 0.62 % | 1.76 % | 0.29 | 0.10 |
 | splitter boost: 24 units into nd vs 96 units into no (2.5 % a unit), referred to a branch | ~0.14 uA | 0.035 | in the head's 0.10 |
 | IREF regulator: XRP1 vs XRP2 (2/8 um, ~1 % of 1.6 uA) | ~0.2 % | 0.03 | not in the plan |

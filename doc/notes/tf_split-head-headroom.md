@@ -11,3 +11,54 @@ output cascode left saturation: -2.0 uA at IIN = 60 uA (ss_cold). Fix 2: a local
 (~0.95 V at tt, 1 uA units into W/L = 1/20 diodes) puts the head's drains at ~0.23 V; the branch
 and PMOS diode devices widened to W/L = 16/0.5 (VGP >= 0.32 V at ss_cold); head NMOS units
 W/L = 6/0.5. After the fixes the worst branch error is -0.61 uA (ss_cold, X = 1.05 V, IIN = 60 uA).
+
+## Cause 3 (review R17): output cascode and head copy squeezed under VGP at ss_cold, top of range
+
+Status: OPEN. A fix that meets the headroom line was found in scratch runs but slows slice 0's
+decision by 0.5..0.8 ns, so it is not in the cells.
+
+Runs: scratch deck `split` (tf_bias + tf_split + the branches of slices 0 and 14 into X held at
+0.75 or 1.05 V by ideal sources, IIN with the bench's 10 MOhm, nominal devices, DC operating
+points; Vdsat is the kit model's), scratch deck `settle` (the same with all 15 branches, VGP/VCP
+wire and decoupling as in tf_core, IIN steps with 1 ns edges into 200 fF || 10 MOhm; time from the
+step's midpoint until the branch current stays within 0.2 uA, in brackets within 2 uA of its
+final value). Cells as committed here (Iu = 8/7 uA, first-cut head sizes), ss_cold, X = 0.75 V:
+
+| IIN | branch error | VGP | V(no) | VGP - V(no) | Vdsat of the output cascode | XPD Vsd - Vdsat |
+|---|---|---|---|---|---|---|
+| 0 uA | -0.14 uA | 0.510 V | 0.295 V | 0.215 V | 0.047 V | 0.292 V |
+| 60 uA | -0.70 uA | 0.323 V | 0.208 V | 0.116 V | 0.087 V | 0.043 V |
+| 66 uA | -0.89 uA | 0.311 V | 0.203 V | 0.109 V | 0.090 V | 0.027 V |
+
+At 60 uA the error splits into -0.12 uA of pedestal and IIN leak (the bench's 10 MOhm on IIN and on
+IREF), about -0.47 uA in the head and -0.10 uA in the PMOS mirror (whose device keeps only
+27..43 mV over Vdsat). The head's part is the 5..11 mV between nd and no times XNO's gds: the two
+cascodes carry the same density but sit at Vds 0.5..0.6 V (diode side, drain = IIN) and 0.1 V
+(output side, drain = VGP); near its Vdsat the output cascode needs more Vgs, so no sits below nd,
+and XNO (0.27 mS of gds near saturation) copies that. VGP - V(no) = 0.109 V against Vdsat + 50 mV
+= 0.140 V: the line of R17 is missed by 31 mV.
+
+Variants tried (ss_cold, X = 0.75 V, 60 uA; settle at ff_hot, slice 0, 0 -> 4 uA):
+
+| variant | error 60 uA | VGP - V(no) - Vdsat at 66 uA | settle 0 -> 4 uA, ff_hot |
+|---|---|---|---|
+| first cut | -0.69 uA | 3 mV | 4.79 (2.75) ns |
+| VCH 100 mV lower (8 diodes) | -1.58 uA | 108 mV | not run |
+| PMOS diode and branches W = 24 (cascodes 48) | -0.47 uA | 52 mV | not run |
+| the same with head units W = 8, VCH -45 mV | -0.50 uA | 90 mV | 5.95 (3.39) ns |
+| head units W = 12, VCH -65 mV | -0.66 uA | 68 mV | 5.31 (3.05) ns |
+| head units 10, head cascodes 32, VCH -45 mV, PMOS cascodes 48 | -0.51 uA | 57 mV | 4.95 (3.37) ns |
+| head units 8, head cascodes 32, VCH -45 mV, PMOS cascodes 48 | -0.56 uA | 57 mV | 4.79 (3.27) ns |
+| no boost (IB = 0), PMOS 24, head 8 | -0.37 uA | 90 mV | not run (the boost exists for speed) |
+
+Lowering VCH alone puts XNO in triode, where the same nd - no costs more. Every variant that meets
+the headroom line loads IIN or VGP more. The candidate (head units W = 10, head cascodes W = 32,
+VCH from 6 diodes, PMOS and branch cascodes W = 48; DC: -0.51 uA at 60 uA, -0.61 uA at 66 uA,
+57 mV over Vdsat at 66 uA; tt -0.21 uA, ff_hot -0.02 uA at 60 uA) was run in the delay bench
+(`signoff sim signoff/tatflash.toml delay --corner ss_cold --at temp=-10`, schematic, same tf_cmp
+as the baseline): slice 0 up 11.74 -> 12.55 ns, down 8.26 -> 8.95 ns, far up 11.66 -> 12.30 ns,
+far down 9.87 -> 10.54 ns; t_dec_ns 11.74 -> 12.55 ns (that run also carried the Iu change). It
+slows the splitter, which R17 forbids, so it was withdrawn.
+
+Still to try: a boost that falls at high IIN (XNO's current, hence its Vdsat and gds, would fall at
+the top while the low thresholds keep their gm), or matching the two cascodes' drain voltages.
