@@ -80,10 +80,13 @@ the untrimmed one instead of 0.5 uA.
 | tt, nominal devices, old cells | 0.8633 | 0.167 | 0.019 | 0.047 |
 | tt, seed 8, new cells | 0.9614 | 0.302 | 0.272 | 0.471 |
 | tt, seed 8, new cells with the withdrawn splitter candidate (tf_split-head-headroom.md) | 0.9708 | 0.318 | 0.209 | 0.487 |
+| ss_cold (1.62 V, -10 C), seed 8, new cells | 0.9654 | 0.284 | 0.299 | 0.498 |
+| ff_hot (1.98 V, 100 C), seed 8, new cells | 0.9713 | 0.260 | 0.238 | 0.432 |
 
 All are benches/trim.py run by hand in a scratch folder with $SIGNOFF_HEADER a copy of the header
 that `signoff sim ... trim --corner tt --samples 8` wrote for its sample 8 (seed 8, mismatch on),
-schematic, 27 C. The devices changed, so seed 8 is not the draw of the 0.797 run; the old cells
+schematic, 27 C (ss_cold and ff_hot: scratch copies of signoff's ss_cold header with seed 8, and
+for ff_hot the ff fet, low resistor and capacitor corner, 100 C, 1.98 V). The devices changed, so seed 8 is not the draw of the 0.797 run; the old cells
 were not rerun at seed 8. The scratch DC decks used the kit's fet corner with typical resistors and
 capacitors (signoff's ss_cold and ff_hot headers use the high and low ones).
 
@@ -95,6 +98,7 @@ the midpoint now at zero trim current), so its far-down step ends 0.16 uA lower;
 (scratch settle deck, ss_cold, 60 uA -> -0.36 or -0.52 uA) is as fast as before (6.79 / 6.85 ns to
 0.2 uA, against 6.87 / 6.93 ns), so the +0.36 ns is not the splitter's; its cause was not found.
 
-Not run: the trim bench at ss_cold and ff_hot, the other 9 samples at tt, the tempco rows
+Not run: the other 9 samples at each corner (so ">= 0.84 LSB in every sample" is not yet shown),
+the trim bench through signoff itself, the new cells at nominal devices, the tempco rows
 (tempco.inl_cold_lsb / inl_hot_lsb), the DAC's settling with the new unit (it switches 14 % more
 current through the same switches; the old run settled in 0.3..1.4 ns against 25 ns).
