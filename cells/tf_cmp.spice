@@ -51,8 +51,8 @@ XMCP VSSA VGP X VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=4 mult=4 ad=0.29 
 XMPL2 S2 VPL VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 x 4 uA units
 XMN2 S2 A VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 XMN1 units at 4 uA each: same density, same switching point as stage 1
 * stages 3 and 4: plain inverters to full CMOS levels
-XMPO0 Q0 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on S2; L=0.3 limits the crowbar current at ff_hot
-XMNO0 Q0 S2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.3: crowbar current at the trip point
+XMPO0 Q0 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on S2; L=0.5 (not 0.3) cuts the crowbar current at the trip point: the cell draws 39.1 uA there at ff, -10 C (42.3 at L=0.3), for ~0.2 ns
+XMNO0 Q0 S2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5 as XMPO0: crowbar current at the trip point
 XMPO1 V Q0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output pull-up: dfrtp_1 D pin + 10 fF in about 0.3 ns
 XMNO1 V Q0 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output pull-down
 .ends tf_cmp
