@@ -1,14 +1,13 @@
 # Comparator (tf_cmp) and trim DAC (tf_trim)
 
-Status: tf_trim meets its requirements in the schematic runs listed below. tf_cmp is a second cut.
-It trips with the right polarity at a small offset, clamps X at +-60 uA and recovers from the far
-steps, and draws at most 36 uA at its trip point. It still misses two budgets: the decision delay
-(2.6 to 4.1 ns at tt and ff_hot, up to 6.2 ns at ss_cold, against 3 ns) and the phase margin of the
-XMFB loop (44-47 deg at tt and ff_hot, 35 deg at ss_cold, about 30 deg with 5 reference units,
-against 45 deg). The figures below come from plain ngspice decks on the schematic. The bias was a
-test stand-in (ideal currents into kit diodes: VBP 1 uA, VBN 2 uA, VBC 4 uA, VCP = VBP - 0.35 V,
-VCN = VBN + 0.35 V). The corners were tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C) and ff_hot
-(1.98 V, 100 C), with no mismatch.
+Status: tf_trim meets its requirements in the schematic runs listed below (bench of the first
+cut, stand-in bias). tf_cmp is a third cut (cells/tf_cmp.spice): stage currents set by VBC,
+a poly-resistor feedback and clamps of X with fixed replica gate biases, so that no second DC
+state can form. On the schematic it meets the decision-delay aim (8.5 ns) and the 45 deg phase
+margin at every corner run, the comparator alone decides within 4 ns, and X started at either
+rail returns to the right decision at every corner, temperature and mismatch seed run. What was
+not run is listed at the end of the tf_cmp section. Why the second cut was replaced:
+doc/notes/tf_cmp-second-state-and-cold-bias.md.
 
 ## tf_trim
 
@@ -46,98 +45,134 @@ within 25 nA of the final value, counted from the edge:
 Settling is far inside one clock (25 ns). With the comparator holding X instead of an ideal
 source, this has not been run.
 
-## tf_cmp (second cut)
+## tf_cmp (third cut)
 
-Structure (cells/tf_cmp.spice; class-AB current comparator after Traff, Electronics Letters 1992,
-with NMOS resistive feedback):
-- Bias replica: an nfet W=1 L=1 on VBC (4 uA) into a diode pfet W=1 L=0.5 gives VPL, the gate of
-  every pfet limiter. The comparator needs nothing but VBC.
-- Stage 1 on X: input pfet W=1.26 L=0.15 and input nfet W=2 L=0.15. Between their drains sit a
-  pfet limiter of three separate W=1 L=0.5 units on VPL (12 uA) and an nfet limiter W=4 L=0.5 on
-  VBC (about 20 uA). The pull-up cap is the smaller one, so the trip lies where the input nfet
-  carries 12 uA: X = 0.71 to 0.75 V over corners, and the quiescent current is set by VBC
-  instead of by the inverter's own crowbar current at tt and ff_hot. At ss_cold the input pfets
-  (Vsg = 0.9 V) give less than their caps: stage 1 runs at 1.3 uA and stage 2 at 0.9 uA
-  (operating point at the ss_cold trip), which is why ss_cold is the slowest corner.
-- Clamp: nfet follower W=2 L=0.15 and pfet follower W=4 L=0.15, gates on A, sources on X. Both
-  are off at the trip (A = X); one of them carries the current when it is large.
-- XMFB: nfet W=0.42 L=2 in triode from A to X. Its gate G is X + about 1 V, from a pfet follower
-  W=0.42 L=0.3 biased with about 2 uA from VPL. With its gate at VDDA, XMFB took the whole
-  pull-up of stage 1 when X fell and the circuit had a second DC state with X at 0 V
-  (doc/notes/tf_cmp-feedback-hang.md). With G, XMFB saturates at a few uA. G is derived from
-  VBC (bias) and X (level). At ss_cold X + 1 V is above the supply and G sits at VDDA.
-- Stage 2: a copy of stage 1 at 2/3 of the width (8 uA), so its switching point is A's value at
-  zero current. Then two plain inverters (L=0.3) to V, which drives a sky130_fd_sc_hd__dfrtp_1 D
-  pin and 10 fF. X -> A -> S2 -> Q0 -> V: four inversions, V = 1 for a positive net current.
+Structure (cells/tf_cmp.spice; ports VDDA VSSA X VBC V; V = 1 for a positive net current into X):
+- Bias: an nfet W=1 L=1 on VBC (the 4 uA W/L = 1/1 diode in tf_bias) into a pfet diode W=1 L=0.5
+  gives VPL. Every current in the cell is a count of 4 uA pfet units on VPL or nfet units on VBC,
+  so no stage current depends on VDDA - X_trip (at ss, 1.62 V, -10 C, Vtn + |Vtp| is about VDDA).
+- Stage 1: nfet common source XMN1 (3 units W=1 L=0.15, gate X) under three 4 uA pfet units
+  (12 uA). At zero net current X = A = V*, XMN1's Vgs at 12 uA.
+- Feedback XMFB: kit poly resistor res_high_po, w = 0.35, l = 54 (about 51 kohm at nominal
+  sheet resistance, +-14 % at the res corners) from X to A. A moves about 0.1 V for 2 uA, and
+  XMFB can source at most the 12 uA pull-up into X. No gate, so its strength holds at 1.62 V and
+  at -10 C, and it has no saturation current: the second cut's dead zone (XMFB saturated at about
+  2 uA) is gone.
+- Clamps of X, gates at fixed replica biases: nfet follower XMCN (4 units W=1 L=0.15) from VDDA,
+  gate VGN = Vgs of a 16-unit replica at 4 uA on top of 8 XMN1 units at 4 uA (NS, 1/8 of XMN1's
+  density, about 0.12 V below V*); pfet follower XMCP (4 units W=1 L=0.15) to VSSA, gate VGP =
+  PT - Vsg of a 16-unit replica at 4 uA, where PT is one XMN1 unit at XMN1's density (V*) plus
+  about 4 uA through a 26 kohm poly resistor. Each clamp carries 1 uA about 0.12 V from the trip,
+  and 25 to 220 nA at it (below). No loop passes through a clamp; their currents are monotone in
+  X, and XMFB's current falls as X rises, so X has one DC solution for each input current.
+- Stage 2: XMN2 (2 XMN1 units, gate A) under two 4 uA pfet units: XMN1's density, so it switches
+  at V*, A's value at zero current (systematic offset near 0 at every corner).
+- Two plain inverters (the first at L = 0.5 against crowbar current at the trip point, the second
+  W 0.84/0.42 L = 0.3) to V, which drives a dfrtp_1 D pin and 10 fF. X -> A -> S2 -> Q0 -> V.
+- The second cut's feedback capacitor XMFBC is removed: the margin is 66 deg or more without it.
+  XMFB keeps its name and its first node X, so the stability bench breaks the loop as before.
 
-Bench (scratch, test decks not kept in the project): the load on X is a pfet cascode W=4 L=0.5 on
-VCP fed by an ideal current (the branch), N cascoded reference units (nfet W=1 L=2 under W=1
-L=0.5), tf_trim at code 4 and 4 fF. V carries the dfrtp_1 and 10 fF. The trip is found by a DC
-sweep of the branch current (V at VDDA/2). Steps: edge 0.2 ns, delay from the step's midpoint to V
-at VDDA/2.
+Runs and figures (2026-12-24). Bench runs: `signoff sim signoff/tatflash.toml BENCH --corner C
+[--at temp=T]` in the worktree after the merge of main (collapsed units, Cwx = 25 fF), schematic,
+nominal devices, trim code 4. Scratch runs (decks not kept in the project): one slice 0 and one
+slice 14 with the real tf_bias, tf_split, tf_branch, tf_refunit and tf_trim, Cwx = 25 fF, 13 more
+branches on VGP, the sign-off's model and res/cap files per corner; or tf_cmp alone with VBC from
+an ideal 4 uA into a W/L = 1/1 nfet diode.
 
-DC at the trip point, 33 reference units (offset = current into the comparator's X pin at the
-trip; the net current into X there also carries the test bias's own unit errors, -2.1 to -2.8 uA):
+Decision delay (delay bench, worst step, ns; far = 0 -> T'+2 or 60 -> T'-2 uA at slices 0, 7, 14).
+Cell 3b0947c has the first inverter at L = 0.3, f44f207 (committed) at L = 0.5:
 
-| corner | X at trip | offset into tf_cmp | current at trip | own current at +-2 uA | X at -60 / +60 uA | own current at -60 / +60 uA |
+| corner, temp | cell | t_dec (worst step) | worst near step | far steps, slices 0 / 7 / 14: up, dn | q_max | th_dev_lsb |
 |---|---|---|---|---|---|---|
-| tt | 0.751 V | +0.03 uA | 15.4 uA | 11.5 / 11.7 uA | 0.708 / 1.171 V | 8.6 / 4.2 uA |
-| ss_cold | 0.714 V | -0.07 uA | 6.1 uA | 4.7 / 6.9 uA | 0.568 / 1.199 V | 4.5 / 3.8 uA |
-| ff_hot | 0.729 V | +0.18 uA | 35.8 uA | 16.7 / 20.0 uA | 0.685 / 1.200 V | 13.4 / 10.5 uA |
+| ss_cold, -10 C | f44f207 | 6.16 ns (far_dn_0) | 4.61 ns | 4.44, 6.16 / 5.33, 4.72 / 5.82, 3.44 ns | 2.06 uA ns | 0.055 |
+| ss_cold, -10 C | 3b0947c | 5.89 ns (far_dn_0) | 4.40 ns | 4.27, 5.89 / 5.09, 4.53 / 5.58, 3.19 ns | 1.83 uA ns | 0.075 |
+| ss_cold, 27 C | f44f207 | 6.45 ns (far_dn_0) | 4.85 ns | 4.66, 6.45 / 5.53, 4.87 / 5.92, 3.50 ns | 2.03 uA ns | 0.035 |
+| ss_cold, 100 C | f44f207 | 7.09 ns (far_dn_0) | 5.24 ns | 5.06, 7.09 / 6.11, 5.33 / 6.90, 3.71 ns | 2.18 uA ns | 0.035 |
+| tt, -10 C | f44f207 | 5.81 ns (far_dn_0) | 4.26 ns | 4.07, 5.81 / 4.69, 4.24 / 4.93, 2.97 ns | 1.82 uA ns | 0.035 |
+| tt, 27 C | f44f207 | 6.13 ns (far_dn_0) | 4.49 ns | 4.31, 6.13 / 4.96, 4.40 / 5.19, 3.07 ns | 1.85 uA ns | 0.035 |
+| tt, 100 C | f44f207 | 6.83 ns (far_dn_0) | 4.91 ns | 4.75, 6.83 / 5.68, 4.82 / 6.24, 3.34 ns | 2.00 uA ns | 0.055 |
+| ff_hot, -10 C | 3b0947c | 5.36 ns (far_dn_0) | 3.79 ns | 3.65, 5.36 / 4.17, 3.78 / 4.33, 2.55 ns | 1.60 uA ns | 0.035 |
+| ff_hot, 27 C | f44f207 | 5.93 ns (far_dn_0) | 4.21 ns | 4.13, 5.93 / 4.65, 4.17 / 4.78, 2.86 ns | 1.75 uA ns | 0.055 |
+| ff_hot, 100 C | 3b0947c | 6.37 ns (far_dn_0) | 4.44 ns | 4.36, 6.37 / 5.11, 4.41 / 5.63, 2.93 ns | 1.88 uA ns | 0.075 |
 
-"Own current" at -60 uA is I(VSSA) of the cell, at +60 uA I(VDDA): the clamp current that the
-followers pass between the supply and X is left out. At the trip point every stage sits at its
-switching point, so the two plain inverters add their crowbar current: that is most of the
-35.8 uA at ff_hot. The current spans 6:1 over the corners (80:1 in the first cut).
+Every row meets the 8.5 ns aim and the 6 uA ns charge; the worst step is slice 0's far step
+60 -> T'-2 uA everywhere. The comparator alone takes about 3 ns for that step (next table), so
+by difference the rest, 3 to 4 ns, is the splitter head and branch falling from 68 to about 8 uA;
+that share grows with temperature (ss_cold 100 C: 7.09 ns, over the 7 ns stretch row). The
+second cut read 11.09 ns at ss_cold, -10 C (Cwx 4 fF); the first inverter at L = 0.5 costs
+0.2 to 0.3 ns against L = 0.3 (ss_cold, -10 C: 6.16 against 5.89 ns).
 
-Decision delay, 33 reference units (the slowest slice's load):
+Comparator alone (scratch, IIN held at the slice's threshold, ideal current steps into X with
+1 ns edges, from the step's midpoint to V at VDDA/2; cell 3b0947c, first inverter at L = 0.3,
+unless marked; the thresholds held are those of the start-up runs, to 0.1 uA):
 
-| corner | -2 -> +2 uA | +2 -> -2 uA | -58 -> +2 uA | +58 -> -2 uA |
-|---|---|---|---|---|
-| tt | 3.89 ns | 2.77 ns | 3.89 ns | 3.54 ns |
-| ss_cold | 6.20 ns | 4.45 ns | 6.14 ns | 5.35 ns |
-| ff_hot | 3.21 ns | 3.04 ns | 3.52 ns | 4.07 ns |
+| corner, temp | slice 0: -2 -> +2 / +2 -> -2 / +58 -> -2 / -58 -> +2 uA | slice 14: same steps |
+|---|---|---|
+| ss 1.62 V, -10 C | 1.77 / 1.51 / 2.75 / 2.94 ns | 1.97 / 1.72 / 3.36 / 3.57 ns |
+| ss 1.62 V, -10 C, committed cell (f44f207) | 1.96 / 1.73 / 2.96 / 3.12 ns | 2.16 / 1.95 / 3.58 / 3.77 ns |
+| tt 1.8 V, 27 C | 1.51 / 1.37 / 2.41 / 2.56 ns | 1.64 / 1.60 / 3.02 / 3.11 ns |
+| ff 1.98 V, 100 C | 1.43 / 1.35 / 2.29 / 2.60 ns | 1.62 / 1.52 / 2.83 / 3.60 ns |
+| ff 1.98 V, -10 C | 1.29 / 1.18 / 2.07 / 2.18 ns | 1.41 / 1.34 / 2.55 / 2.61 ns |
 
-With 5 reference units: 3.68 / 2.57 / - / 3.28 ns at tt and 5.53 / 3.95 / - / 4.74 ns at
-ss_cold. The -58 uA step does not exist for slice 0 (its reference sinks 10 uA) and was not run.
-Where the time goes (tt, -2 -> +2 uA, in a run with followers of W 3/6, otherwise these sizes): A needs 2.0 ns to fall from 1.31 V (the edge of the dead
-zone, where XMFB saturates at about 2 uA) through its zero-current value, stage 2 another 1.7 ns
-(its overdrive is only about 0.1 V, because on that side XMFB stays in triode and A moves little),
-the inverters 0.35 ns.
+Phase margin of the comparator loop (stability bench, Tian's method at XMFB's X terminal, at the
+trip point; Cwx = 25 fF; cell 3b0947c, whose inverters, outside the loop, are the only difference):
 
-Stability of the XMFB loop (Tian's method in the project's tfmeas/loopgain.py: 0 V probe and AC
-current at XMFB's X-side terminal, bias at the trip found by DC in the same bench):
+| corner | slice 0 | slice 14 |
+|---|---|---|
+| tt | 69.4 deg, 242 MHz, T(1 kHz) 20.2 dB | 73.0 deg, 188 MHz, 20.9 dB |
+| ss_cold | 66.2 deg, 223 MHz, 23.6 dB | 69.7 deg, 176 MHz, 23.2 dB |
+| ff_hot | 77.1 deg, 238 MHz, 17.2 dB | 69.8 deg, 175 MHz, 19.2 dB |
 
-| corner / load | T at 1 kHz | unity-gain frequency | phase margin |
+(At ss_cold with the slices' old 4 fF: 64.8 / 67.5 deg.) The loop gain is only about 20 dB: XMFB
+is far below XMN1's output resistance, and the loop only has to hold X within about 15 mV over
++-2 uA (X moves 7.5 mV per uA at tt, scratch DC sweep).
+
+DC (scratch, slices 0 and 14, nominal; the trip is X at zero net current):
+
+| corner, temp | X at the trip | X at -57.6 uA | X at +58.4 uA |
 |---|---|---|---|
-| tt, 33 units | 44.9 dB | 176 MHz | 46.5 deg |
-| ss_cold, 33 units | 49.6 dB | 79 MHz | 34.9 deg |
-| ff_hot, 33 units | 36.1 dB | 158 MHz | 43.6 deg |
-| tt, 5 units | 46.5 dB | 260 MHz | 30.6 deg |
-| ss_cold, 5 units | 57.3 dB | 113 MHz | 29.1 deg |
+| ss 1.62 V, -10 C | 0.79 V | 0.50 V | 1.17 V |
+| ss 1.62 V, 100 C | 0.72 V | 0.40 V | 1.13 V |
+| tt 1.8 V, -10 C | 0.75 V | 0.49 V | 1.11 V |
+| tt 1.8 V, 100 C | 0.70 V | 0.39 V | 1.08 V |
+| ff 1.98 V, -10 C | 0.72 V | 0.48 V | 1.05 V |
+| ff 1.98 V, 100 C | 0.67 V | 0.38 V | 1.03 V |
 
-The second pole is at A (XMFB's resistance against A's capacitance). A shorter XMFB raises the
-margin (62 deg at tt with L=1, in an earlier sizing) but brings back the second DC state; a
-longer one (L=2.5) lowers it to 41 deg (tt, 33 units). Smaller followers (W 1.5/3) or a wider input pfet did not help (29 to 37 deg).
+Clamp currents at the trip (tf_cmp alone): XMCN 25 to 150 nA, XMCP 30 to 220 nA over tt, ss, ff at
+-10, 27 (tt) and 100 C; they differ by at most 0.08 uA (0.02 LSB). Threshold error at code 4 from
+the delay bench (th_dev_lsb, |error + 0.125 LSB|): see the delay table.
 
-What is not met, and what the next step is:
-- Delay: the -2 -> +2 uA direction and all of ss_cold. The dead zone that A must cross after a
-  -2 uA input (XMFB saturates at about 2 uA) and the small overdrive of stage 2 on the other side
-  are the two terms. A feedback element that stays linear over +-3 uA while still saturating
-  below the 12 uA pull-up would cut both.
-- Phase margin below 45 deg at ss_cold and with 5 units at every corner run.
-- Not run: mismatch (offset sigma), .noise, the trim DAC's settling with the comparator holding X,
-  and the delays with the real tf_bias.
+Supply current of the cell (tf_cmp alone, operating point, committed cell; the 4 uA of the VBC
+diode in tf_bias not counted):
+
+| corner | net -2 uA | at the trip | net +2 uA |
+|---|---|---|---|
+| tt 1.8 V, -10 / 27 / 100 C | 35.0 / 35.5 / 36.3 uA | 35.2 / 36.8 / 36.9 uA | 29.6 / 30.4 / 31.9 uA |
+| ss 1.62 V, -10 / 27 / 100 C | 33.2 / 33.8 / 34.9 uA | 32.9 / 33.7 / 35.1 uA | 27.4 / 28.2 / 29.6 uA |
+| ff 1.98 V, -10 / 27 / 100 C | 36.5 / 36.9 / 37.6 uA | 39.1 / 38.8 / 38.6 uA | 32.1 / 33.1 / 34.9 uA |
+
+It is 36 uA of units (4 replica, 12 stage 1, 8 stage 2 when S2 is low, 4 + 8 for the clamp
+biases) plus the inverters' crowbar current near the trip point. With the first inverter at
+L = 0.3 the cell drew 42.3 uA at the trip at ff, -10 C.
+
+Start-up from the rails (scratch, doc/notes/tf_cmp-second-state-and-cold-bias.md): X of slices 0
+and 14 pinned to VSSA, then to VDDA, released after 10 ns, at IIN = 0, 4, 30, 56, 60 uA (net
+-57.6 to +58.4 uA); ss, tt, ff at -10 and 100 C, nominal and mismatch seeds 1, 2, 3 (MC_MM_SWITCH
+= 1): 480 decisions, none wrong, for both the cell of 3b0947c and the committed one.
+
+Not run yet: the trim, tempco, staircase, startup and power benches with this cell; mismatch
+samples in the project's benches; .noise (the poly resistors and the clamps add input noise
+current, not estimated); extraction (the resistors are about 54 and 27 um of 0.35 um poly).
+
+## Second cut (replaced)
+
+Class-AB stage 1 (input pfet and nfet on X with limiters between their drains), an NMOS triode
+feedback XMFB with its gate at X + 1 V from a pfet follower, followers with their gates on A as
+the clamps of X, and a 4.5 fF MIM capacitor across XMFB. It had a second DC state (X at 0 V,
+V = 1) at -10 C, and at ss, 1.62 V, -10 C its stages idled at 1.3 and 0.9 uA (decision delay
+11.09 ns). Causes and runs: doc/notes/tf_cmp-feedback-hang.md, tf_cmp-hang-cold-mismatch.md,
+tf_cmp-phase-margin.md, tf_cmp-drive-vs-quiescent.md and tf_cmp-second-state-and-cold-bias.md.
+Its figures are in git history (this file before the third cut).
 
 ## Trim of the sink's 1.5 uA part
 See doc/notes/tf_trim-sink-stack.md.
-
-## Feedback capacitor XMFBC (added after the whole-core stability run)
-
-The stability bench on the whole core (tt, schematic) read 34.6 deg (slice 0) and 39.5 deg
-(slice 14) for the XMFB loop, under the 45 deg row. A kit MIM capacitor XMFBC, 1.5 x 1.5 um
-(about 4.5 fF), now sits across XMFB (A to X). Scratch runs with the load and stand-in bias
-above, 5 reference units: phase margin 56 / 55 / 47 deg at tt / ss_cold / ff_hot; decision delay
--2 -> +2 uA 4.4 / 7.8 / 3.4 ns and +2 -> -2 uA 3.1 / 5.0 / 3.2 ns (before: 3.7 / 5.5 / 3.0 and
-2.6 / 4.0 / 2.8 ns). The tables above are from before the capacitor. Cause and trials:
-doc/notes/tf_cmp-phase-margin.md. Whole-core figures: the README's results table.

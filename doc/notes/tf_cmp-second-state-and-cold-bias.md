@@ -29,12 +29,14 @@ Fix (cells/tf_cmp.spice, third cut):
   units of XMCN at 4 uA on top of 8 units of XMN1 at 4 uA (1/8 of XMN1's density, 0.12 V below the
   trip): XMCN carries 1 uA at 0.12 V below the trip and 25 to 150 nA at it. VGP is a 16-unit replica
   of XMCP at 4 uA below PT, which is one XMN1 unit (XMN1's density: the trip) plus about 4 uA
-  through a 26 kohm poly resistor (0.1 to 0.13 V); XMCP carries 30 to 220 nA at the trip. Each clamp's current is a fixed, monotone
+  through a 26 kohm poly resistor (0.1 to 0.13 V); XMCP carries 30 to 220 nA at the trip (tf_cmp
+  alone, operating points at tt, ss, ff, -10 to 100 C). Each clamp's current is a fixed, monotone
   function of X, and XMFB's current falls as X rises (A falls with X), so the net current into X
   falls monotonically with X: X has one DC solution for each input current.
 - The old feedback capacitor XMFBC is gone: the loop's phase margin is 66 to 77 deg without it.
 
-Runs (2026-12-24, the committed cell):
+Runs (2026-12-24; cell 3b0947c, and f44f207 whose first inverter is at L = 0.5 instead of 0.3,
+which changes no DC state of X):
 - Start-up from the rails (scratch, not kept in the project): one slice 0 (5 reference units) and
   one slice 14 (33 units) with the real tf_bias, tf_split and tf_trim at code 4, Cwx = 25 fF, 13
   more branches on VGP, V loaded by a dfrtp_1 D pin and 10 fF; X0 and X14 pinned to VSSA (then to
@@ -42,15 +44,20 @@ Runs (2026-12-24, the committed cell):
   30, 56, 60 uA (net current into X from -57.6 to +58.4 uA); V read at 150 ns against each
   slice's threshold found by a DC sweep in the same deck. Corners ss 1.62 V, tt 1.8 V, ff 1.98 V
   (the sign-off's model and res/cap files), each at -10 and 100 C, nominal devices and mismatch
-  seeds 1, 2, 3: 480 decisions, none wrong; every X ends at the same value from either rail.
-- X at -57.6 / +58.4 uA (same runs, nominal): 0.27 V below / 0.39 V above the trip at -10 C,
-  0.29 / 0.42 V at 100 C (ss -10 C: 0.50 and 1.17 V about a trip of 0.79 V; ff 100 C: 0.38 and
-  1.03 V about 0.67 V).
+  seeds 1, 2, 3: 480 decisions, none wrong, with either cell; every X ends at the same value from
+  either rail.
+- X at -57.6 / +58.4 uA (same runs, nominal; the trip from tf_cmp alone at zero current):
+  0.24 to 0.28 V below / 0.33 to 0.38 V above the trip at -10 C, 0.30 to 0.32 / 0.36 to 0.40 V
+  at 100 C (ss -10 C: 0.50 and 1.17 V about a trip of 0.79 V; ff 100 C: 0.38 and 1.03 V about
+  0.67 V).
 - `signoff sim signoff/tatflash.toml delay --corner ss_cold --at temp=-10` (tf_core, Cwx 25 fF
-  after the merge of main): t_dec_ns 5.89 (was 11.09; worst: slice 0, 60 -> T'-2 uA), q_max 1.83
-  uA ns, th_dev_lsb 0.075, t_spread 0.36 ns. Before the merge (Cwx 4 fF): 5.78 ns.
-- `signoff sim signoff/tatflash.toml stability --corner ss_cold | tt | ff_hot` (Cwx 25 fF):
+  after the merge of main), committed cell f44f207: t_dec_ns 6.16 (was 11.09; worst: slice 0,
+  60 -> T'-2 uA), q_max 2.06 uA ns, th_dev_lsb 0.055, t_spread 0.36 ns. Cell 3b0947c: 5.89 ns,
+  q_max 1.83 uA ns; before the merge (Cwx 4 fF): 5.78 ns.
+- `signoff sim signoff/tatflash.toml stability --corner ss_cold | tt | ff_hot` (Cwx 25 fF, cell
+  3b0947c; the inverters changed after it are outside the loop):
   comparator phase margin 66.2 / 69.4 / 77.1 deg (slice 0) and 69.7 / 73.0 / 69.8 deg (slice 14).
-- The other delay corners and temperatures: doc/design-comparator.md.
+- The other delay corners and temperatures (5.4 to 7.1 ns, worst at ss_cold 100 C):
+  doc/design-comparator.md.
 
 Not run: the trim, tempco, staircase and startup benches with the new cell; extraction.
