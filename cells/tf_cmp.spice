@@ -6,7 +6,7 @@
 *   current in the cell is a number of 4 uA units on VPL or VBC: no idle current depends on
 *   VDDA - X_trip, so stage 1 keeps its 12 uA at ss, 1.62 V, -10 C.
 * - Stage 1: nfet common source XMN1 (gate X) under a pull-up of three 4 uA pfet units. At zero
-*   net current X = A = V*, the Vgs of XMN1 at 12 uA (0.74 V tt, 0.80 V ss_cold, 0.68 V ff_hot).
+*   net current X = A = V*, the Vgs of XMN1 at 12 uA (0.73 V tt, 0.79 V ss_cold, 0.67 V ff_hot).
 * - Feedback XMFB: a kit poly resistor (res_high_po, ~51 kohm) from X to A. Its strength does not
 *   depend on the supply or on X, and it can carry at most the 12 uA of the pull-up into X: no
 *   gate to pin at VDDA, no saturation at a few uA (the dead zone of the second cut).
