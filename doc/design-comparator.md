@@ -91,8 +91,10 @@ Cell 3b0947c has the first inverter at L = 0.3, f44f207 (committed) at L = 0.5:
 | tt, -10 C | f44f207 | 5.81 ns (far_dn_0) | 4.26 ns | 4.07, 5.81 / 4.69, 4.24 / 4.93, 2.97 ns | 1.82 uA ns | 0.035 |
 | tt, 27 C | f44f207 | 6.13 ns (far_dn_0) | 4.49 ns | 4.31, 6.13 / 4.96, 4.40 / 5.19, 3.07 ns | 1.85 uA ns | 0.035 |
 | tt, 100 C | f44f207 | 6.83 ns (far_dn_0) | 4.91 ns | 4.75, 6.83 / 5.68, 4.82 / 6.24, 3.34 ns | 2.00 uA ns | 0.055 |
+| ff_hot, -10 C | f44f207 | 5.56 ns (far_dn_0) | 3.98 ns | 3.90, 5.56 / 4.41, 3.97 / 4.51, 2.76 ns | 1.69 uA ns | 0.035 |
 | ff_hot, -10 C | 3b0947c | 5.36 ns (far_dn_0) | 3.79 ns | 3.65, 5.36 / 4.17, 3.78 / 4.33, 2.55 ns | 1.60 uA ns | 0.035 |
 | ff_hot, 27 C | f44f207 | 5.93 ns (far_dn_0) | 4.21 ns | 4.13, 5.93 / 4.65, 4.17 / 4.78, 2.86 ns | 1.75 uA ns | 0.055 |
+| ff_hot, 100 C | f44f207 | 6.63 ns (far_dn_0) | 4.69 ns | 4.60, 6.63 / 5.37, 4.62 / 5.87, 3.15 ns | 1.98 uA ns | 0.075 |
 | ff_hot, 100 C | 3b0947c | 6.37 ns (far_dn_0) | 4.44 ns | 4.36, 6.37 / 5.11, 4.41 / 5.63, 2.93 ns | 1.88 uA ns | 0.075 |
 
 Every row meets the 8.5 ns aim and the 6 uA ns charge; the worst step is slice 0's far step
@@ -158,7 +160,8 @@ L = 0.3 the cell drew 42.3 uA at the trip at ff, -10 C.
 Start-up from the rails (scratch, doc/notes/tf_cmp-second-state-and-cold-bias.md): X of slices 0
 and 14 pinned to VSSA, then to VDDA, released after 10 ns, at IIN = 0, 4, 30, 56, 60 uA (net
 -57.6 to +58.4 uA); ss, tt, ff at -10 and 100 C, nominal and mismatch seeds 1, 2, 3 (MC_MM_SWITCH
-= 1): 480 decisions, none wrong, for both the cell of 3b0947c and the committed one.
+= 1): 480 decisions, none wrong, for both the cell of 3b0947c and the committed one; with the
+committed one also seeds 4, 5, 6 at -10 C at each corner, 180 decisions, none wrong.
 
 Not run yet: the trim, tempco, staircase, startup and power benches with this cell; mismatch
 samples in the project's benches; .noise (the poly resistors and the clamps add input noise

@@ -44,8 +44,8 @@ which changes no DC state of X):
   30, 56, 60 uA (net current into X from -57.6 to +58.4 uA); V read at 150 ns against each
   slice's threshold found by a DC sweep in the same deck. Corners ss 1.62 V, tt 1.8 V, ff 1.98 V
   (the sign-off's model and res/cap files), each at -10 and 100 C, nominal devices and mismatch
-  seeds 1, 2, 3: 480 decisions, none wrong, with either cell; every X ends at the same value from
-  either rail.
+  seeds 1, 2, 3: 480 decisions, none wrong, with either cell; with f44f207 also seeds 4, 5, 6 at
+  -10 C at each corner: 180 more, none wrong. Every X ends at the same value from either rail.
 - X at -57.6 / +58.4 uA (same runs, nominal; the trip from tf_cmp alone at zero current):
   0.24 to 0.28 V below / 0.33 to 0.38 V above the trip at -10 C, 0.30 to 0.32 / 0.36 to 0.40 V
   at 100 C (ss -10 C: 0.50 and 1.17 V about a trip of 0.79 V; ff 100 C: 0.38 and 1.03 V about
@@ -57,7 +57,8 @@ which changes no DC state of X):
 - `signoff sim signoff/tatflash.toml stability --corner ss_cold | tt | ff_hot` (Cwx 25 fF, cell
   3b0947c; the inverters changed after it are outside the loop):
   comparator phase margin 66.2 / 69.4 / 77.1 deg (slice 0) and 69.7 / 73.0 / 69.8 deg (slice 14).
-- The other delay corners and temperatures (5.4 to 7.1 ns, worst at ss_cold 100 C):
+- The other delay corners and temperatures (5.4 to 7.1 ns, worst at ss_cold 100 C; ff_hot -10 / 100 C with
+  f44f207: 5.56 / 6.63 ns):
   doc/design-comparator.md.
 
 Not run: the trim, tempco, staircase and startup benches with the new cell; extraction.
