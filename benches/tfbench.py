@@ -346,8 +346,10 @@ class Core:
         return iin, data[:, 3::2]
 
     def thresholds(self, codes, predicted=None, temp=None, window=0.3, tries=3):
-        """The 15 thresholds (uA) at these trim codes: IIN where V[k] first rises through VDD/2,
-        each bracketed by two sweep points at most FINE_UA apart and interpolated between them.
+        """The 15 thresholds (uA) at these trim codes: IIN where V[k] crosses VDD/2, each
+        bracketed by two sweep points at most FINE_UA apart and interpolated between them. A
+        slice whose output crosses more than once in a sweep (rises, falls back, rises again)
+        fails the bench (tfmeas.thresholds, design review R19).
 
         predicted: expected thresholds (uA); the first sweep then has a window of +-window uA
         about each. Without, the first sweep is fine from end to end (901 points): at ss_cold,

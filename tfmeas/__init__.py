@@ -5,8 +5,9 @@ clear message on a missing, garbled, NaN, non-monotonic or too-short input; none
 default in place of a measurement.
 
     tfmeas.io.read_columns          ngspice wrdata file -> array
-    tfmeas.thresholds.find_thresholds   15 thresholds from a DC sweep of IIN (bracketed_thresholds:
-                                    with the sweep points around each)
+    tfmeas.thresholds.find_thresholds   15 thresholds from a DC sweep of IIN, up or down, each
+                                    a single crossing or a failure (bracketed_thresholds: with
+                                    the sweep points around each)
     tfmeas.sweep                    plans of the windowed (non-uniform) threshold sweeps
     tfmeas.linearity                inl, dnl, worst, choose_codes, search_step, span_lsb
     tfmeas.staircase                codes_at, count_ok
