@@ -5,8 +5,11 @@ Circuit: tf_core as transistors, trim code 4 on every slice, each comparator out
 10 fF of wire and the D pin of its capture flip-flop (kit sky130_fd_sc_hd__dfrtp_1, clock low).
 Both parts below run in one ngspice session on one deck: the same circuit and sample.
 
-1. Each slice's own threshold T'_k by a DC sweep of IIN from -6 to 66 uA in 0.08 uA steps
-   (each threshold bracketed by points 0.08 uA apart and interpolated).
+1. Each slice's own threshold T'_k by a windowed DC sweep of IIN from -6 to 66 uA
+   (tfbench.Core.thresholds): 0.08 uA steps within +-0.8 uA of the nominal code-4 threshold
+   (k + 0.5) LSB - 0.5 uA, 0.24 uA between; each threshold bracketed by points 0.08 uA apart
+   and interpolated, a crossing outside its window swept again in a window about it, and a
+   slice whose output crosses VDD/2 more than once fails the bench.
 2. One transient in which IIN (ideal source, 1 ns edges, 200 fF || 10 MOhm) visits, for every
    slice in turn, the levels T'-2, T'+2, T'-2, T'+0.8, T'+2, T'-0.8, T'-2, T'+8, T'+2, T'-8 uA:
    measured steps (a crossing of T') hold 20 ns, the moves between them that cross nothing
@@ -103,7 +106,7 @@ def main():
     core = tfbench.Core(e, "delay", code4, minutes=28, flop_load=True)
     try:
         # 1. own thresholds, by DC sweep of the same circuit and sample
-        th = core.thresholds(code4)
+        th = core.thresholds(code4, predicted=tfbench.code4_thresholds(), window=0.8)
         levels, steps = schedule(th)
         t0, stop_ns = starts(levels)
         # 2. the steps: the sweep source off, the pwl source on

@@ -10,7 +10,8 @@ its feedback devices (XMFB and XMFBC in tf_cmp, whose first node must be X; XRFB
 must be VBI): that terminal moves to a new node, joined to the loop node by a 0 V probe source
 (+ on the new node) and fed by a current source from ground, both AC 0 and DC 0, so the circuit is
 unchanged; the bench fails if a device is not found so. In tf_core at trim code 4 the slices' own
-thresholds are found by a DC sweep of IIN (0.08 uA steps) in the same ngspice session as
+thresholds are found by a windowed DC sweep of IIN (0.08 uA steps within +-0.8 uA of the nominal
+code-4 thresholds, tfbench.Core.thresholds) in the same ngspice session as
 the AC runs; each loop is then measured by two AC runs (voltage
 injection, then current injection) at its operating point: the comparators of slices 0 and 14 at
 their trip points (IIN = T'_k), the IREF regulator at IIN = 0 and 60 uA. tfmeas.loopgain combines
@@ -87,7 +88,7 @@ def main():
     core = tfbench.Core(e, "loops", code4, minutes=28, flop_load=True, netlist=net,
                         save=sorted(set(probes)))
     try:
-        th = core.thresholds(code4)
+        th = core.thresholds(code4, predicted=tfbench.code4_thresholds(), window=0.8)
         # the AC runs: the sweep source off, IIN from the pwl source's dc value
         core.cmd(["alter ven dc=0"])
         for name, cell, inst, node, path, (kind, val) in LOOPS:

@@ -4,7 +4,9 @@
 Trim codes chosen at 27 C, at the corner's process and supply, by the calibration sequencer's
 search: per slice a 3-bit successive approximation from code 0, each bit kept if the comparator
 still reads 0 with IIN at its ideal threshold (k + 0.5) LSB; all 15 slices decide in one DC sweep
-of IIN from 2 to 58 uA in 0.08 uA steps, read at the 15 ideal thresholds, three sweeps in all.
+of IIN from 2 to 58 uA in 0.2 uA steps (0.08 uA over the first and last 0.4 uA, as every sweep
+starts; tfbench.Core.sweep), read at the 15 ideal thresholds, which are sweep points; three
+sweeps in all.
 Because T_k(c) falls as c rises, this is the trim bench's rule (the largest code with
 T_k(c) >= (k + 0.5) LSB, else 0). Then, with those codes and no recalibration, the thresholds at
 27 C, -10 C and 100 C by windowed DC sweeps of IIN from -6 to 66 uA (tfmeas.sweep; each threshold
@@ -30,6 +32,8 @@ from tfmeas import linearity  # noqa: E402
 
 LSB = tfbench.LSB_UA
 N = tfbench.SLICES
+SEARCH_UA = 0.2     # step of the search sweeps: the ideal thresholds, 4 uA apart, are points of a
+                    # sweep from 2 uA that starts with END_UA = 0.4 uA at 0.08 uA (5 and 18 steps)
 
 
 def search_codes(core, temp):
@@ -39,7 +43,7 @@ def search_codes(core, temp):
     vth = core.e["vdd"] / 2
     for bit in (4, 2, 1):
         core.set_codes([c | bit for c in codes])
-        iin, v = core.sweep([(lo, hi)], temp, lo=lo, hi=hi)
+        iin, v = core.sweep([], temp, lo=lo, hi=hi, coarse=SEARCH_UA)
         low = []
         for k in range(N):
             at = np.nonzero(np.isclose(iin, (k + 0.5) * LSB, atol=1e-3))[0]

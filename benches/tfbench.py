@@ -93,14 +93,23 @@ def v_vectors():
 
 
 FINE_UA = 0.08      # step inside a threshold window: interpolation within 0.04 uA = 0.01 LSB
-COARSE_UA = 1.0     # step between windows: 2 uA steps made ngspice fall back to gmin stepping
-                    # (about 900 Newton iterations, 5 s, against 8 a point) at several points
-MEDIUM_UA = 0.2     # step over a 1 uA taper on both sides of each window (tfmeas.sweep: where the
-LEAD_UA = 1.0       # step jumped from coarse to fine or back, ngspice often fell back to gmin
-                    # stepping)
+COARSE_UA = 0.24    # step between windows, 3 x FINE_UA, with no taper. Measured on the collapsed
+MEDIUM_UA = 0.24    # tf_core (tt, scratch runs of the trim bench's first three sweeps,
+LEAD_UA = 0.0       # doc/notes/ci-sweep-cost.md): a point costs about 12 ms and each fall-back
+                    # to gmin stepping about 3 s; 1 uA steps with 0.2 uA tapers fell back at the
+                    # sweep's second and third points and at several bends (27 to 31 s a windowed
+                    # sweep), 0.24 uA steps only at a sweep's first point (8 to 14 s)
+END_UA = 0.4        # a fine window at both ends of every sweep: a sweep that began with coarse
+                    # steps fell back to gmin stepping at its second and third points as well
 SWEEP_FROM_UA = -6.0
 SWEEP_TO_UA = 66.0
-WINDOWS = 16        # window sources in the fixture (one a slice, one spare)
+WINDOWS = 18        # window sources in the fixture (one a slice, the two ends, one spare)
+
+
+def code4_thresholds():
+    """Nominal thresholds at trim code 4 (uA): (k + 0.5) LSB less the 0.5 uA that code 4 sources
+    (architecture.md); where a bench's first sweep puts its windows."""
+    return [(k + 0.5) * LSB_UA - 0.5 for k in range(SLICES)]
 
 
 def sweep_source():
@@ -122,10 +131,19 @@ def sweep_source():
     return lines
 
 
-def fixture(e, codes, flop_load, temp=None, netlist=None):
+def fixture(e, codes, flop_load, temp=None, netlist=None, ramp=False):
     """The deck text around tf_core: header, cells, supplies, IREF, IIN (the sweep source and an
     independent pwl source, in parallel; a bench sets the pwl by `alter`), trim pins, loads.
-    netlist: a modified copy of $SIGNOFF_NETLIST to include in its place (stability probe)."""
+    netlist: a modified copy of $SIGNOFF_NETLIST to include in its place (stability probe).
+    ramp: the start-up bench's form: the supply Vsup and IREF's source are pwl sources (a bench
+    sets their ramps by `alter`; as written, 0 -> {vdd} and 0 -> 8 uA in 1 us), IIN is Ipwl's
+    dc value alone (no sweep source), the trim pins sit through their 100 Ohm on Vsup or on the
+    bench's ground, so that they rise with the supply as the logic's would (codes fixed), and
+    the bench's ground is node g0, held at ground by the 0 V source Vgnd: every element of the
+    bench returns to g0, and nothing of tf_core names node 0, so `alter vgnd dc=-{vdd}` moves
+    the whole circuit down by VDD without changing it (VDDA then sits at node 0: an .ic of 0 V
+    on a node is then VDDA instead of VSSA)."""
+    g = "g0" if ramp else "0"
     lines = [f"* tatflash command-bench deck, corner {e['SIGNOFF_CORNER']}",
              f".include {e['SIGNOFF_HEADER']}",
              "* KLU: the sparse default spends most of these runs factoring",
@@ -134,21 +152,33 @@ def fixture(e, codes, flop_load, temp=None, netlist=None):
         lines.append(f".temp {temp:g}")
     lines += [f".include {netlist or e['SIGNOFF_NETLIST']}",
               f".include {ROOT}/cells/tf_slices.spice",
-              f".include {ROOT}/cells/tf_core.spice",
-              "Vsup vsup 0 {vdd}",
-              "Rpa vsup pa 1", "Lpa pa VDDA 1n", "Rga 0 ga 1", "Lga ga VSSA 1n",
-              "Iref 0 IREF 8u", "Rref IREF 0 10meg", "Cref IREF 0 0.5p"]
-    lines += sweep_source()
-    lines += ["Ipwl 0 IIN dc 0 pwl(0 0 1u 0)", "Rin IIN 0 10meg", "Cin IIN 0 200f"]
-    for i, v in enumerate(pin_levels(codes, e["vdd"])):
-        lines.append(f"VT{i} ts{i} 0 dc {v:g}")
-        lines.append(f"RT{i} ts{i} T{i} 100")
+              f".include {ROOT}/cells/tf_core.spice"]
+    if ramp:
+        lines += ["Vgnd g0 0 dc 0", "Vsup vsup g0 dc 0 pwl(0 0 1u {vdd})"]
+    else:
+        lines += ["Vsup vsup 0 {vdd}"]
+    lines += ["Rpa vsup pa 1", "Lpa pa VDDA 1n", f"Rga {g} ga 1", "Lga ga VSSA 1n"]
+    if ramp:
+        lines += ["Iref g0 IREF dc 0 pwl(0 0 1u 8u)"]
+    else:
+        lines += ["Iref 0 IREF 8u"]
+    lines += [f"Rref IREF {g} 10meg", f"Cref IREF {g} 0.5p"]
+    if ramp:
+        lines += ["Ipwl g0 IIN dc 0", "Rin IIN g0 10meg", "Cin IIN g0 200f"]
+        for i, v in enumerate(pin_levels(codes, e["vdd"])):
+            lines.append(f"RT{i} {'vsup' if v > 0 else 'g0'} T{i} 100")
+    else:
+        lines += sweep_source()
+        lines += ["Ipwl 0 IIN dc 0 pwl(0 0 1u 0)", "Rin IIN 0 10meg", "Cin IIN 0 200f"]
+        for i, v in enumerate(pin_levels(codes, e["vdd"])):
+            lines.append(f"VT{i} ts{i} 0 dc {v:g}")
+            lines.append(f"RT{i} ts{i} T{i} 100")
     lines.append("Xcore VDDA VSSA IIN IREF " + " ".join(t_pins()) + " " + " ".join(v_pins())
                  + " tf_core")
     for k in range(SLICES):
-        lines.append(f"Cw{k} V{k} 0 10f")
+        lines.append(f"Cw{k} V{k} {g} 10f")
         if flop_load:
-            lines.append(f"Xff{k} 0 V{k} vsup 0 0 vsup vsup Q{k} sky130_fd_sc_hd__dfrtp_1")
+            lines.append(f"Xff{k} {g} V{k} vsup {g} {g} vsup vsup Q{k} sky130_fd_sc_hd__dfrtp_1")
     if flop_load:
         lines.append(kit_cell("sky130_fd_sc_hd__dfrtp_1"))
     return lines
@@ -300,22 +330,22 @@ class Core:
             self.cmd(alters)
         self.levels = new
 
-    def sweep(self, windows, temp=None, lo=SWEEP_FROM_UA, hi=SWEEP_TO_UA, lead=LEAD_UA):
-        """One DC sweep of IIN between lo and hi uA (-6 and 66), fine inside the windows, tapered
-        on both sides; returns (iin in uA, ascending, and V[0..14] as a points x 15 array).
-        temp: the sweep's temperature (C), else the deck's. Each sweep runs from the end where the
-        last one stopped (up, then down, ...), meant to start ngspice's prediction of a sweep's
-        second point from a nearby state; the runs measured still fell back to gmin stepping at
-        one to three of a sweep's first points, so it was never shown to save time, and it stays
-        only because the whole sign-off run was made with it. Fails if the source's current is
-        not the plan's."""
+    def sweep(self, windows, temp=None, lo=SWEEP_FROM_UA, hi=SWEEP_TO_UA, lead=LEAD_UA,
+              coarse=COARSE_UA):
+        """One DC sweep of IIN between lo and hi uA (-6 and 66), fine inside the windows and in
+        END_UA at both ends, `coarse` uA a step elsewhere; returns (iin in uA, ascending, and
+        V[0..14] as a points x 15 array). temp: the sweep's temperature (C), else the deck's.
+        Each sweep runs from the end where the last one stopped (up, then down, ...). Fails if
+        the source's current is not the plan's."""
         from tfmeas import io, sweep
-        edges, plan = sweep.plan(windows, lo, hi, COARSE_UA, FINE_UA, MEDIUM_UA, lead)
+        ends = [(lo, lo + END_UA), (hi - END_UA, hi)]
+        edges, plan = sweep.plan(list(windows) + ends, lo, hi, coarse, FINE_UA, coarse, lead)
         if len(edges) > WINDOWS:
             raise BenchError(f"{len(edges)} sweep windows, the fixture has {WINDOWS}")
         self.n += 1
         out = f"sweep_{self.n}.txt"
-        cmds = [f"alter vplo dc={lo:.9g}", "alter ven dc=1", "alter ipwl dc=0"]
+        cmds = [f"alter vplo dc={lo:.9g}", f"alter vpc dc={coarse:.9g}",
+                f"alter vpm dc={coarse:.9g}", "alter ven dc=1", "alter ipwl dc=0"]
         for j in range(WINDOWS):
             sl, sa, sb, so = edges[j] if j < len(edges) else (0.0, 0.0, 0.0, 0.0)
             cmds += [f"alter vwl{j} dc={sl:.12g}", f"alter vwa{j} dc={sa:.12g}",
