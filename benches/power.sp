@@ -6,7 +6,7 @@
 *               800 ns, from a transient (never an operating point), IIN = 30 uA, in mW
 *   analog_mw   the VDDA share of it; logic_mw the VDDD share
 * Conditions: the fixture of benches/tatflash_fixture.inc (supplies through 1 Ohm and 1 nH, IREF,
-* CLK 40 MHz, reset in the first 40 ns, trim code 4); IIN steps from 0 to 30 uA at 51 ns with a
+* CLK 40 MHz, reset in the first 20 ns, trim code 4); IIN steps from 0 to 30 uA at 51 ns with a
 * 1 ns edge, from an ideal source with 200 fF || 10 MOhm.
 
 .include tatflash_fixture.inc
@@ -16,8 +16,9 @@ Iin 0 IIN pwl(0 0 51n 0 52n 30u)
 .control
 set num_threads=1
 save v(VDDA) v(VDDD) i(Lpa) i(Lpd)
-* time step at most 0.25 ns (the default cap is the 0.1 ns print step)
-tran 0.1n 800n 0 0.25n
+* time step at most 0.5 ns (the default cap is the 0.1 ns print step): at tt, total_mw 2.4392
+* with a 0.25 ns cap (308 s of CPU) and 2.4394 with 0.5 ns (274 s)
+tran 0.1n 800n 0 0.5n
 let pa = v(VDDA) * i(Lpa)
 let pd = v(VDDD) * i(Lpd)
 meas tran pa_avg avg pa from=300n to=800n

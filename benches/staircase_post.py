@@ -3,7 +3,7 @@
 
 The deck writes codes.txt (ngspice wrdata: time and voltage of CODE3, CODE2, CODE1, CODE0) into
 its run folder, $SIGNOFF_DIR. Level i (i = 0..31: 0, 4, ..., 60 uA, then 60, ..., 0 uA) is
-captured at clock edge 8+i and read at 275 + 25 i ns, half a clock after edge 10+i. Each bit is
+captured at clock edge 1+i and read at 100 + 25 i ns, half a clock after edge 3+i. Each bit is
 taken as 1 above VDD/2; a bit near VDD/2 at a read time is an error, not a guess.
 
 Prints: codes_ok = number of conversions whose CODE equals the level index (0..15).
@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from tfmeas import MeasureError, io, staircase  # noqa: E402
 
 LEVELS = list(range(16)) + list(range(15, -1, -1))
-READ_NS = [275.0 + 25.0 * i for i in range(len(LEVELS))]
+READ_NS = [100.0 + 25.0 * i for i in range(len(LEVELS))]
 
 
 def main():

@@ -3,7 +3,7 @@
 * the column current IIN, which each deck drives itself (with 200 fF || 10 MOhm on IIN).
 * Supplies: ideal {vdd} and 0, then 1 Ohm and 1 nH into each of VDDA, VSSA, VDDD, VSSD.
 * IREF 8 uA || 10 MOhm || 0.5 pF. CLK 40 MHz, 200 ps edges, 100 Ohm; first rising edge at 12.5 ns.
-* RST_N low for the first 40 ns, through 100 Ohm. Trim pins: code 4 (100) on every slice through
+* RST_N low for the first 20 ns, through 100 Ohm. Trim pins: code 4 (100) on every slice through
 * 100 Ohm. CODE outputs loaded with 10 fF.
 
 .include ../cells/tf_slices.spice
@@ -30,7 +30,7 @@ Cref IREF 0 0.5p
 * clock and reset through 100 Ohm, 200 ps edges
 Vclk clks 0 pulse(0 {vdd} 12.5n 0.2n 0.2n 12.3n 25n)
 Rclk clks CLK 100
-Vrst rsts 0 pwl(0 0 40n 0 40.2n {vdd})
+Vrst rsts 0 pwl(0 0 20n 0 20.2n {vdd})
 Rrst rsts RST_N 100
 
 * trim pins: code 4 (100) on every slice, each pin through 100 Ohm
