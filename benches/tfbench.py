@@ -383,7 +383,7 @@ class Core:
 
         predicted: expected thresholds (uA); the first sweep then has a window of +-window uA
         about each. Without, the first sweep is fine from end to end (901 points): at ss_cold,
-        -10 C, a sweep at COARSE_UA steps through the thresholds made ngspice fall back to gmin
+        -10 C, a sweep at 1 uA steps through the thresholds made ngspice fall back to gmin
         and source stepping and a transient operating point at nearly every crossing (197 s for
         73 points, against 33 s for 901 fine ones). A crossing bracketed wider than FINE_UA
         gets a window about its bracket in the next sweep; fails after `tries` sweeps or if any

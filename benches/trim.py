@@ -6,7 +6,7 @@ one sweep a code finds all 15 (every slice at that code), each threshold bracket
 points 0.08 uA apart and linearly interpolated between them (within 0.04 uA = 0.01 LSB); the
 bench fails unless all 120 are found. Code 0 is swept at 0.08 uA steps from end to end; the
 other sweeps are windowed (tfmeas.sweep): 0.08 uA steps in a window about each expected
-threshold, 0.2 uA steps over 1 uA on either side, 1 uA steps between. Code 7's windows are
+threshold and over the sweep's first and last 0.4 uA, 0.24 uA steps between. Code 7's windows are
 +-0.6 uA about T_k(0) - 7 uA, codes 1..6's +-0.3 uA about the straight line from T_k(0) to
 T_k(7), the final sweep's +-0.25 uA about T_k at the chosen code; a crossing that falls outside
 its window gets a new window and another sweep. The code chosen per slice is the calibration

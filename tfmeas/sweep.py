@@ -7,7 +7,8 @@ expected; the bench puts one around each slice's threshold, so a crossing found 
 is bracketed by two points `fine` apart, and linear interpolation between them is within fine/2
 of the crossing.
 
-Why the tapers: ngspice predicts each point of a DC sweep by repeating the last step, and where
+Why the tapers (the benches now sweep with no taper, lead = 0: 0.24 uA between 0.08 uA windows,
+doc/notes/ci-sweep-cost.md): ngspice predicts each point of a DC sweep by repeating the last step, and where
 the step size jumps (a coarse step before a window, or a coarse step after fine ones) Newton often
 failed from that prediction and fell back to gmin stepping, about 100 times the cost of a point.
 A step that changes by 2.5 to 5 times did not.

@@ -1,56 +1,68 @@
-# CI budget: every run and its measured time
+# CI budget: every run of the whole sign-off and its measured cost
 
-Target 30 minutes on 8 cores, hard limit 120. Times below are wall-clock times measured on this
-machine (8 cores) with `signoff sim` on 2026-12-24, while 3 to 9 other ngspice runs shared the
-cores (as in the whole sign-off, which runs one run a core). Renewed whenever a bench changes.
-What made the benches this cheap, and what they cost before, is in doc/notes/ci-time-out.md.
+The project holds the whole `.ci/run` (every configuration, every run completing, the planted
+fault's rerun included) to 200 CPU-minutes of user time (architecture.md, "CI"; design review
+R20), which also fits CI's 120-minute limit on a 2-core machine. Renewed whenever a bench changes.
 
-## Cost drivers measured here (tf_core at tt, scratch decks)
-
-- Parsing: ngspice spends about 100 s expanding and parsing tf_core with the kit's models in the
-  plain mode that DC sweeps need. Each command bench parses its deck once and drives one ngspice
-  process through all its analyses (benches/tfbench.py, Session).
-- A DC analysis starts with a fresh operating point (about 900 Newton iterations, 5 s); a sweep
-  point costs about 8 iterations (about 60 ms). Where the sweep's step size jumps, or at the first
-  points after a change of trim code, ngspice often falls back to gmin stepping (about 5 s each,
-  several a sweep). A fine sweep from -6 to 66 uA (901 points) takes 33 to 55 s; a windowed one
-  (about 300 points) 15 to 55 s.
-- Transients: time step capped at 0.25 ns (about 4.4 time points a ns for tf_core in the delay
-  deck).
+How the times below were measured: user CPU time of `signoff sim signoff/tatflash.toml BENCH
+--corner C` (with `--at temp=T` where the row has temperatures, and `--samples 0`, nominal devices,
+where it has mismatch samples), read from `/usr/bin/time -v`, which counts ngspice and the bench
+scripts under it; peak memory is its maximum resident set. Cells of commit 9c22436 (units
+collapsed into one kit instance each), benches of this commit, 2026-12-24, on this machine
+(8 cores) while 1 to 10 ngspice runs of other work shared it (load average 1.5 to 6; the same
+bench at tt measured 347 s at load ~5 and, after a change worth about 10 s, 199 s at load ~1.5,
+so each figure carries that much noise). A mismatch sample costs about what the nominal run
+costs (the same sweeps and transients); that was not measured here. The whole `.ci/run` was not
+run for this document: the totals below are projections from these single runs.
 
 ## Runs
 
-| run | count in `signoff run` | measured time a run | note |
-|---|---|---|---|
-| install, make logic, make tables, make test, pending list | 1 | 7 s | clean clone, 2026-12-24 |
-| staircase (staircase_typ and staircase share it) | 3 corners | 10 min 13 s at tt, 12 min 6 s at ss_cold | tran 1060 ns, 0.25 ns cap |
-| fault no_pedestal (reruns staircase_typ) | 1 (tt) | 12 min 26 s (746 s, in the whole run) | caught |
-| power | 1 (tt) | 6 min 47 s | tran 800 ns |
-| delay | 9 (3 corners x 3 temperatures) | 9 min 50 s at tt, 27 C; 11 min 25 s at ss_cold, -10 C | one fine sweep, then 2.58 us of transient |
-| trim | 30 (3 corners x 10 samples) | 8 min 40 s at tt, 8 min 31 s at ss_cold (nominal devices) | 9 sweeps, 3 363 points |
-| tempco | 15 (3 corners x 5 samples) | 6 min 48 s at tt, 4 min 48 s at ss_cold (nominal devices) | 3 search sweeps, 3 threshold sweeps |
-| stability | 3 | 4 min 28 s at tt, 9 min 2 s at ss_cold | one fine sweep, 8 AC runs |
+| bench (rows) | runs in the whole sign-off | measured at tt | measured at its slowest corner | peak memory | projected (runs x larger time) |
+|---|---|---|---|---|---|
+| trim (dnl_trimmed, inl_trimmed, trim_span, dnl_untrimmed) | 30 (3 corners x 10 samples) | 174 s | 175 s (ss_cold) | 0.93 GB | 87.5 min |
+| startup (startup, startup_bias) | 18 (3 corners x 3 samples x 2 temperatures) | 137 s (27 C, X phases at a 1 ns cap; now 2 ns) | 103 s (ss_cold, -10 C); 80 s (ff_hot, 100 C) | 1.24 GB | 41.1 min |
+| tempco (inl_cold_no_recal, inl_hot_no_recal) | 15 (3 corners x 5 samples) | 112 s | 64 s (ss_cold) | 0.93 GB | 28.0 min |
+| delay (decision_delay, decision_delay_7ns, delay_charge, threshold_code4) | 9 (3 corners x 3 temperatures) | 199 s (27 C) | 237 s (ss_cold, -10 C) | 1.25 GB | 35.6 min |
+| staircase (staircase_typ, staircase) | 3 (3 corners) | 341 s | 259 s (ss_cold): tt is the slowest measured | 1.41 GB | 17.1 min |
+| fault no_pedestal (reruns staircase_typ) | 1 (tt) | as the staircase at tt (not run here) | | 1.41 GB | 5.7 min |
+| stability (comparator_stability) | 3 (3 corners) | 156 s (before its windowed sweep) | 80 s (ss_cold) | 1.25 GB | 7.8 min |
+| power (power) | 1 (tt) | 274 s | (tt only) | 1.41 GB | 4.6 min |
+| install, make logic, make tables, make test, pending list | 1 | 7 s in the whole run of commit 0e3b192 (not measured here) | | | 0.1 min |
 
-## The whole run
+Rows without a bench yet (model_agreement, sndr, logic_*, flow.*) run nothing today; the model's
+15 runs (architecture.md) come with milestone 3 and are not in this budget.
 
-`.ci/run` on a clean clone (commit 0e3b192, 2026-12-24, 8 cores; one scratch ngspice run shared
-the machine for about 8 minutes): install, build and tests 7 s; the rows (`spec`, 61 runs) 5 201 s (87 minutes); then the planted fault's
-rerun of the staircase at tt, 746 s (caught: staircase_typ failed with the pedestal left out).
-In all 99 minutes 14 s (649 minutes of CPU): over the 30-minute target, and 21 minutes inside
-the 120-minute limit. Its verdict was SIGNOFF FAIL: one failed run (delay at ff_hot, -10 C)
-left the row threshold_code4 without a figure and with no pending row; the row was added to
-signoff/pending after the run, and the whole run was not repeated with it. Under eight runs at
-once each run took about twice its time alone: a delay run about 20 minutes, a trim run about 11. Ten runs failed early (tf_cmp's second DC state,
-doc/notes/tf_cmp-hang-cold-mismatch.md); once they finish, the run will take longer.
+Projected total: about 228 CPU-minutes against 200, over by about 28 (14 %). The trim runs are
+38 % of it. Memory: at most 1.41 GB a run, so eight runs side by side take about 11 GB.
 
-The commits after 0e3b192 changed pending rows, documents, docstrings and the Python around the
-decks (an unused argument, one helper for the saved vectors, the sequencer's search step moved
-into tfmeas with tests); the decks the command benches write were compared before and after
-(fixture text at two code sets, with and without the flip-flop loads) and are the same, so the
-run above stands for their simulations; it was not repeated.
+## What changed in the benches (R20)
 
-An earlier whole run (commit d171236) ran out of memory: see doc/notes/ci-out-of-memory.md.
+- Threshold sweeps (all command benches, doc/notes/ci-sweep-cost.md): 0.24 uA steps between the
+  0.08 uA windows and no tapers, in place of 1 uA steps with 0.2 uA tapers, which made ngspice fall
+  back to gmin stepping inside the sweeps; the first sweep of the delay and stability benches is
+  windowed about the nominal code-4 thresholds; the tempco search sweeps step 0.2 uA instead of
+  0.08 uA. Every threshold is still bracketed by points 0.08 uA apart, every sweep still covers
+  -6 to 66 uA (2 to 58 uA for the search), and a slice that crosses twice fails (R19). Three
+  sweeps of the trim bench at tt (scratch driver, loaded machine): 72 s before, 34 s after.
+- Staircase: the 32 conversions begin at the first clock edge after a 20 ns reset (was edge 8 after
+  40 ns): 876 ns instead of 1060 ns; time-step cap 0.5 ns instead of 0.25 ns (at tt: 426 s with
+  0.25 ns, 341 s with 0.5 ns, codes_ok = 32 both).
+- Power: time-step cap 0.5 ns (at tt: 308 s and total_mw = 2.4392 with 0.25 ns, 274 s and
+  2.4394 with 0.5 ns). The transient stays 800 ns: 300 ns, then the 20 cycles that the figure
+  averages.
+- Start-up (new): one deck and one parse for all six phases (the X-at-VDDA phases move the whole
+  circuit down by VDD instead of loading a second deck; at tt 177 s with two decks and caps of
+  ramp/1000 and 0.5 ns, 137 s with one deck and caps of ramp/500 and 1 ns; the X phases now
+  use 2 ns, not timed at tt).
+- Each command bench still parses its deck once and saves only the vectors it reads.
 
-Open: the trim runs (30 of about 11 minutes under load) are nearly half of the time; next to cut are
-their per-sweep costs (fresh operating point and gmin fall-backs, about 20 s a sweep) and the
-2 minutes of parsing a run.
+## Open
+
+- 28 CPU-minutes over. Measured but not taken: a 0.5 ns cap in the delay transient (tt: 283 s
+  against 347 s at the same load, but per-slice delays moved by up to 0.19 ns and t0 by up to
+  0.23 ns, too much for a figure with a 10 ns limit and a 7 ns stretch). Next levers, not tried:
+  the two or three fall-backs to gmin stepping at the start of every DC sweep (about 3 s each,
+  about half of a trim run: 22 in the 9 sweeps of the trim run at tt); the parse of tf_core with
+  the kit's models, 15 to 28 s of every command-bench run (76 runs: 20 to 35 CPU-minutes).
+- These are single runs on a shared machine: the whole `.ci/run`, eight runs at a time, may cost
+  more user time per run than measured here (memory bandwidth), and is to be timed by the lead.

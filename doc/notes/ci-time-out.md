@@ -40,3 +40,6 @@ Fix (benches/tfbench.py, tfmeas/sweep.py):
 - every transient caps its step at 0.25 ns (`tran TSTEP TSTOP 0 0.25n`).
 
 Measured run times after the fix are in doc/ci-budget.md.
+
+Later (collapsed cells): the 1 uA steps and tapers above gave way to 0.24 uA steps between the
+windows, with no tapers (doc/notes/ci-sweep-cost.md).
