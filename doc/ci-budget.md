@@ -19,8 +19,8 @@ run for this document: the totals below are projections from these single runs.
 
 | bench (rows) | runs in the whole sign-off | measured at tt | measured at its slowest corner | peak memory | projected (runs x larger time) |
 |---|---|---|---|---|---|
-| trim (dnl_trimmed, inl_trimmed, trim_span, dnl_untrimmed) | 30 (3 corners x 10 samples) | 174 s | 175 s (ss_cold) | 0.93 GB | 87.5 min |
-| startup (startup, startup_bias) | 18 (3 corners x 3 samples x 2 temperatures) | 137 s (27 C, X phases at a 1 ns cap; now 2 ns) | 103 s (ss_cold, -10 C); 80 s (ff_hot, 100 C) | 1.24 GB | 41.1 min |
+| trim (dnl_trimmed, inl_trimmed, trim_span, dnl_untrimmed) | 30 (3 corners x 10 samples) | 174 s at load ~5; 111 s at load ~2 | 175 s (ss_cold, load ~3) | 0.93 GB | 87.5 min (55.5 at 111 s) |
+| startup (startup, startup_bias) | 18 (3 corners x 3 samples x 2 temperatures) | 98 s (-10 C, load ~2); 137 s (27 C, load ~5, X phases at a 1 ns cap, now 2 ns) | 103 s (ss_cold, -10 C); 80 s (ff_hot, 100 C) | 1.25 GB | 41.1 min at 137 s (30.9 at 103 s) |
 | tempco (inl_cold_no_recal, inl_hot_no_recal) | 15 (3 corners x 5 samples) | 112 s | 64 s (ss_cold) | 0.93 GB | 28.0 min |
 | delay (decision_delay, decision_delay_7ns, delay_charge, threshold_code4) | 9 (3 corners x 3 temperatures) | 199 s (27 C) | 237 s (ss_cold, -10 C) | 1.25 GB | 35.6 min |
 | staircase (staircase_typ, staircase) | 3 (3 corners) | 341 s | 259 s (ss_cold): tt is the slowest measured | 1.41 GB | 17.1 min |
@@ -32,8 +32,12 @@ run for this document: the totals below are projections from these single runs.
 Rows without a bench yet (model_agreement, sndr, logic_*, flow.*) run nothing today; the model's
 15 runs (architecture.md) come with milestone 3 and are not in this budget.
 
-Projected total: about 228 CPU-minutes against 200, over by about 28 (14 %). The trim runs are
-38 % of it. Memory: at most 1.41 GB a run, so eight runs side by side take about 11 GB.
+Projected total: about 228 CPU-minutes against 200 from the larger time of each bench, most of
+them measured at load 3 to 6, over by about 28 (14 %); about 186 CPU-minutes from the times
+measured at load ~2 where there is one (trim 111 s, startup 103 s), under by about 14. The whole
+run puts eight runs on the eight cores at once, nearer the first figure than the second; so the
+budget is not shown to be met. The trim runs are 30 to 38 % of it. Memory: at most 1.41 GB a
+run, so eight runs side by side take about 11 GB.
 
 ## What changed in the benches (R20)
 
