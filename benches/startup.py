@@ -35,14 +35,14 @@ Figures printed:
   bias_err_pct    largest |I / I_design - 1| x 100 of the bias currents below at the end of both
                   power-up phases
   i_NAME_P_ua     each bias current at the end of power-up phase P, uA
-Bias currents (drain currents of the devices, design values from the headers of tf_bias and
-tf_split):
-  vbp     tf_bias XPB, the VBP diode's 8 units              8 uA
-  vbnfeed tf_bias XPF, the 128 PMOS units that feed the VBN diode  128 uA
-  vcn     tf_bias XVCN, the VCN diode                      1 uA
-  vcp     tf_bias XVCP, the VCP diodes (4 units)            4 uA
-  vbc     tf_bias XVBC0, the VBC diode                      4 uA
-  ped     tf_split XPP, the pedestal's 8 units               8 uA
+Bias currents (drain currents of the devices; design values from what each device is built to
+carry, as the headers of tf_bias and tf_split give it; every PMOS unit on VBP carries IREF/7 = 8/7 uA):
+  vbp     tf_bias XPB, the VBP diode's 7 units (IREF)                   8 uA
+  vbnfeed tf_bias XPF, the 112 PMOS units that feed the VBN diode        128 uA
+  vcn     tf_bias XVCN, the VCN diode, fed by one unit (XPN0)            8/7 uA
+  vcp     tf_bias XVCP, the VCP diodes (4 units at 1 uA)                 4 uA
+  vbc     tf_bias XVBC0, the two VBC diodes (one instance, m = 2), fed by 7 units  8 uA
+  ped     tf_split XPP, the pedestal's 7 units                          8 uA
 """
 import os
 import sys
@@ -62,12 +62,13 @@ RAMP_SLOW_US = 100.0
 IREF_UA = 8.0
 IIN_TOP_UA = 60.0
 # (name, device path in the deck, kit device inside it, design current in uA)
-BIAS = [("vbp", "xcore.xbias.xpb", "pfet", 8.0),
-        ("vbnfeed", "xcore.xbias.xpf", "pfet", 128.0),
-        ("vcn", "xcore.xbias.xvcn", "nfet", 1.0),
+IU_UA = IREF_UA / 7     # one PMOS unit on VBP (tf_bias: the VBP diode is 7 units)
+BIAS = [("vbp", "xcore.xbias.xpb", "pfet", 7 * IU_UA),
+        ("vbnfeed", "xcore.xbias.xpf", "pfet", 112 * IU_UA),
+        ("vcn", "xcore.xbias.xvcn", "nfet", IU_UA),
         ("vcp", "xcore.xbias.xvcp", "pfet", 4.0),
-        ("vbc", "xcore.xbias.xvbc0", "nfet", 4.0),
-        ("ped", "xcore.xsplit.xpp", "pfet", 8.0)]
+        ("vbc", "xcore.xbias.xvbc0", "nfet", 7 * IU_UA),
+        ("ped", "xcore.xsplit.xpp", "pfet", 7 * IU_UA)]
 
 
 def id_vector(path, kind):

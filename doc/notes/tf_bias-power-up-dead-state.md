@@ -20,3 +20,30 @@ Fix kept: the four sinks stay on VBN (a stiff node) and one small sink XNPS (nfe
 on VBI pulls VCP down far enough at power-up to open the PMOS cascodes. Same deck, at 19 us:
 tt: pin 0.302 V, VBN 0.753 V, VBP 0.606 V, supply 150 uA; ss_cold: 0.247 / 0.793 / 0.363 V,
 147 uA; ff_hot: 0.388 / 0.695 / 0.896 V, 152 uA, equal to the DC operating points (dc.py).
+
+## 1 us ramp: the start-up path is not done yet (open)
+
+Seen on the start-up bench (doc/notes/bench-startup-first-runs.md): every bias current below
+0.001 uA 200 ns after a 1 us ramp at every corner; after a 100 us ramp ss_cold, -10 C still dead.
+Cause: VCP's MIM to VDDA (XCVCP) and the cascode gates carry VCP up with the supply; XNPS (0.15 uA)
+pulls it down at ~45 mV/us.
+
+Tried (scratch only, not in the cell: tf_bias alone, the bench's supply through 1 Ohm + 1 nH and
+IREF 0 -> 8 uA with 10 MOhm || 0.5 pF, 1 us ramp, tf_core's loads lumped as linear capacitors:
+VBP 3 pF, VCP 2.5 pF, VBN 6 pF, VCN 1.6 pF to their rails; nominal devices): a start-up node su,
+pulled up by a weak PMOS and down by a stack of two nfets on VBN and VCN, that while high pulls VCP
+down, draws from the VBP diode's node, and lifts VCN and VBI by nfet followers; XNPS removed; the
+VCP sinks as stacks of two VBN units; VCN's diode and feed at 7 units. What it showed:
+- VBN alone is no sensor: with VCN still at VSSA, the VBN diode's cascodes are off and XPF pulls
+  VBN to 1.75 V with no current (tt, 27 C, 1.2 us): VCN must be sensed too.
+- Four nodes are slow, not one: VBI (~9 pF of input gates, charged by the regulator's 1..2 uA),
+  VBP (~3 pF, 8 uA), VCN (~3 pF; one 8/7 uA diode of ~6 uS: ~0.5 us time constant) and VCP
+  (~4 pF; 4 uA diodes of ~16 uS: ~0.27 us). A pull that overshoots VCP or VCN leaves them to
+  settle with these time constants, and the bench reads XVCN's and XVCP's currents.
+- With all of it, tt, 27 C: su falls at ~1.3 us, XPB 7.17 uA at 1.5 us, 8.31 at 2 us, 7.97 at
+  3 us; XVCN and XVCP still off by 20 to 25 % at 2 us: not within 200 ns of the ramp's end.
+  su rose only from ~0.9 us on (a pull-up of 2 x W/L 0.42/20 is too weak); at ss, -10 C the
+  W = 0.42, L = 20 pfet stopped the run (BSIM4 parameter check), so ss_cold was not seen.
+Open: a faster su (a stronger pull-up with a bounded static current), pre-charge of VBI, VCN and
+VCP to about their levels rather than to the rails, and more current (gm) in the VCN and VCP
+diodes or less decoupling on them; then the bench at every corner and the delay bench.
