@@ -1,0 +1,91 @@
+# Crossings: each block's shortest bench once at five corners outside CI
+
+Run 2026-12-24 on branch wt-cmp at main's commit 50c2d88 (`git log -1 --format=%h`), from
+crossings/tatflash-crossings.toml, which adds these corners to signoff/tatflash.toml. Every run:
+schematic, trim code 4, nominal devices except the start-up rows (below); one `signoff sim` at a
+time per lane, two lanes, `-j 2`, at most two ngspice runs at once. Outputs in build/cross/ (not
+committed). None of these corners gates a landing.
+
+| corner | process | VDD | temp | passives |
+|---|---|---|---|---|
+| ff_cold_lowv | ff | 1.62 V | -10 C | low |
+| ff_hot_lowv | ff | 1.62 V | 100 C | low |
+| ss_hot_highv | ss | 1.98 V | 100 C | high |
+| ff_rc_high | ff | 1.98 V | 100 C | high |
+| ss_rc_low | ss | 1.62 V | -10 C | low |
+
+Commands (C the corner, T its temperature):
+
+    signoff sim crossings/tatflash-crossings.toml stability --corner C -j 2 --out build/cross/stability_C
+    signoff sim crossings/tatflash-crossings.toml delay --corner C --at temp=T -j 2 --out build/cross/delay_C
+    signoff sim crossings/tatflash-crossings.toml staircase --corner C -j 2 --out build/cross/staircase_C
+    signoff sim crossings/tatflash-crossings.toml startup --corner C --at temp=T --samples 2 -j 2 --out build/cross/startup_C
+
+`--samples 1` was refused ("--samples 0, or 2 or more"), so the start-up bench ran the rows'
+first two fixed-seed mismatch samples (samples 1 and 2), not nominal devices.
+
+## Stability (row comparator_stability, pm_deg >= 45 deg; worst loop of the run)
+
+| corner | pm_deg | cmp0 | cmp14 | iref at IIN 0 / 60 uA | row |
+|---|---|---|---|---|---|
+| ff_cold_lowv | 54.81 | 72.38 | 74.76 | 54.81 / 54.82 | met |
+| ff_hot_lowv | 54.38 | 77.29 | 79.59 | 54.38 / 54.38 | met |
+| ss_hot_highv | 54.23 | 70.89 | 73.76 | 54.24 / 54.23 | met |
+| ff_rc_high | 56.05 | 77.15 | 79.73 | 56.06 / 56.05 | met |
+| ss_rc_low | 52.50 | 70.58 | 72.82 | 52.50 / 52.52 | met |
+
+The worst loop is tf_bias's regulated IREF input everywhere; the comparators keep 70 deg or more.
+
+## Delay (at the corner's own temperature)
+
+Limits: decision_delay t_dec_ns <= 10, decision_delay_7ns <= 7 (stretch), delay_charge
+q_max_uans <= 6, threshold_code4 th_dev_lsb <= 0.3.
+
+| corner, temp | t_dec_ns (step) | t_spread_ns | q_max_uans | th_dev_lsb | rows |
+|---|---|---|---|---|---|
+| ff_cold_lowv, -10 C | 6.03 (far_dn_0) | 0.371 | 1.91 | 0.035 | all met |
+| ff_hot_lowv, 100 C | 7.10 (far_dn_0) | 0.443 | 2.10 | 0.045 | met; stretch 7 ns missed |
+| ss_hot_highv, 100 C | 6.76 (far_dn_0) | 0.460 | 1.99 | 0.035 | all met |
+| ff_rc_high, 100 C | 6.62 (far_dn_0) | 0.441 | 1.92 | 0.055 | all met |
+| ss_rc_low, -10 C | 6.51 (far_dn_0) | 0.368 | 2.29 | 0.055 | all met |
+
+Every run found all 15 thresholds; no slice went into tf_cmp's second DC state in the DC sweep,
+including both -10 C corners. The worst step is the far step 60 uA -> T'_0 - 2 uA on slice 0
+(recovery from the top of the range); the worst near step is 4.92 ns (t_dn_0, ff_hot_lowv). The
+stretch row's miss at ff_hot_lowv (7.095 ns; far_up_14 7.05 ns) was not looked into.
+
+## Staircase (rows staircase_typ and staircase, codes_ok >= 32)
+
+| corner | codes_ok | vdda_min | row |
+|---|---|---|---|
+| ff_cold_lowv | 32 | 1.616 V | met |
+| ff_hot_lowv | 32 | 1.616 V | met |
+| ss_hot_highv | 32 | 1.976 V | met |
+| ff_rc_high | 32 | 1.974 V | met |
+| ss_rc_low | 32 | 1.616 V | met |
+
+## Start-up (rows startup, wrong_outputs <= 0, and startup_bias, bias_err_pct <= 5; samples 1 and 2)
+
+| corner, temp | wrong_outputs (s1, s2) | bias_err_pct (s1, s2) | rows |
+|---|---|---|---|
+| ff_cold_lowv, -10 C | 0, 0 | 100.2, 100.0 | startup met; startup_bias missed |
+| ff_hot_lowv, 100 C | 0, 0 | 100.0, 100.0 | startup met; startup_bias missed |
+| ss_hot_highv, 100 C | 0, 0 | 100.3, 100.0 | startup met; startup_bias missed |
+| ff_rc_high, 100 C | 0, 0 | 100.3, 100.0 | startup met; startup_bias missed |
+| ss_rc_low, -10 C | 4, 4 (all in pup_1us) | 100.0, 100.0 | both missed |
+
+tf_bias is dead at the end of the 1 us ramp's phase (every bias current 0) at all five corners,
+and at ss_rc_low also at the end of the 100 us ramp's phase (XPB 0.07 and 0.15 uA). At ss_rc_low
+four comparator outputs read 1 at IIN = 0 after the 1 us ramp, in both samples. No comparator
+stayed in the second DC state in the four X-at-a-rail phases at either -10 C corner. See
+doc/notes/crossings-tf_bias.md.
+
+## Open
+
+- startup_bias missed at all five corners, startup missed at ss_rc_low (tf_bias start-up; not
+  changed here, cells are not this work's files).
+- decision_delay_7ns (stretch) missed at ff_hot_lowv, 100 C: 7.095 ns; cause not looked into.
+- Cross-check, not a record: the same stability and delay runs at the earlier commit d32633d
+  (before main's bench changes, same cells): t_dec_ns within 0.04 ns and q_max_uans within
+  0.07 uA ns (ff_cold_lowv, ff_hot_lowv, ss_hot_highv); the worst phase margin the same to 0.01
+  deg, the comparator loops within 2.3 deg (ff_cold_lowv, ff_hot_lowv, ss_hot_highv, ff_rc_high).
