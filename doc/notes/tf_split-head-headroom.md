@@ -14,8 +14,8 @@ W/L = 6/0.5. After the fixes the worst branch error is -0.61 uA (ss_cold, X = 1.
 
 ## Cause 3 (review R17): output cascode and head copy squeezed under VGP at ss_cold, top of range
 
-Status: OPEN. A fix that meets the headroom line was found in scratch runs but slows slice 0's
-decision by 0.5..0.8 ns, so it is not in the cells.
+Status: fixed in the second round (section "Fix" at the end); the first round's candidate below
+slowed slice 0 and was withdrawn.
 
 Runs: scratch deck `split` (tf_bias + tf_split + the branches of slices 0 and 14 into X held at
 0.75 or 1.05 V by ideal sources, IIN with the bench's 10 MOhm, nominal devices, DC operating
@@ -62,3 +62,58 @@ slows the splitter, which R17 forbids, so it was withdrawn.
 
 Still to try: a boost that falls at high IIN (XNO's current, hence its Vdsat and gds, would fall at
 the top while the low thresholds keep their gm), or matching the two cascodes' drain voltages.
+
+## Fix (second round): a second diode-side cascode, so that both head cascodes see the same Vds
+
+Scratch DC grid first (deck `split`, nominal devices, ss_cold, X = 0.75 V): lowering VCH alone
+(5 -> 9 diodes) buys headroom (19 -> 106 mV over Vdsat at 66 uA) but the branch error grows
+(-0.89 -> -1.93 uA at 66 uA), with head cascodes of 16, 24 or 32 um and head units of 6 or 8 um
+alike: the error is the nd - no gap, not the cascode's saturation. So the gap was removed instead:
+XNDC2 (the same 2 x 16/0.5 unit, the same IIN + 8 uA) now sits between IIN and the diode cascode's
+drain nA, gate VCH2 (7 units of 8/7 uA into 4 diodes W/L = 1/20, ~1.18 V, MIM 15 x 15 um), so nA is
+~0.38 V at ss_cold (0.46 V ff_hot) at the top of the range, near VGP, and both cascodes need the
+same Vgs: nd - no is 1..5 mV over corners (9 mV before). VCH then comes from 7 diodes instead of 5.
+With an ideal VCH2 of 1.00 / 1.05 / 1.10 / 1.15 V the ss_cold error at 60 uA was +1.64 / +0.31 /
+-0.17 / -0.34 uA; VCH2 is referred to VSSA while VGP is referred to VDDA, so the diode count was
+chosen to centre ss_cold against ff_hot (3 diodes at 1.5 uA: -0.38 / +0.54 uA; 2 at 2.3 uA: -0.50
+/ +0.40 uA; 4 at 2 uA: -0.42 / +0.50 uA).
+
+Committed cells, deck `split`, nominal devices (branch 14 error; headroom = VGP - V(no) - Vdsat of
+XNOC; nd - no):
+
+| corner | X | 0 uA | 60 uA | 66 uA | headroom at 66 uA | nd - no at 66 uA |
+|---|---|---|---|---|---|---|
+| ss_cold (1.62 V, -10 C) | 0.75 V | -0.115 | -0.416 | -0.551 | 70 mV | +1 mV |
+| ss_cold | 1.05 V | -0.118 | -0.525 | -0.702 | 70 mV | +1 mV |
+| tt | 0.75 V | -0.077 | +0.174 | +0.229 | 300 mV | -2 mV |
+| tt | 1.05 V | -0.080 | +0.131 | +0.178 | 300 mV | -2 mV |
+| ff_hot (1.98 V, 100 C) | 0.75 V | -0.055 | +0.502 | +0.636 | 558 mV | -4 mV |
+| ff_hot | 1.05 V | -0.058 | +0.464 | +0.591 | 558 mV | -4 mV |
+
+Within 0.6 uA (0.15 LSB) at 60 uA at every corner and both X; at 66 uA ss_cold X = 1.05 V reads
+-0.70 uA and ff_hot X = 0.75 V +0.64 uA (the top slice's own threshold is 58 uA). The scratch DC
+decks use the kit's fet corner with typical resistors and capacitors.
+
+Headroom with mismatch (same deck, ss_cold, X = 0.75 V, IIN = 66 uA, MC_MM_SWITCH = 1, seeds 1..30):
+VGP - V(no) - Vdsat = 70.5 mV mean, sigma 4.3 mV, smallest 62.8 mV; mean - 3 sigma = 57.6 mV >= the
+50 mV line.
+
+Speed, like with like (`signoff sim signoff/tatflash.toml delay --corner ss_cold --at temp=-10`,
+schematic, the same tf_cmp as the first round's baseline run; before = the committed R16 cells):
+
+| figure | before | after |
+|---|---|---|
+| t_dec_ns | 11.745 | 11.220 |
+| slice 0 up / down | 11.745 / 8.320 | 11.220 / 7.857 |
+| slice 0 far up / far down | 11.513 / 10.228 | 11.101 / 9.142 |
+| slice 7 up / down, far up / far down | 10.753 / 7.371, 10.918 / 8.961 | 10.539 / 7.234, 10.226 / 8.845 |
+| slice 14 up / down | 11.039 / 7.638 | 11.038 / 7.484 |
+| slice 14 far up / far down | 10.901 / 7.868 | 10.607 / 7.795 |
+| th_dev_lsb | 0.035 | 0.065 |
+
+No step is slower; node IIN and VGP carry the same devices (XNDC2's drain replaces XNDC's on IIN).
+Why slice 0 got faster was not isolated (the lower VCH puts the head's NMOS devices at lower Vds).
+
+Not run: the delay bench at other corners and temperatures, the stability bench (no new loop: VCH2
+is a diode bias), the startup bench (VCH2 is one more diode bias from VBP/VCP), the trim bench
+with these cells (tf_trim-reach.md), power (+8 uA for VCH2, estimate).

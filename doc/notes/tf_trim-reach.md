@@ -102,3 +102,32 @@ Not run: the other 9 samples at each corner (so ">= 0.84 LSB in every sample" is
 the trim bench through signoff itself, the new cells at nominal devices, the tempco rows
 (tempco.inl_cold_lsb / inl_hot_lsb), the DAC's settling with the new unit (it switches 14 % more
 current through the same switches; the old run settled in 0.3..1.4 ns against 25 ns).
+
+## Second round: samples over corners (R16 cells, before the R17 splitter change)
+
+benches/trim.py run by hand (one ngspice session a run, one run at a time) in a scratch folder,
+$SIGNOFF_NETLIST the cells of commit a010e27 (R16 fix, splitter before the R17 fix), $SIGNOFF_HEADER
+a scratch copy of signoff's header for that corner with `.option seed=N` for sample N (mismatch
+on), schematic; tt 1.8 V 27 C, ss_cold 1.62 V -10 C, ff_hot 1.98 V 100 C:
+
+| run | span_lsb | inl_lsb | dnl_lsb | inl_raw_lsb | dnl_raw_lsb |
+|---|---|---|---|---|---|
+| tt, seed 1 | 0.9241 | 0.293 | 0.235 | 0.482 | 0.684 |
+| tt, seed 2 | 0.9579 | 0.291 | 0.287 | 0.898 | 0.513 |
+| tt, seed 8 (first round) | 0.9614 | 0.302 | 0.272 | 0.471 | 0.663 |
+| ss_cold, seed 1 | 0.9339 | 0.279 | 0.211 | 0.455 | 0.656 |
+| ss_cold, seed 8 (first round) | 0.9654 | 0.284 | 0.299 | 0.498 | not recorded |
+| ff_hot, seed 1 | 0.9242 | 0.285 | 0.227 | 0.444 | 0.643 |
+| ff_hot, seed 8 (first round) | 0.9713 | 0.260 | 0.238 | 0.432 | not recorded |
+
+Every span is >= 0.92 LSB (the aim is 0.84 in every sample, the row 0.8). tt seed 2 has an
+untrimmed INL of 0.898 LSB, beyond the +-0.875 LSB reach about T_u, yet its span and trimmed INL
+(0.291) are fine: INL is against the ideal line, while the reach is about each slice's own T_u,
+and the calibration lands inside the reach. Run times 117..279 s a run.
+
+Not run: seeds 3..7, 9, 10 at every corner and seed 2 at ss_cold and ff_hot (so "every sample at
+every corner" is shown for 2 or 3 of 10 samples a corner only); no sample with the R17 splitter
+(tf_split-head-headroom.md: it moves the branch error at 60 uA by +0.28 uA at ss_cold and +0.5 uA at
+ff_hot, a gain change under 1 % shared by all slices, so the span should move by under 0.01 LSB:
+an estimate, not a run); the power bench (`signoff sim signoff/tatflash.toml power --corner tt`),
+so power.total_mw with the 15 x 8 uA trim sources and the +8 uA of VCH2 is not measured.
