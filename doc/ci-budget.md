@@ -19,7 +19,7 @@ run for this document: the totals below are projections from these single runs.
 
 | bench (rows) | runs in the whole sign-off | measured at tt | measured at its slowest corner | peak memory | projected (runs x larger time) |
 |---|---|---|---|---|---|
-| trim (dnl_trimmed, inl_trimmed, trim_span, dnl_untrimmed) | 30 (3 corners x 10 samples) | 174 s at load ~5; 111 s at load ~2 | 175 s (ss_cold, load ~3) | 0.93 GB | 87.5 min (55.5 at 111 s) |
+| trim (dnl_trimmed, inl_trimmed, trim_span, dnl_untrimmed) | 30 (3 corners x 10 samples) | 174 s at load ~5; 111 s at load ~2; 104 s at load ~2 (cells of 50c2d88, 24 fall-backs in 10 sweeps) | 175 s (ss_cold, load ~3) | 0.93 GB | 87.5 min (55.5 at 111 s) |
 | startup (startup, startup_bias) | 18 (3 corners x 3 samples x 2 temperatures) | 98 s (-10 C, load ~2); 137 s (27 C, load ~5, X phases at a 1 ns cap, now 2 ns) | 103 s (ss_cold, -10 C); 80 s (ff_hot, 100 C) | 1.25 GB | 41.1 min at 137 s (30.9 at 103 s) |
 | tempco (inl_cold_no_recal, inl_hot_no_recal) | 15 (3 corners x 5 samples) | 112 s | 64 s (ss_cold) | 0.93 GB | 28.0 min |
 | delay (decision_delay, decision_delay_7ns, delay_charge, threshold_code4) | 9 (3 corners x 3 temperatures) | 199 s (27 C) | 237 s (ss_cold, -10 C) | 1.25 GB | 35.6 min |
@@ -68,5 +68,10 @@ run, so eight runs side by side take about 11 GB.
   the two or three fall-backs to gmin stepping at the start of every DC sweep (about 3 s each,
   about half of a trim run: 22 in the 9 sweeps of the trim run at tt); the parse of tf_core with
   the kit's models, 15 to 28 s of every command-bench run (76 runs: 20 to 35 CPU-minutes).
+- Fall-backs, measured again (doc/notes/ci-sweep-fallbacks.md): trim at tt, cells of 50c2d88,
+  104 s user CPU at load ~2; parse 8.5 s of it (scratch driver, not the 15 to 28 s above), one
+  fall-back at the first point of every sweep (every `dc` starts from the junction guesses) and
+  two more at the second and third points of 7 of the 10 sweeps (after a change of many trim
+  pins; cause open, about 28 s a trim run). Not changed yet; this table is not yet renewed.
 - These are single runs on a shared machine: the whole `.ci/run`, eight runs at a time, may cost
   more user time per run than measured here (memory bandwidth), and is to be timed by the lead.

@@ -35,5 +35,4 @@ not taken (within the machine's noise, same count).
 Worth: the two extra fall-backs of a sweep cost about 4 s; removing them from the seven sweeps
 that have them would take about 28 s (a third) off a trim run at tt. Next probes, not run: which
 number of changed pins starts them; whether a session that changes codes only through pins of
-one level (all 0 or all 7) keeps them away; `itl2` at 100 for the first points alone (ngspice
-raises no limit below 100 in this version: not read).
+one level (all 0 or all 7) keeps them away.
