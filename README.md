@@ -4,7 +4,7 @@ tatflash is a 4-bit current-mode flash ADC on SKY130 (sky130_fd_pr nfet_01v8 and
 logic on sky130_fd_sc_hd) for the column read-out of an analog in-memory-compute array. It
 converts the summed bitline current flowing into IIN, 0 to 60 uA with a 4 uA LSB, at 40 MS/s,
 from 1.62 to 1.98 V and -10 to 100 C. Each of its 15 comparators has its own 3-bit trim current
-(offset-binary, 1 uA step, -3.5 to +3.5 uA), which cancels the mirror mismatch that sets the
+(offset-binary, 8/7 uA step, -4 to +4 uA), which cancels the mirror mismatch that sets the
 thresholds of an untrimmed current-mode flash. In this version the trim pins T44..T0 are driven
 from outside; the start-up calibration sequencer that will set them is not built yet.
 
@@ -29,14 +29,15 @@ A higher trim code lowers the threshold; code 4 sources +0.5 uA.
 
 ## Results
 
-All figures below come from the schematic (transistor netlists of cells/ with junction areas and
-estimated wire loads, ngspice with the kit's sky130A models); none is from an extracted layout
-(no block is drawn yet) and none from a model (the model is not built yet). They come from the
-whole sign-off, `signoff run signoff/tatflash.toml`, run by `.ci/run` on a clean clone on
-2026-12-24 (commit 0e3b192; the cells and the decks that the benches write are unchanged since):
-every row at tt, ss_cold and ff_hot, the delay rows at -10, 27 and 100 C, the trim rows with 10
-fixed-seed mismatch samples a corner and the tempco rows with 5. Where a run failed, the row
-says so; the reasons are in signoff/pending.
+This version's whole sign-off has not been run yet. Since the run below, the comparator is new
+(tf_cmp third cut: bias-set stages, poly feedback, fixed-bias clamps on X; no second DC state),
+the trim step is 8/7 uA (VBP diode of 7 units), the splitter head has a second cascode bias
+(R17), repeated units are single kit instances (m = mult = N), and X carries a 25 fF wire
+estimate. Single runs of the new cells (schematic, `signoff sim`, 2026-12-24) are recorded in
+doc/notes/tf_cmp-second-state-and-cold-bias.md (decision delay 5.56 to 7.09 ns over the nine
+corner and temperature runs, trim code 4), doc/notes/tf_trim-reach.md (trim span 0.92 to 0.97 LSB
+in 7 mismatch runs, trimmed), doc/notes/tf_split-head-headroom.md and doc/crossings.md. The table
+below is the last whole run, of the first circuit (commit 0e3b192), kept until the next one.
 
 | figure | limit | result (worst, where) | runs | trimmed? |
 |---|---|---|---|---|
