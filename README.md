@@ -103,5 +103,5 @@ that failed is on the pending list, signoff/pending, which CI prints.
 - tools/gmid.py: gm/ID tables of the kit's devices (`make tables`, not committed).
 - signoff/: tatflash.limits.toml (the specification's locked limits), tatflash.toml (this
   implementation's configuration) and pending (every row, part and fault not met or not built).
-- doc/: review.md (the design-review findings and what shows each), ci-budget.md (CI's runs and
+- doc/: design_review.rst (the review table and cases), review-table.md (R1 to R13), crossings.md, ci-budget.md (CI's runs and
   their times), notes/ (design failures, cause and fix), design notes of the blocks.
