@@ -3,7 +3,10 @@ Design review: cases held against the plan
 
 Cases found by reading the plan and the specification, kept here when they held. Each names
 the part that answers it and how it is shown. The review table of the findings R1 to R13 is
-doc/design_review.rst.
+doc/review-table.md. Findings R14 to R20 (the review of the first circuit) are not entered in
+either table yet; their fixes and runs are in doc/notes/ (tf_cmp-second-state-and-cold-bias.md,
+tf_trim-reach.md, tf_split-head-headroom.md, tf_bias-power-up-dead-state.md, unit-collapse.md,
+ci-sweep-cost.md) and in signoff/pending.
 
 Case 1: the delay steps could not separate t0 and q
 ---------------------------------------------------
