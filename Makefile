@@ -5,6 +5,8 @@
 #   make logic   synthesise tf_convert (Yosys, sky130_fd_sc_hd) and write its transistor netlist
 #   make tables  gm/ID tables of nfet_01v8 and pfet_01v8 (build/tables, from ngspice sweeps)
 #   make check   the whole sign-off: signoff run signoff/tatflash.toml
+#   make crossings  each block's shortest bench once at the five crossing corners of
+#                crossings/tatflash-crossings.toml (outside CI; results go in doc/crossings.md)
 # PDK_ROOT must point at the kits (default /opt/pdk).
 
 PDK_ROOT ?= /opt/pdk
@@ -13,7 +15,7 @@ PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_PORTS := VDDD VSSD CLK RST_N V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2 V1 V0 CODE3 CODE2 CODE1 CODE0
 
-.PHONY: all typ test logic tables slices check clean
+.PHONY: all typ test logic tables slices check crossings clean
 
 all: logic
 
@@ -45,6 +47,19 @@ test: logic
 
 check: logic
 	signoff run signoff/tatflash.toml
+
+# corner:temperature pairs of crossings/tatflash-crossings.toml
+CROSSINGS := ff_cold_lowv:-10 ff_hot_lowv:100 ss_hot_highv:100 ff_rc_high:100 ss_rc_low:-10
+CROSS_CFG := crossings/tatflash-crossings.toml
+
+crossings: logic
+	@st=0; for ct in $(CROSSINGS); do c=$${ct%%:*}; t=$${ct#*:}; \
+	  for b in stability "delay --at temp=$$t" staircase "startup --at temp=$$t --samples 2"; do \
+	    n=$${b%% *}; \
+	    signoff sim $(CROSS_CFG) $$b --corner $$c -j 2 --out build/cross/$${n}_$$c \
+	      || { echo "crossings: $$n at $$c missed a row or failed (build/cross/$${n}_$$c)"; st=1; }; \
+	  done; \
+	done; exit $$st
 
 clean:
 	rm -rf build

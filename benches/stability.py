@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """tatflash stability bench (command bench, one run a corner).
 
-The feedback loops of the IP: each comparator's (X -> amplifier -> XMFB, the NMOS resistive
+The feedback loops of the IP: each comparator's (X -> stage 1 -> A -> XMFB, the poly-resistor
 feedback -> X) and tf_bias's regulated IREF input (VBI -> input devices -> pin -> XRFB -> VBI).
 tf_split has no loop (cascodes only).
 
 Method (Tian): the bench copies $SIGNOFF_NETLIST and breaks each loop at the first terminal of
-its feedback devices (XMFB and XMFBC in tf_cmp, whose first node must be X; XRFB in tf_bias, whose first node
+its feedback devices (XMFB in tf_cmp, whose first node must be X; XRFB in tf_bias, whose first node
 must be VBI): that terminal moves to a new node, joined to the loop node by a 0 V probe source
 (+ on the new node) and fed by a current source from ground, both AC 0 and DC 0, so the circuit is
 unchanged; the bench fails if a device is not found so. In tf_core at trim code 4 the slices' own
@@ -37,7 +37,7 @@ from tfmeas import io, loopgain  # noqa: E402
 
 def probed_netlist(text, cell, inst, node):
     """The netlist with a Tian probe in subcircuit `cell`: the first terminal of every device whose
-    name starts with `inst` (the loop's feedback devices, e.g. XMFB and its capacitor XMFBC; each
+    name starts with `inst` (the loop's feedback devices, e.g. XMFB; each
     first terminal must be `node`) moves to a new node <node>_fb, joined to `node` by a 0 V source
     Vprb_<node> (+ on <node>_fb) and fed by a current source Iprb_<node> from ground, both AC 0
     and DC 0 (the circuit is unchanged). Fails if the device can't be found as described."""
