@@ -1,0 +1,165 @@
+* tf_slice3 decision-delay bench: the drawn slices 12, 13 and 14 (one leaf block, simulated as
+* its extraction) with their real neighbours as transistors: tf_bias (VBN VBP VCN VCP VBC from the
+* bench's 8 uA IREF) and tf_split (VGP from IIN), and on VGP the other 12 PMOS branches of tf_core.
+*
+* Figures printed (architecture.md, delay.t_dec_ns, for the drawn slices):
+*   t_dec_ns       worst of the 12 delays below, ns
+*   th_ua_K        slice K's own threshold T'_K at trim code 4, found first by a DC sweep of IIN
+*                  in the same deck (40 to 66 uA, 0.05 uA steps, V[K] crossing VDD/2), uA
+*   t_up_K, t_dn_K near steps T'_K - 2 -> T'_K + 2 uA and back, ns
+*   far_up_K       far step 0 -> T'_K + 2 uA, ns
+*   far_dn_K       far step 60 -> T'_K - 2 uA, ns
+* A step's delay runs from the midpoint of its 1 ns edge to V[K] crossing VDD/2 in the step's
+* direction, within the 20 ns that the level holds; a missing crossing is a failed measure, which
+* fails the run.
+*
+* Schedule (one transient, thresholds from the sweep by alterparam and reset): from IIN = 0, for
+* K = 12, 13, 14 in turn, 132 ns each: T'-2 (12 ns), T'+2, T'-2, 0, T'+2, 60, T'-2 uA (20 ns each).
+* Time step at most 0.25 ns, as the delay bench of signoff/tatflash.toml.
+*
+* Bench conditions (architecture.md, "Benches and figures"): supplies through 1 Ohm and 1 nH; IREF
+* 8 uA || 10 MOhm || 0.5 pF; IIN from an ideal source with 1 ns edges, || 200 fF || 10 MOhm; trim
+* code 4 (100) on the three slices, each pin through 100 Ohm; each comparator output loaded by 10 fF
+* of wire and the D pin of its capture flip-flop (kit sky130_fd_sc_hd__dfrtp_1, clock low, reset
+* off). The neighbours carry what tf_core gives them: its estimated wire loads on VGP and the bias
+* lines, its kit MIM decoupling, and the gate load of the other 12 branches on VGP (tf_branch, drains
+* on VSSA: the cascode holds the mirror device's drain, so the load on VGP is the core's). The bias
+* lines do not carry the other 12 slices' trim DACs and reference units (static loads behind the
+* decoupling).
+
+* supplies: ideal source, then 1 Ohm and 1 nH into each pin
+Vsup vsup 0 {vdd}
+Rpa vsup pa 1
+Lpa pa VDDA 1n
+Rga 0 ga 1
+Lga ga VSSA 1n
+* VDD/2, the crossing level of the measures (bench only)
+Vh vh 0 {vdd/2}
+
+* reference current 8 uA into IREF, with its source's 10 MOhm || 0.5 pF
+Iref 0 IREF 8u
+Rref IREF 0 10meg
+Cref IREF 0 0.5p
+
+* neighbours: bias and input splitter
+Xbias VDDA VSSA IREF VBN VBP VCN VCP VBC tf_bias
+Xsplit VDDA VSSA IIN VBP VCP VCN VGP tf_split
+
+* the drawn block
+Xdut VDDA VSSA VGP VCP VBN VCN VBP VBC T44 T43 T42 T41 T40 T39 T38 T37 T36 V14 V13 V12 tf_slice3
+
+* the other 12 branches of tf_core on VGP
+Xl0 VDDA VGP VCP VSSA tf_branch
+Xl1 VDDA VGP VCP VSSA tf_branch
+Xl2 VDDA VGP VCP VSSA tf_branch
+Xl3 VDDA VGP VCP VSSA tf_branch
+Xl4 VDDA VGP VCP VSSA tf_branch
+Xl5 VDDA VGP VCP VSSA tf_branch
+Xl6 VDDA VGP VCP VSSA tf_branch
+Xl7 VDDA VGP VCP VSSA tf_branch
+Xl8 VDDA VGP VCP VSSA tf_branch
+Xl9 VDDA VGP VCP VSSA tf_branch
+Xl10 VDDA VGP VCP VSSA tf_branch
+Xl11 VDDA VGP VCP VSSA tf_branch
+
+* tf_core's estimated wiring and kit MIM decoupling on VGP, the bias lines and the supply
+Cw_vgp VGP VDDA 30f
+Cw_vbn VBN VSSA 30f
+Cw_vcn VCN VSSA 30f
+Cw_vbp VBP VDDA 30f
+Cw_vcp VCP VDDA 30f
+Cw_vbc VBC VSSA 30f
+Cw_iin IIN VSSA 5f
+Xcd0 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcd1 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcd2 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcd3 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcb_vbn VBN VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xcb_vcn VCN VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xcb_vbp VDDA VBP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xcb_vcp VDDA VCP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xcb_vbc VBC VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* trim code 4 (100) on each slice, each pin through 100 Ohm
+Rt44 vsup T44 100
+Rt43 0 T43 100
+Rt42 0 T42 100
+Rt41 vsup T41 100
+Rt40 0 T40 100
+Rt39 0 T39 100
+Rt38 vsup T38 100
+Rt37 0 T37 100
+Rt36 0 T36 100
+
+* outputs: 10 fF of wire and the capture flip-flop's D pin (clock low, reset off)
+Cw12 V12 0 10f
+Cw13 V13 0 10f
+Cw14 V14 0 10f
+Xff12 0 V12 vsup 0 0 vsup vsup Q12 sky130_fd_sc_hd__dfrtp_1
+Xff13 0 V13 vsup 0 0 vsup vsup Q13 sky130_fd_sc_hd__dfrtp_1
+Xff14 0 V14 vsup 0 0 vsup vsup Q14 sky130_fd_sc_hd__dfrtp_1
+
+* IIN: the sweep source (zero in the transient) and the step source (zero in the sweep), in
+* parallel with the bitline's 200 fF || 10 MOhm. The thresholds th12..th14 (A) are set from the
+* sweep before the transient; these values are only placeholders.
+.param th12=49.3u th13=53.3u th14=57.3u
+Isw 0 IIN dc 0
+Iin 0 IIN pwl(0 0 1n 0 2n {th12-2u} 13n {th12-2u} 14n {th12+2u} 33n {th12+2u} 34n {th12-2u}
++ 53n {th12-2u} 54n 0 73n 0 74n {th12+2u} 93n {th12+2u} 94n 60u 113n 60u 114n {th12-2u}
++ 133n {th12-2u} 134n {th13-2u} 145n {th13-2u} 146n {th13+2u} 165n {th13+2u} 166n {th13-2u}
++ 185n {th13-2u} 186n 0 205n 0 206n {th13+2u} 225n {th13+2u} 226n 60u 245n 60u 246n {th13-2u}
++ 265n {th13-2u} 266n {th14-2u} 277n {th14-2u} 278n {th14+2u} 297n {th14+2u} 298n {th14-2u}
++ 317n {th14-2u} 318n 0 337n 0 338n {th14+2u} 357n {th14+2u} 358n 60u 377n 60u 378n {th14-2u})
+Rin IIN 0 10meg
+Cin IIN 0 200f
+
+.control
+set num_threads=1
+save v(V12) v(V13) v(V14) v(vh)
+* 1. the slices' own thresholds at code 4
+dc Isw 40u 66u 0.05u
+meas dc s12 when v(V12)=v(vh) rise=1
+meas dc s13 when v(V13)=v(vh) rise=1
+meas dc s14 when v(V14)=v(vh) rise=1
+let th_ua_12 = s12 * 1e6
+let th_ua_13 = s13 * 1e6
+let th_ua_14 = s14 * 1e6
+print th_ua_12 th_ua_13 th_ua_14
+alterparam th12 = $&s12
+alterparam th13 = $&s13
+alterparam th14 = $&s14
+reset
+* 2. the steps
+tran 0.05n 397n 0 0.25n
+meas tran x_t_up_12 when v(V12)=v(vh) rise=1 from=13n to=33n
+let t_up_12 = (x_t_up_12 - 13.5n) * 1e9
+meas tran x_t_dn_12 when v(V12)=v(vh) fall=1 from=33n to=53n
+let t_dn_12 = (x_t_dn_12 - 33.5n) * 1e9
+meas tran x_far_up_12 when v(V12)=v(vh) rise=1 from=73n to=93n
+let far_up_12 = (x_far_up_12 - 73.5n) * 1e9
+meas tran x_far_dn_12 when v(V12)=v(vh) fall=1 from=113n to=133n
+let far_dn_12 = (x_far_dn_12 - 113.5n) * 1e9
+meas tran x_t_up_13 when v(V13)=v(vh) rise=1 from=145n to=165n
+let t_up_13 = (x_t_up_13 - 145.5n) * 1e9
+meas tran x_t_dn_13 when v(V13)=v(vh) fall=1 from=165n to=185n
+let t_dn_13 = (x_t_dn_13 - 165.5n) * 1e9
+meas tran x_far_up_13 when v(V13)=v(vh) rise=1 from=205n to=225n
+let far_up_13 = (x_far_up_13 - 205.5n) * 1e9
+meas tran x_far_dn_13 when v(V13)=v(vh) fall=1 from=245n to=265n
+let far_dn_13 = (x_far_dn_13 - 245.5n) * 1e9
+meas tran x_t_up_14 when v(V14)=v(vh) rise=1 from=277n to=297n
+let t_up_14 = (x_t_up_14 - 277.5n) * 1e9
+meas tran x_t_dn_14 when v(V14)=v(vh) fall=1 from=297n to=317n
+let t_dn_14 = (x_t_dn_14 - 297.5n) * 1e9
+meas tran x_far_up_14 when v(V14)=v(vh) rise=1 from=337n to=357n
+let far_up_14 = (x_far_up_14 - 337.5n) * 1e9
+meas tran x_far_dn_14 when v(V14)=v(vh) fall=1 from=377n to=397n
+let far_dn_14 = (x_far_dn_14 - 377.5n) * 1e9
+compose all values $&t_up_12 $&t_dn_12 $&far_up_12 $&far_dn_12 $&t_up_13 $&t_dn_13 $&far_up_13 $&far_dn_13 $&t_up_14 $&t_dn_14 $&far_up_14 $&far_dn_14
+let t_dec_ns = vecmax(all)
+print t_dec_ns
+print t_up_12 t_dn_12 far_up_12 far_dn_12
+print t_up_13 t_dn_13 far_up_13 far_dn_13
+print t_up_14 t_dn_14 far_up_14 far_dn_14
+.endc
+.end
