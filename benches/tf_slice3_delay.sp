@@ -5,7 +5,9 @@
 * Figures printed (architecture.md, delay.t_dec_ns, for the drawn slices):
 *   t_dec_ns       worst of the 12 delays below, ns
 *   th_ua_K        slice K's own threshold T'_K at trim code 4, found first by a DC sweep of IIN
-*                  in the same deck (40 to 66 uA, 0.05 uA steps, V[K] crossing VDD/2), uA
+*                  in the same deck (0.05 uA steps within +-1.7 uA of the nominal code-4
+*                  threshold, V[K] crossing VDD/2, interpolated), uA; outside its window the
+*                  measure fails, and with it the run
 *   t_up_K, t_dn_K near steps T'_K - 2 -> T'_K + 2 uA and back, ns
 *   far_up_K       far step 0 -> T'_K + 2 uA, ns
 *   far_dn_K       far step 60 -> T'_K - 2 uA, ns
@@ -116,10 +118,14 @@ Cin IIN 0 200f
 .control
 set num_threads=1
 save v(V12) v(V13) v(V14) v(vh)
-* 1. the slices' own thresholds at code 4
-dc Isw 40u 66u 0.05u
+* 1. the slices' own thresholds at code 4: a window of +-1.7 uA about each nominal code-4
+*    threshold (k + 0.5) LSB - 0.5 uA, 0.05 uA steps (every point of a sweep here falls back to
+*    gmin stepping under signoff's ngspice settings, so the windows keep the points few)
+dc Isw 47.8u 51.2u 0.05u
 meas dc s12 when v(V12)=v(vh) rise=1
+dc Isw 51.8u 55.2u 0.05u
 meas dc s13 when v(V13)=v(vh) rise=1
+dc Isw 55.8u 59.2u 0.05u
 meas dc s14 when v(V14)=v(vh) rise=1
 let th_ua_12 = s12 * 1e6
 let th_ua_13 = s13 * 1e6

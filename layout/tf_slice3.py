@@ -114,14 +114,14 @@ def read_subckt(name):
 
 
 def expand(block, prefix, netmap, params=None):
-    """Unit devices of a block: (name, kind, W, L, nets) with nets mapped to the top cell's."""
+    """The kit instances of a block, nets mapped to the top cell's: MOS as
+    dict(name, kind "n"/"p", W, L, m, d, g, s), res_high_po as dict(name, kind "r", W, L, a, c)."""
     ports, devs = read_subckt(block)
     out = []
     for words in devs:
         name = words[0]
         model = next(w for w in words if w.startswith("sky130_fd_pr__"))
         i_model = words.index(model)
-        nets = words[1:i_model]
         kv = dict(w.split("=", 1) for w in words[i_model + 1:] if "=" in w)
         for k, v in kv.items():
             if v.startswith("{") and v.endswith("}"):
@@ -129,25 +129,21 @@ def expand(block, prefix, netmap, params=None):
         m = int(kv.get("m", "1"))
         if "mult" in kv and int(kv["mult"]) != m:
             raise SystemExit(f"{block} {name}: m and mult differ")
-
-        def net(n):
-            return netmap[n] if n in ports else f"{prefix}_{n}"
-        nets = [net(n) for n in nets]
+        nets = [netmap[n] if n in ports else f"{prefix}_{n}" for n in words[1:i_model]]
         if "nfet" in model or "pfet" in model:
-            kind = "n" if "nfet" in model else "p"
-            for u in range(m):
-                out.append(dict(name=f"{prefix}.{name}.{u}", kind=kind, W=float(kv["W"]),
-                                L=float(kv["L"]), d=nets[0], g=nets[1], s=nets[2], b=nets[3]))
+            out.append(dict(name=f"{prefix}.{name}", kind="n" if "nfet" in model else "p",
+                            W=float(kv["W"]), L=float(kv["L"]), m=m,
+                            d=nets[0], g=nets[1], s=nets[2]))
         elif "res_high_po" in model:
             out.append(dict(name=f"{prefix}.{name}", kind="r", W=float(kv["w"]), L=float(kv["l"]),
-                            a=nets[0], c=nets[1], b=nets[2]))
+                            a=nets[0], c=nets[1]))
         else:
             raise SystemExit(f"{block} {name}: no drawing for {model}")
     return out
 
 
 def slice_devices(k):
-    """The devices of slice k, by block; nets named as in cells/tf_slice3.spice."""
+    """The kit instances of slice k, by block; nets named as in cells/tf_slice3.spice."""
     x = f"X{k}"
     t = [f"T{3 * k + 2}", f"T{3 * k + 1}", f"T{3 * k}"]
     cmp_ = expand("tf_cmp", f"cmp{k}", dict(VDDA="VDDA", VSSA="VSSA", X=x, VBC="VBC", V=f"V{k}"))
@@ -156,66 +152,127 @@ def slice_devices(k):
     br = expand("tf_branch", f"br{k}", dict(VDDA="VDDA", VGP="VGP", VCP="VCP", D=x))
     ref = expand("tf_refunit", f"ref{k}", dict(VSSA="VSSA", VBN="VBN", VCN="VCN", D=x),
                  params=dict(n=5 + 2 * k))
-    return cmp_, trim, br, ref
+    return dict(cmp={d["name"].split(".")[-1]: d for d in cmp_},
+                trim={d["name"].split(".")[-1]: d for d in trim},
+                br=br, ref={d["name"].split(".")[-1]: d for d in ref})
 
 
 # --- devices -------------------------------------------------------------------------------------
+# A chain is one diffusion with N gate fingers of one W and L and one gate net: contacts
+# nets[0..N] between and beside them, the fingers joined by a poly bar above the diffusion to one
+# gate contact right of the last contact. A kit instance with m = mult = N is a chain of N fingers
+# whose contacts alternate source and drain; each finger extracts as one unit device of the
+# schematic's W and L, and LVS merges them back as the kit instance they are.
 
-def mos_width(dev):
-    """Pitch of one device in its row: diffusion, gate pad and the next device's clearance."""
-    return snap(dev["L"] + 1.24)
+X_SPACE = 0.45             # more room between a strip on node X and its neighbours' strips
 
 
-def draw_mos(dr, dev, x0, y0):
-    """One single-finger transistor, gate vertical. Source left, drain right, the gate's contact
-    right of the drain above the diffusion. Returns its pins: (net, x, y_top_of_contact)."""
-    W, L = dev["W"], dev["L"]
-    xs, xd = snap(x0 + 0.145), snap(x0 + SD + L + 0.145)
-    xg = snap(x0 + L + 0.85)
-    dr.rect(DIFF, x0, y0, x0 + 2 * SD + L, y0 + W)
-    # gate, bar above the diffusion to the contact pad
+def chain(inst):
+    """The chain of a kit MOS instance: m fingers, contacts s, d, s, d, ..."""
+    n = inst["m"]
+    nets = [inst["s"] if j % 2 == 0 else inst["d"] for j in range(n + 1)]
+    return dict(name=inst["name"], kind=inst["kind"], W=inst["W"], L=inst["L"], g=inst["g"],
+                nets=nets)
+
+
+def is_x(net):
+    return net[:1] == "X"
+
+
+def x_room(el):
+    """Extra room (before the chain, gate column offset, after it) for a chain with a strip on
+    a node X at its ends: that strip then sits 0.6 um from its neighbour instead of 0.15 um."""
+    return (X_SPACE if is_x(el["nets"][0]) else 0.0,
+            X_SPACE if is_x(el["nets"][-1]) or is_x(el["g"]) else 0.0,
+            X_SPACE if is_x(el["g"]) else 0.0)
+
+
+def el_width(el):
+    """Room of one element in its row, the clearance to the next one included."""
+    if el["kind"] == "r":
+        return snap(len(el["segs"]) * RES_PITCH + 1.0)
+    n = len(el["nets"]) - 1
+    return snap(0.145 + n * (el["L"] + SD) + 0.805 + sum(x_room(el)))
+
+
+def draw_chain(dr, el, x0, y0):
+    """One chain at x0 (left edge of its room), diffusion from y0. Returns its pins:
+    (net, x, y where the pin's met1 strip starts)."""
+    W, L, nets = el["W"], el["L"], el["nets"]
+    n = len(nets) - 1
+    pre, gx, _ = x_room(el)
+    x0 = snap(x0 + pre)
+    pitch = L + SD
+    xc = [snap(x0 + 0.145 + j * pitch) for j in range(n + 1)]
+    xg = snap(xc[-1] + 0.415 + gx)
+    dr.rect(DIFF, x0, y0, xc[-1] + 0.145, y0 + W)
     ybar = y0 + W + 0.17
-    dr.rect(POLY, x0 + SD, y0 - ENDCAP, x0 + SD + L, ybar + 0.33)
+    for i in range(n):
+        gx0 = x0 + SD + i * pitch
+        dr.rect(POLY, gx0, y0 - ENDCAP, gx0 + L, ybar + 0.33)
     dr.rect(POLY, x0 + SD, ybar, xg + 0.135, ybar + 0.33)
     dr.square(LICON, xg, ybar + 0.165, CT)
     dr.rect(NPC, xg - 0.185, ybar - 0.02, xg + 0.185, ybar + 0.35)
     dr.rect(LI, xg - 0.085, ybar - 0.005, xg + 0.085, ybar + 0.335)
     dr.square(MCON, xg, ybar + 0.165, CT)
-    pins = [(dev["g"], xg, ybar + 0.165 - 0.145)]
-    # source and drain contacts
+    pins = [(el["g"], xg, ybar + 0.165 - 0.145)]
     cuts = centred(None, CT_PITCH, y0 + 0.06 + 0.085, y0 + W - 0.06 - 0.085)
     mcs = centred(None, MC_PITCH, cuts[0], cuts[-1])
-    for net, xc in ((dev["s"], xs), (dev["d"], xd)):
+    for net, x in zip(nets, xc):
         for yc in cuts:
-            dr.square(LICON, xc, yc, CT)
-        dr.rect(LI, xc - 0.085, cuts[0] - 0.085 - 0.08, xc + 0.085, cuts[-1] + 0.085 + 0.08)
+            dr.square(LICON, x, yc, CT)
+        dr.rect(LI, x - 0.085, cuts[0] - 0.085 - 0.08, x + 0.085, cuts[-1] + 0.085 + 0.08)
         for yc in mcs:
-            dr.square(MCON, xc, yc, CT)
-        pins.append((net, xc, mcs[0] - 0.085 - 0.06))
+            dr.square(MCON, x, yc, CT)
+        pins.append((net, x, mcs[0] - 0.085 - 0.06))
     return pins
 
 
-def draw_res(dr, dev, x0, y0):
-    """res_high_po, straight along x: body (POLYRES) of the schematic's l, a 2 um contact slot
-    at each end (as the kit's own cell), p+ implant, RPM and NPC around it. Returns its pins."""
-    w, l = dev["W"], dev["L"]
-    head = 2.08
-    x1 = x0 + 2 * head + l
-    dr.rect(POLY, x0, y0, x1, y0 + w)
-    dr.rect(POLYRES, x0 + head, y0, x0 + head + l, y0 + w)
-    dr.rect(RPM, x0 - 0.2, y0 - 0.46, x1 + 0.2, y0 + w + 0.46)
-    dr.rect(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y0 + w + 0.11)
-    dr.rect(NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y0 + w + 0.095)
-    pins = []
-    yc = y0 + w / 2
-    for net, xa in ((dev["a"], x0 + 0.08), (dev["c"], x1 - 2.08)):
-        dr.rect(LICON, xa, yc - 0.095, xa + 2.0, yc + 0.095)
-        dr.rect(LI, xa - 0.08, y0, xa + 2.08, y0 + w)
-        for i in range(6):
-            dr.square(MCON, xa + 0.095 + i * 0.36, yc, CT)
-        dr.rect(M1, xa - 0.055, yc - 0.145, xa + 2.05, yc + 0.145)
-        pins.append((net, snap(xa + 1.0), yc - 0.145))
-    return pins
+RES_PITCH = 1.6            # segment pitch of a folded poly resistor
+RES_HEAD = 2.08            # poly beyond the body at each end: the kit cell's 2 um contact slot
+
+
+def serpentine(inst, nseg):
+    """A res_high_po folded into nseg (even) equal straight segments in series, joined by met1
+    at alternate ends, both terminals at the top; LVS merges series segments back into one of
+    the schematic's l (netgen adds l)."""
+    assert nseg % 2 == 0
+    return dict(name=inst["name"], kind="r", W=inst["W"], seg_l=snap(inst["L"] / nseg),
+                segs=list(range(nseg)), a=inst["a"], c=inst["c"])
+
+
+def res_height(el):
+    return el["seg_l"] + 2 * RES_HEAD
+
+
+def draw_serpentine(dr, el, x0, y0):
+    """Vertical segments from y0: body (POLYRES) of seg_l, a 2 um contact slot at each end, p+
+    implant, RPM and NPC around them all. Returns the two terminals' pins."""
+    w, l, n = el["W"], el["seg_l"], len(el["segs"])
+    h = l + 2 * RES_HEAD
+    xs = [snap(x0 + 0.9 + i * RES_PITCH) for i in range(n)]
+    for x in xs:
+        dr.rect(POLY, x - w / 2, y0, x + w / 2, y0 + h)
+        dr.rect(POLYRES, x - w / 2, y0 + RES_HEAD, x + w / 2, y0 + RES_HEAD + l)
+    dr.rect(RPM, xs[0] - w / 2 - 0.46, y0 - 0.2, xs[-1] + w / 2 + 0.46, y0 + h + 0.2)
+    dr.rect(PSDM, xs[0] - w / 2 - 0.11, y0 - 0.11, xs[-1] + w / 2 + 0.11, y0 + h + 0.11)
+    dr.rect(NPC, xs[0] - w / 2 - 0.095, y0 - 0.095, xs[-1] + w / 2 + 0.095, y0 + h + 0.095)
+    pads = {}
+    for i, x in enumerate(xs):
+        for end, ya in (("bot", y0 + 0.08), ("top", y0 + h - 2.08)):
+            dr.rect(LICON, x - 0.095, ya, x + 0.095, ya + 2.0)
+            dr.rect(LI, x - w / 2, ya - 0.08, x + w / 2, ya + 2.08)
+            for j in range(6):
+                dr.square(MCON, x, ya + 0.095 + j * 0.36, CT)
+            dr.rect(M1, x - 0.145, ya - 0.055, x + 0.145, ya + 2.05)
+            pads[(i, end)] = ya
+    # series joints: bottom ends of segments 0-1, 2-3, ...; top ends of 1-2, 3-4, ...
+    for i in range(n - 1):
+        end = "bot" if i % 2 == 0 else "top"
+        ya = pads[(i, end)]
+        dr.rect(M1, xs[i], ya + 0.7, xs[i + 1], ya + 1.3)
+    top = pads[(0, "top")] + 2.05
+    return [(el["a"], xs[0], top - 0.3), (el["c"], xs[-1], top - 0.3)]
 
 
 # --- rows, channels, spines ----------------------------------------------------------------------
@@ -223,22 +280,23 @@ def draw_res(dr, dev, x0, y0):
 class Row:
     def __init__(self, name, kind):
         self.name, self.kind = name, kind       # kind: "n", "p" or "r"
-        self.items = []                         # (device, x)
-        self.pins = []                          # (net, x, y_from, device name)
+        self.items = []                         # (element, x)
+        self.pins = []                          # (net, x, y_from, element name)
 
-    def place(self, devs, x):
-        for d in devs:
-            self.items.append((d, x))
-            x = snap(x + (mos_width(d) if d["kind"] != "r" else d["L"] + 4.16 + 1.5))
+    def place(self, els, x):
+        for el in els:
+            self.items.append((el, x))
+            x = snap(x + el_width(el))
         return x
 
     def extent(self):
-        x0 = min(x for _, x in self.items)
-        x1 = max(x + (mos_width(d) if d["kind"] != "r" else d["L"] + 4.16) for d, x in self.items)
-        return x0, x1
+        return (min(x for _, x in self.items),
+                max(x + el_width(el) for el, x in self.items))
 
     def height(self):
-        return max(d["W"] for d, _ in self.items) + (0.7 if self.kind != "r" else 0.0)
+        if self.kind == "r":
+            return max(res_height(el) for el, _ in self.items)
+        return max(el["W"] for el, _ in self.items) + 0.7
 
 
 def draw_row(dr, row, y0, x_left, x_right):
@@ -247,7 +305,7 @@ def draw_row(dr, row, y0, x_left, x_right):
     if row.kind == "r":
         return None
     rx0, rx1 = row.extent()
-    wmax = max(d["W"] for d, _ in row.items)
+    wmax = max(el["W"] for el, _ in row.items)
     # tap rail under the row, tied at both ends to the block's edge spines
     dr.rect(TAP, rx0, y0 - 0.79, rx1, y0 - 0.37)
     for xc in centred(None, 2 * CT_PITCH, rx0 + 0.2, rx1 - 0.2):
@@ -295,16 +353,20 @@ def pack_tracks(pins, spine_x, shield_nets):
     tracks, shields = {"VSSA": (0, None, None)}, [0]
     top = 0
     placed = []
-    for net in sorted(n for n in span if n in shield_nets):
+    count = {}
+    for net, _, _, _ in pins:
+        count[net] = count.get(net, 0) + 1
+    # the X net with the most pins on the lowest level: its strips are the shortest
+    for net in sorted((n for n in span if n in shield_nets), key=lambda n: (-count[n], n)):
         lo, hi = span[net]
-        lvl = 1
+        lvl = 2
         while any(l == lvl and not (hi + 1.5 < a or lo - 1.5 > b) for l, a, b in placed):
-            lvl += 2
+            lvl += 4
         placed.append((lvl, lo, hi))
         tracks[net] = (lvl, lo, hi)
-        shields += [lvl - 1, lvl + 1]
-        top = max(top, lvl + 1)
-    level = top + 1
+        shields += [lvl - 2, lvl + 2]
+        top = max(top, lvl + 2)
+    level = top + 2 if top else 1
     if "VDDA" in span:
         tracks["VDDA"] = (level, None, None)
         level += 1
@@ -339,13 +401,14 @@ class Spines:
         self.used.setdefault(i, []).append((r0, r1))
 
     def near(self, x, r0, r1, shielded=False):
-        """The free column nearest x (three neighbours for a shielded net)."""
+        """The free column nearest x; a shielded net takes two columns on each side as well
+        (a free one, then its grounded spine)."""
         want = int(round((x - self.x0) / SPINE_PITCH))
         for d in range(0, 4000):
             for i in (want + d, want - d):
                 if i < 1:
                     continue
-                cols = (i - 1, i, i + 1) if shielded else (i,)
+                cols = (i - 2, i - 1, i, i + 1, i + 2) if shielded else (i,)
                 if all(self.free(c, r0, r1) for c in cols):
                     for c in cols:
                         self.take(c, r0, r1)
@@ -366,53 +429,138 @@ PORTS = (["VDDA", "VSSA", "VGP", "VCP", "VBN", "VCN", "VBP", "VBC"]
 
 
 def floorplan():
-    """The rows with their devices placed in x."""
+    """The rows with their elements placed in x. Bottom to top:
+      refm0, refm1  the reference units' mirror devices (W=1 L=2, gate VBN), the three slices'
+                    29 + 31 + 33 interdigitated in pairs that share a drain contact (sources on
+                    VSSA between them), a dummy device (every pin on VSSA) at both ends
+      br            the three PMOS branches side by side, same orientation, in the middle
+      pt            the trim DACs' pfets
+      n             each slice's reference cascodes (one chain, drains on X), the trim DACs'
+                    nfets and the comparators' nfets
+      pc            the comparators' pfets
+      r             the comparators' resistors XMFB and XRPS, folded
+    Slice 12 takes the left, 13 the middle, 14 the right; in every row a slice's elements on X
+    sit together, in line with the branches' side (X runs short to them), and the comparator's
+    signal devices (on X, A, S2, Q0, V) sit next to them in the n and pc rows, under XMFB.
+    The reference cascodes sit with their slice, not interdigitated: the mirror devices set the
+    currents and their matching; interdigitating the cascodes would put each X on some 200 um
+    of track (doc/notes/layout-three-slices.md)."""
     per = {k: slice_devices(k) for k in SLICES}
-    col_w = 82.0                 # one slice's column in the n, pt, pc and r rows
-    cols = {k: 6.0 + i * col_w for i, k in enumerate(SLICES)}
     rows = []
-    # reference units: interdigitated over three rows, a dummy unit at both ends of each row
-    units = {k: [d for d in per[k][3] if ".XM." in d["name"]] for k in SLICES}
-    cascs = {k: [d for d in per[k][3] if ".XC." in d["name"]] for k in SLICES}
-    total = sum(len(units[k]) for k in SLICES)
+    # mirror devices: pairs of units (two fingers round one drain contact) dealt out to the
+    # slices by the largest remainder of their share, so that each slice's pairs spread evenly
+    units = {k: per[k]["ref"]["XM"]["m"] for k in SLICES}
+    pairs = {k: units[k] // 2 for k in SLICES}
+    singles = [k for k in SLICES if units[k] % 2]
+    total = sum(pairs.values())
     order, given = [], {k: 0 for k in SLICES}
     for p in range(total):
-        # the slice furthest behind its share of the positions so far takes the next one
-        k = max(SLICES, key=lambda s: ((p + 1) * len(units[s]) / total - given[s], -s))
+        k = max(SLICES, key=lambda s: ((p + 1) * pairs[s] / total - given[s], -s))
         order.append(k)
         given[k] += 1
-    n_rows = 3
-    per_row = int(math.ceil(total / n_rows))
-    dummy_m = dict(kind="n", W=1.0, L=2.0, d="VSSA", g="VSSA", s="VSSA", b="VSSA")
-    dummy_c = dict(kind="n", W=1.0, L=0.5, d="VSSA", g="VSSA", s="VSSA", b="VSSA")
-    taken = {k: 0 for k in SLICES}
-    for r in range(n_rows):
-        row = Row(f"ref{r}", "n")
-        seq = [dict(dummy_m, name=f"dummy.ref{r}.l.m"), dict(dummy_c, name=f"dummy.ref{r}.l.c")]
-        for k in order[r * per_row:(r + 1) * per_row]:
-            i = taken[k]
-            taken[k] += 1
-            seq += [units[k][i], cascs[k][i]]
-        seq += [dict(dummy_m, name=f"dummy.ref{r}.r.m"), dict(dummy_c, name=f"dummy.ref{r}.r.c")]
-        row.place(seq, cols[SLICES[0]])
-        rows.append(row)
-    # the three branches side by side, same orientation, in the middle column
-    row = Row("br", "p")
-    x = cols[SLICES[1]] + 30.0
+    half = (total + 1) // 2
+    mref = per[SLICES[0]]["ref"]["XM"]
+    m_net = {k: per[k]["ref"]["XM"]["d"] for k in SLICES}
+
+    def mirror_chain(name, ks):
+        nets = ["VSSA"]
+        for k in ks:
+            nets += [m_net[k], "VSSA"]
+        return dict(name=name, kind="n", W=mref["W"], L=mref["L"], g="VBN", nets=nets)
+
+    def dummy(name):
+        """A dummy mirror device: every pin on VSSA (LVS drops it as shorted)."""
+        return dict(name=name, kind="n", W=mref["W"], L=mref["L"], g="VSSA", nets=["VSSA"] * 2)
+
+    # the odd unit of each slice: one finger, at the end of a short chain (a drain contact
+    # inside a chain would serve two fingers), in the middle of refm1
+    odd = []
+    for i in range(0, len(singles), 2):
+        ks = singles[i:i + 2]
+        nets = [m_net[ks[0]], "VSSA"] + ([m_net[ks[1]]] if len(ks) > 1 else [])
+        odd.append(dict(name=f"ref.odd{i // 2}", kind="n", W=mref["W"], L=mref["L"], g="VBN",
+                        nets=nets))
+    m0 = mirror_chain("ref.m0", order[:half])
+    q = order[half:]
+    m1a = mirror_chain("ref.m1a", q[:len(q) // 2])
+    m1b = mirror_chain("ref.m1b", q[len(q) // 2:])
+    rows_m = [Row("refm0", "n"), Row("refm1", "n")]
+    rows_m[0].place([dummy("ref.d0l"), m0, dummy("ref.d0r")], 0.0)
+    rows_m[1].place([dummy("ref.d1l"), m1a] + odd + [m1b, dummy("ref.d1r")], 0.0)
+    rows += rows_m
+
+    # the slices' rows: element lists in order (before the X group, X group, after it)
+    seg = {}
     for k in SLICES:
-        x = row.place(per[k][2], x)
-    rows.append(row)
-    # nfets and pfets of comparators and trim DACs, and the resistors: one column a slice
-    rn, rpt, rpc = Row("n", "n"), Row("pt", "p"), Row("pc", "p")
-    rr1, rr2 = Row("r1", "r"), Row("r2", "r")
-    for k in SLICES:
-        cmp_, trim, _, _ = per[k]
-        rn.place([d for d in cmp_ + trim if d["kind"] == "n"], cols[k])
-        rpt.place([d for d in trim if d["kind"] == "p"], cols[k])
-        rpc.place([d for d in cmp_ if d["kind"] == "p"], cols[k])
-        rr1.place([d for d in cmp_ if d["kind"] == "r" and d["L"] > 40], cols[k] + 4.0)
-        rr2.place([d for d in cmp_ if d["kind"] == "r" and d["L"] < 40], cols[k] + 4.0)
-    rows += [rn, rpt, rpc, rr1, rr2]
+        c, t = per[k]["cmp"], per[k]["trim"]
+        casc = chain(per[k]["ref"]["XC"])
+        # n row: trim nfets, the X group (trim sink cascodes, reference cascodes, clamp, input),
+        # the comparator's signal nfets, then its bias nfets
+        n_trim = [chain(t[n]) for n in ("XMIN2", "XMDN2", "XMIN1", "XMDN1", "XMIN0", "XMDN0",
+                                        "XMHN", "XMK")]
+        n_x = [chain(t["XMKC"]), casc, chain(c["XMCN"]), chain(c["XMN1"])]
+        n_sig = [chain(c[n]) for n in ("XMN2", "XMNO0", "XMNO1")]
+        n_bias = [chain(c[n]) for n in ("XMN1P", "XMN1R", "XMCNR", "XMRN", "XMNP")]
+        # pt row: X switches, dump switches, cascodes, units, drivers, holder
+        p_trim_x = [chain(t[n]) for n in ("XMSX2", "XMSX1", "XMSX0")]
+        p_trim = [chain(t[n]) for n in ("XMSD2", "XMSD1", "XMSD0", "XMC2", "XMC1", "XMC0",
+                                        "XMU2", "XMU1", "XMU0", "XMIP2", "XMDP2", "XMIP1",
+                                        "XMDP1", "XMIP0", "XMDP0", "XMHP")]
+        # pc row: P clamp, stage-1 and stage-2 loads, output inverters, then the bias pfets
+        p_x = [chain(c["XMCP"])]
+        p_sig = [chain(c[n]) for n in ("XMPL1", "XMPL2", "XMPO0", "XMPO1")]
+        p_bias = [chain(c[n]) for n in ("XMRP", "XMPN", "XMPP", "XMCPR")]
+        r_els = [serpentine(c["XMFB"], 4), serpentine(c["XRPS"], 2)]
+        seg[k] = dict(n=(n_trim, n_x, n_sig + n_bias), pt=([], p_trim_x, p_trim),
+                      pc=([], p_x, p_sig + p_bias), r=([], r_els, []))
+
+    def width(els):
+        return sum(el_width(e) for e in els)
+
+    # the X groups: slice 13's in the middle of the block, 12's and 14's on either side of it,
+    # each as near the branches as the n row (the widest) allows
+    rn, rpt, rpc, rr = Row("n", "n"), Row("pt", "p"), Row("pc", "p"), Row("r", "r")
+    rowmap = dict(n=rn, pt=rpt, pc=rpc, r=rr)
+    a, b, c3 = SLICES
+    anchor = {}
+    # in the n row slice 12 runs mirrored (its X group at its right end), 14 as written (its X
+    # group at its left end), 13 as written with the X group in the middle
+    nb_before = width(seg[b]["n"][0])
+    anchor[b] = 0.0
+    xb0 = anchor[b] - nb_before
+    xb1 = xb0 + width(sum(seg[b]["n"], []))
+    anchor[a] = xb0 - 2.0 - width(seg[a]["n"][1])        # X group start of slice 12
+    anchor[c3] = xb1 + 2.0 + width(seg[c3]["n"][0])        # X group start of slice 14
+    for name, row in rowmap.items():
+        for k in SLICES:
+            before, xg, after = seg[k][name]
+            if k == a:      # mirrored: after ... X group, the rest to the left
+                els = list(reversed(after)) + list(reversed(before)) + xg
+                x0 = anchor[k] + width(xg) - width(els)
+            else:
+                els = before + xg + after
+                x0 = anchor[k] - width(before)
+            row.place(els, snap(x0))
+    # the branches: side by side in one row, same orientation, at slice 13's X group
+    br = Row("br", "p")
+    brs = [chain(d) for k in SLICES for d in per[k]["br"]]
+    br.place(brs, snap(anchor[b] - width(brs) / 2))
+    # the mirror rows centred on the block
+    mid = (min(r.extent()[0] for r in rowmap.values()) + max(r.extent()[1] for r in rowmap.values())) / 2
+    for r in rows_m:
+        x0, x1 = r.extent()
+        shift = snap(mid - (x0 + x1) / 2)
+        r.items = [(e, snap(x + shift)) for e, x in r.items]
+    rows += [br, rpt, rn, rpc, rr]
+    # the whole block from x = 6
+    x_min = min(r.extent()[0] for r in rows)
+    for r in rows:
+        r.items = [(e, snap(x - x_min + 6.0)) for e, x in r.items]
+    for r in rows:
+        xs = sorted((x, x + el_width(e)) for e, x in r.items)
+        for (a0, a1), (b0, b1) in zip(xs, xs[1:]):
+            if b0 < a1 - 1e-6:
+                raise SystemExit(f"row {r.name}: elements overlap at x = {b0:.2f}")
     return rows
 
 
@@ -428,9 +576,9 @@ class Null:
 
 def row_pins(row, y0, dr):
     pins = []
-    for d, x in row.items:
-        got = draw_mos(dr, d, x, y0) if d["kind"] != "r" else draw_res(dr, d, x, y0)
-        pins += [(net, xp, yp, d["name"]) for net, xp, yp in got]
+    for el, x in row.items:
+        got = draw_chain(dr, el, x, y0) if el["kind"] != "r" else draw_serpentine(dr, el, x, y0)
+        pins += [(net, xp, yp, el["name"]) for net, xp, yp in got]
     return pins
 
 
@@ -460,9 +608,10 @@ def build(out_path):
     for net in sorted(reach, key=lambda n: (n not in shield_nets, n)):
         if net in ("VSSA", "VDDA") or len(reach[net]) < 2:
             continue
-        xs = sorted(x for v in reach[net].values() for x in v)
+        # at the median of the rows' medians: a row with many pins weighs as one
+        meds = sorted(sorted(v)[len(v) // 2] for v in reach[net].values())
         r0, r1 = min(reach[net]), max(reach[net])
-        spine_col[net] = spines.near(xs[len(xs) // 2], r0, r1, net in shield_nets)
+        spine_col[net] = spines.near(meds[len(meds) // 2], r0, r1, net in shield_nets)
     spine_x = {n: spines.column_x(i) for n, i in spine_col.items()}
     # 3. channel tracks
     packs = [pack_tracks(p, spine_x, shield_nets) for p in xpins]
@@ -518,7 +667,7 @@ def build(out_path):
             dr.label(M3LBL, net, xs, (y0s + y1s) / 2)
         if net in shield_nets:
             # grounded spines on both sides, tied to every VSSA track they cross
-            for c in (spine_col[net] - 1, spine_col[net] + 1):
+            for c in (spine_col[net] - 2, spine_col[net] + 2):
                 xg = spines.column_x(c)
                 dr.rect(M3, xg - SPINE_W / 2, y0s - 0.3, xg + SPINE_W / 2, y1s + 0.3)
                 for _, tracks, shields, base in chan:
@@ -546,8 +695,10 @@ def build(out_path):
                     via2(dr, xs, yr)
     os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
     dr.lib.write_gds(out_path)
-    n_dev = sum(1 for r in rows for _ in r.items)
-    print(f"{CELL}: {x_right:.1f} x {height:.1f} um, {n_dev} devices drawn, {out_path}")
+    n_dev = sum(len(el["nets"]) - 1 if el["kind"] != "r" else len(el["segs"])
+                for r in rows for el, _ in r.items)
+    print(f"{CELL}: {x_right:.1f} x {height:.1f} um, {n_dev} fingers and resistor segments, "
+          f"{out_path}")
 
 
 if __name__ == "__main__":
