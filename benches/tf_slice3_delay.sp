@@ -4,10 +4,9 @@
 *
 * Figures printed (architecture.md, delay.t_dec_ns, for the drawn slices):
 *   t_dec_ns       worst of the 12 delays below, ns
-*   th_ua_K        slice K's own threshold T'_K at trim code 4, found first by a DC sweep of IIN
-*                  in the same deck (0.05 uA steps within +-1.7 uA of the nominal code-4
-*                  threshold, V[K] crossing VDD/2, interpolated), uA; outside its window the
-*                  measure fails, and with it the run
+*   th_ua_K        slice K's own threshold T'_K at trim code 4, found first at DC in the same deck
+*                  (V[K] at VDD/2; bisection on operating points to 0.013 uA within +-1.7 uA of
+*                  the nominal code-4 threshold), uA; one outside that bracket fails the run
 *   t_up_K, t_dn_K near steps T'_K - 2 -> T'_K + 2 uA and back, ns
 *   far_up_K       far step 0 -> T'_K + 2 uA, ns
 *   far_dn_K       far step 60 -> T'_K - 2 uA, ns
@@ -118,15 +117,62 @@ Cin IIN 0 200f
 .control
 set num_threads=1
 save v(V12) v(V13) v(V14) v(vh)
-* 1. the slices' own thresholds at code 4: a window of +-1.7 uA about each nominal code-4
-*    threshold (k + 0.5) LSB - 0.5 uA, 0.05 uA steps (every point of a sweep here falls back to
-*    gmin stepping under signoff's ngspice settings, so the windows keep the points few)
-dc Isw 47.8u 51.2u 0.05u
-meas dc s12 when v(V12)=v(vh) rise=1
-dc Isw 51.8u 55.2u 0.05u
-meas dc s13 when v(V13)=v(vh) rise=1
-dc Isw 55.8u 59.2u 0.05u
-meas dc s14 when v(V14)=v(vh) rise=1
+* 1. the slices' own thresholds at code 4, by bisection on DC operating points: 8 halvings of a
+*    bracket of +-1.7 uA about each nominal code-4 threshold (k + 0.5) LSB - 0.5 uA, to 0.013 uA.
+*    (A dc sweep here falls back to gmin stepping at every point under signoff's ngspice
+*    settings, about 2 s a point on the extraction: doc/notes/layout-three-slices.md.)
+let lo = 47.8u
+let hi = 51.2u
+repeat 8
+  let mid = (lo + hi) / 2
+  alter isw dc = $&mid
+  op
+  if v(V12) > v(vh)
+    let hi = mid
+  else
+    let lo = mid
+  end
+end
+let s12 = (lo + hi) / 2
+set sv12 = $&s12
+let lo = 51.8u
+let hi = 55.2u
+repeat 8
+  let mid = (lo + hi) / 2
+  alter isw dc = $&mid
+  op
+  if v(V13) > v(vh)
+    let hi = mid
+  else
+    let lo = mid
+  end
+end
+let s13 = (lo + hi) / 2
+set sv13 = $&s13
+let lo = 55.8u
+let hi = 59.2u
+repeat 8
+  let mid = (lo + hi) / 2
+  alter isw dc = $&mid
+  op
+  if v(V14) > v(vh)
+    let hi = mid
+  else
+    let lo = mid
+  end
+end
+let s14 = (lo + hi) / 2
+set sv14 = $&s14
+* (each op makes a new plot: the results come back from shell variables)
+let s12 = $sv12
+let s13 = $sv13
+let s14 = $sv14
+* a threshold at an end of its bracket was not bracketed: the run fails
+if s12 < 47.82u or s12 > 51.18u or s13 < 51.82u or s13 > 55.18u or s14 < 55.82u or s14 > 59.18u
+  echo Error: a threshold lies outside its bracket
+  quit 1
+end
+alter isw dc = 0
 let th_ua_12 = s12 * 1e6
 let th_ua_13 = s13 * 1e6
 let th_ua_14 = s14 * 1e6

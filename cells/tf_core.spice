@@ -21,9 +21,8 @@ Xs8 VDDA VSSA VGP VCP VBN VCN VBP VBC T26 T25 T24 V8 tf_slice_8
 Xs9 VDDA VSSA VGP VCP VBN VCN VBP VBC T29 T28 T27 V9 tf_slice_9
 Xs10 VDDA VSSA VGP VCP VBN VCN VBP VBC T32 T31 T30 V10 tf_slice_10
 Xs11 VDDA VSSA VGP VCP VBN VCN VBP VBC T35 T34 T33 V11 tf_slice_11
-Xs12 VDDA VSSA VGP VCP VBN VCN VBP VBC T38 T37 T36 V12 tf_slice_12
-Xs13 VDDA VSSA VGP VCP VBN VCN VBP VBC T41 T40 T39 V13 tf_slice_13
-Xs14 VDDA VSSA VGP VCP VBN VCN VBP VBC T44 T43 T42 V14 tf_slice_14
+* slices 12, 13 and 14: the drawn block (layout/tf_slice3.py), simulated as its extraction
+Xs12_14 VDDA VSSA VGP VCP VBN VCN VBP VBC T44 T43 T42 T41 T40 T39 T38 T37 T36 V14 V13 V12 tf_slice3
 * estimated wiring: VGP and the bias lines run the length of the row (about 300 um at 0.1 fF/um);
 * IIN comes in on a short track from the column (about 50 um)
 Cw_vgp VGP VDDA 30f

@@ -179,12 +179,19 @@ def is_x(net):
     return net[:1] == "X"
 
 
+def is_signal(net):
+    """A comparator's signal node after X: stage-1 and stage-2 outputs, the inverters' nodes."""
+    return net.split("_")[-1] in ("A", "S2", "Q0") or net in ("V12", "V13", "V14")
+
+
 def x_room(el):
     """Extra room (before the chain, gate column offset, after it) for a chain with a strip on
-    a node X at its ends: that strip then sits 0.6 um from its neighbour instead of 0.15 um."""
-    return (X_SPACE if is_x(el["nets"][0]) else 0.0,
-            X_SPACE if is_x(el["nets"][-1]) or is_x(el["g"]) else 0.0,
-            X_SPACE if is_x(el["g"]) else 0.0)
+    a node X or a signal node at its ends: that strip then sits 0.6 um from its neighbour
+    instead of 0.15 um."""
+    fast = lambda n: is_x(n) or is_signal(n)
+    return (X_SPACE if fast(el["nets"][0]) else 0.0,
+            X_SPACE if fast(el["nets"][-1]) or fast(el["g"]) else 0.0,
+            X_SPACE if fast(el["g"]) else 0.0)
 
 
 def el_width(el):
@@ -272,7 +279,8 @@ def draw_serpentine(dr, el, x0, y0):
         ya = pads[(i, end)]
         dr.rect(M1, xs[i], ya + 0.7, xs[i + 1], ya + 1.3)
     top = pads[(0, "top")] + 2.05
-    return [(el["a"], xs[0], top - 0.3), (el["c"], xs[-1], top - 0.3)]
+    ends = (el["a"], el["c"]) if not el.get("flip") else (el["c"], el["a"])
+    return [(ends[0], xs[0], top - 0.3), (ends[1], xs[-1], top - 0.3)]
 
 
 # --- rows, channels, spines ----------------------------------------------------------------------
@@ -338,10 +346,11 @@ def draw_row(dr, row, y0, x_left, x_right):
 
 def pack_tracks(pins, spine_x, shield_nets):
     """Channel tracks of one row: {net: (level, x0, x1)}, x0 = x1 = None for a full-width track,
-    and the levels of the full-width VSSA tracks. Level 0 is VSSA; each X net sits between two
-    VSSA tracks (X nets whose spans are apart share a level); VDDA has a full-width level; the
-    other nets are packed by the left-edge rule (pins enter from below only, so any order is
-    legal). A net's span covers its pins and its spine."""
+    and the levels of the full-width VSSA tracks. From the row up: the comparators' signal nodes
+    (A, S2, Q0, V: the shortest pin strips), a VSSA track, each X net between two VSSA tracks one
+    free level away on each side (X nets whose spans are apart share a level), VDDA, then the
+    other nets. Nets are packed by the left-edge rule (pins enter from below only, so any order
+    of tracks is legal). A net's span covers its pins and its spine."""
     span = {}
     for net, x, _, _ in pins:
         lo, hi = span.get(net, (x, x))
@@ -350,37 +359,43 @@ def pack_tracks(pins, spine_x, shield_nets):
         if net in spine_x:
             lo, hi = span[net]
             span[net] = (min(lo, spine_x[net]), max(hi, spine_x[net]))
-    tracks, shields = {"VSSA": (0, None, None)}, [0]
-    top = 0
-    placed = []
+    tracks = {}
+
+    def pack(nets, level):
+        busy = []
+        for net in sorted(nets, key=lambda n: (span[n][0], n)):
+            lo, hi = span[net]
+            lvl = level
+            while any(l == lvl and not (hi + 1.0 < a or lo - 1.0 > b) for l, a, b in busy):
+                lvl += 1
+            busy.append((lvl, lo, hi))
+            tracks[net] = (lvl, lo, hi)
+        return max([l for l, _, _ in busy], default=level - 1) + 1
+
+    base = pack([n for n in span if is_signal(n)], 0)
+    tracks["VSSA"] = (base, None, None)
+    shields = [base]
     count = {}
     for net, _, _, _ in pins:
         count[net] = count.get(net, 0) + 1
-    # the X net with the most pins on the lowest level: its strips are the shortest
+    top = base
+    placed = []
+    # the X net with the most pins lowest: its strips are the shortest
     for net in sorted((n for n in span if n in shield_nets), key=lambda n: (-count[n], n)):
         lo, hi = span[net]
-        lvl = 2
+        lvl = base + 2
         while any(l == lvl and not (hi + 1.5 < a or lo - 1.5 > b) for l, a, b in placed):
             lvl += 4
         placed.append((lvl, lo, hi))
         tracks[net] = (lvl, lo, hi)
         shields += [lvl - 2, lvl + 2]
         top = max(top, lvl + 2)
-    level = top + 2 if top else 1
+    level = top + 1
     if "VDDA" in span:
         tracks["VDDA"] = (level, None, None)
         level += 1
-    busy = []
-    for net in sorted((n for n in span if n not in shield_nets and n not in ("VSSA", "VDDA")),
-                      key=lambda n: (span[n][0], n)):
-        lo, hi = span[net]
-        lvl = level
-        while any(l == lvl and not (hi + 1.0 < a or lo - 1.0 > b) for l, a, b in busy):
-            lvl += 1
-        busy.append((lvl, lo, hi))
-        tracks[net] = (lvl, lo, hi)
-    if "VSSA" not in span and len(tracks) == 1:
-        pass
+    pack([n for n in span if n not in shield_nets and n not in ("VSSA", "VDDA")
+          and not is_signal(n)], level)
     return tracks, sorted(set(shields))
 
 
@@ -493,58 +508,67 @@ def floorplan():
     seg = {}
     for k in SLICES:
         c, t = per[k]["cmp"], per[k]["trim"]
-        casc = chain(per[k]["ref"]["XC"])
-        # n row: trim nfets, the X group (trim sink cascodes, reference cascodes, clamp, input),
-        # the comparator's signal nfets, then its bias nfets
-        n_trim = [chain(t[n]) for n in ("XMIN2", "XMDN2", "XMIN1", "XMDN1", "XMIN0", "XMDN0",
-                                        "XMHN", "XMK")]
-        n_x = [chain(t["XMKC"]), casc, chain(c["XMCN"]), chain(c["XMN1"])]
-        n_sig = [chain(c[n]) for n in ("XMN2", "XMNO0", "XMNO1")]
-        n_bias = [chain(c[n]) for n in ("XMN1P", "XMN1R", "XMCNR", "XMRN", "XMNP")]
-        # pt row: X switches, dump switches, cascodes, units, drivers, holder
-        p_trim_x = [chain(t[n]) for n in ("XMSX2", "XMSX1", "XMSX0")]
-        p_trim = [chain(t[n]) for n in ("XMSD2", "XMSD1", "XMSD0", "XMC2", "XMC1", "XMC0",
-                                        "XMU2", "XMU1", "XMU0", "XMIP2", "XMDP2", "XMIP1",
-                                        "XMDP1", "XMIP0", "XMDP0", "XMHP")]
-        # pc row: P clamp, stage-1 and stage-2 loads, output inverters, then the bias pfets
-        p_x = [chain(c["XMCP"])]
-        p_sig = [chain(c[n]) for n in ("XMPL1", "XMPL2", "XMPO0", "XMPO1")]
-        p_bias = [chain(c[n]) for n in ("XMRP", "XMPN", "XMPP", "XMCPR")]
-        r_els = [serpentine(c["XMFB"], 4), serpentine(c["XRPS"], 2)]
-        seg[k] = dict(n=(n_trim, n_x, n_sig + n_bias), pt=([], p_trim_x, p_trim),
-                      pc=([], p_x, p_sig + p_bias), r=([], r_els, []))
+        # n row: the comparator's signal nfets (core: clamp and input on X, stage 2 and the
+        # inverters), the reference cascodes with the trim sink's cascodes (on X), and the rest
+        # (trim drivers, holder and sink, the comparator's bias replicas)
+        n_core = [chain(c[n]) for n in ("XMCN", "XMN1", "XMN2", "XMNO0", "XMNO1")]
+        n_casc = [chain(per[k]["ref"]["XC"]), chain(t["XMKC"])]
+        n_rest = ([chain(t[n]) for n in ("XMIN2", "XMDN2", "XMIN1", "XMDN1", "XMIN0", "XMDN0",
+                                         "XMHN", "XMK")]
+                  + [chain(c[n]) for n in ("XMN1P", "XMN1R", "XMCNR", "XMRN", "XMNP")])
+        # pt row: the trim DAC's switches to X, then its other pfets
+        pt_core = [chain(t[n]) for n in ("XMSX2", "XMSX1", "XMSX0")]
+        pt_rest = [chain(t[n]) for n in ("XMSD2", "XMSD1", "XMSD0", "XMC2", "XMC1", "XMC0",
+                                         "XMU2", "XMU1", "XMU0", "XMIP2", "XMDP2", "XMIP1",
+                                         "XMDP1", "XMIP0", "XMDP0", "XMHP")]
+        # pc row: the P clamp (on X), the stage-1 and stage-2 loads and the inverters right
+        # above their nfets; then the bias pfets
+        pc_core = [chain(c[n]) for n in ("XMCP", "XMPL1", "XMPL2", "XMPO0", "XMPO1")]
+        pc_rest = [chain(c[n]) for n in ("XMRP", "XMPN", "XMPP", "XMCPR")]
+        # r row: XMFB (X end over the clamps, A end over the stage-1 devices), then XRPS
+        r_core = [serpentine(c["XMFB"], 4), serpentine(c["XRPS"], 2)]
+        seg[k] = dict(n=(n_core, n_casc, n_rest), pt=(pt_core, [], pt_rest),
+                      pc=(pc_core, [], pc_rest), r=(r_core, [], []))
 
     def width(els):
         return sum(el_width(e) for e in els)
 
-    # the X groups: slice 13's in the middle of the block, 12's and 14's on either side of it,
-    # each as near the branches as the n row (the widest) allows
+    def mirrored(els):
+        return [dict(e, flip=True) if e["kind"] == "r" else e for e in reversed(els)]
+
+    # Each slice's core (its comparator's signal devices) lines up in the n, pc and r rows at
+    # one x, the slice's meeting point of X; slice 13's core is the block's middle, 12's and
+    # 14's face it from either side (mirrored for 12), and the branches sit at 13's.
     rn, rpt, rpc, rr = Row("n", "n"), Row("pt", "p"), Row("pc", "p"), Row("r", "r")
     rowmap = dict(n=rn, pt=rpt, pc=rpc, r=rr)
     a, b, c3 = SLICES
-    anchor = {}
-    # in the n row slice 12 runs mirrored (its X group at its right end), 14 as written (its X
-    # group at its left end), 13 as written with the X group in the middle
-    nb_before = width(seg[b]["n"][0])
-    anchor[b] = 0.0
-    xb0 = anchor[b] - nb_before
-    xb1 = xb0 + width(sum(seg[b]["n"], []))
-    anchor[a] = xb0 - 2.0 - width(seg[a]["n"][1])        # X group start of slice 12
-    anchor[c3] = xb1 + 2.0 + width(seg[c3]["n"][0])        # X group start of slice 14
+    core0 = {b: 0.0}
+    nb_core, nb_casc, nb_rest = seg[b]["n"]
+    b_left = core0[b] - width(nb_rest)
+    b_right = core0[b] + width(nb_core) + width(nb_casc)
+    core1_a = b_left - 2.0                            # right end of slice 12's core
+    core0[c3] = b_right + 2.0
     for name, row in rowmap.items():
         for k in SLICES:
-            before, xg, after = seg[k][name]
-            if k == a:      # mirrored: after ... X group, the rest to the left
-                els = list(reversed(after)) + list(reversed(before)) + xg
-                x0 = anchor[k] + width(xg) - width(els)
-            else:
-                els = before + xg + after
-                x0 = anchor[k] - width(before)
+            core, casc, rest = seg[k][name]
+            if k == a:        # everything to the left of the core's right end, mirrored
+                els = rest + casc + mirrored(core)
+                x0 = core1_a - width(els)
+            elif k == c3:     # everything to the right of the core's left end
+                els = core + casc + rest
+                x0 = core0[c3]
+            elif name == "n":  # 13: rest on the left, core, cascodes on the right
+                els = rest + core + casc
+                x0 = core0[b] - width(rest)
+            else:             # 13: the rest split about the core
+                h = (len(rest) + 1) // 2
+                els = rest[:h] + core + casc + rest[h:]
+                x0 = core0[b] - width(rest[:h])
             row.place(els, snap(x0))
     # the branches: side by side in one row, same orientation, at slice 13's X group
     br = Row("br", "p")
     brs = [chain(d) for k in SLICES for d in per[k]["br"]]
-    br.place(brs, snap(anchor[b] - width(brs) / 2))
+    br.place(brs, snap(core0[b] - width(brs) / 2))
     # the mirror rows centred on the block
     mid = (min(r.extent()[0] for r in rowmap.values()) + max(r.extent()[1] for r in rowmap.values())) / 2
     for r in rows_m:
