@@ -197,7 +197,7 @@ def x_room(el):
 def el_width(el):
     """Room of one element in its row, the clearance to the next one included."""
     if el["kind"] == "r":
-        return snap(len(el["segs"]) * RES_PITCH + 1.0)
+        return snap(el["L"] + 2 * RES_HEAD + 1.5)
     n = len(el["nets"]) - 1
     return snap(0.145 + n * (el["L"] + SD) + 0.805 + sum(x_room(el)))
 
@@ -235,52 +235,42 @@ def draw_chain(dr, el, x0, y0):
     return pins
 
 
-RES_PITCH = 1.6            # segment pitch of a folded poly resistor
 RES_HEAD = 2.08            # poly beyond the body at each end: the kit cell's 2 um contact slot
 
 
-def serpentine(inst, nseg):
-    """A res_high_po folded into nseg (even) equal straight segments in series, joined by met1
-    at alternate ends, both terminals at the top; LVS merges series segments back into one of
-    the schematic's l (netgen adds l)."""
-    assert nseg % 2 == 0
-    return dict(name=inst["name"], kind="r", W=inst["W"], seg_l=snap(inst["L"] / nseg),
-                segs=list(range(nseg)), a=inst["a"], c=inst["c"])
+def straight(inst, flip=False):
+    """A res_high_po drawn straight along x, as the kit's own cell: one device of the
+    schematic's w and l in the extraction. flip puts terminal a at the right end."""
+    return dict(name=inst["name"], kind="r", W=inst["W"], L=inst["L"], a=inst["a"],
+                c=inst["c"], flip=flip)
 
 
 def res_height(el):
-    return el["seg_l"] + 2 * RES_HEAD
+    return el["W"]
 
 
-def draw_serpentine(dr, el, x0, y0):
-    """Vertical segments from y0: body (POLYRES) of seg_l, a 2 um contact slot at each end, p+
-    implant, RPM and NPC around them all. Returns the two terminals' pins."""
-    w, l, n = el["W"], el["seg_l"], len(el["segs"])
-    h = l + 2 * RES_HEAD
-    xs = [snap(x0 + 0.9 + i * RES_PITCH) for i in range(n)]
-    for x in xs:
-        dr.rect(POLY, x - w / 2, y0, x + w / 2, y0 + h)
-        dr.rect(POLYRES, x - w / 2, y0 + RES_HEAD, x + w / 2, y0 + RES_HEAD + l)
-    dr.rect(RPM, xs[0] - w / 2 - 0.46, y0 - 0.2, xs[-1] + w / 2 + 0.46, y0 + h + 0.2)
-    dr.rect(PSDM, xs[0] - w / 2 - 0.11, y0 - 0.11, xs[-1] + w / 2 + 0.11, y0 + h + 0.11)
-    dr.rect(NPC, xs[0] - w / 2 - 0.095, y0 - 0.095, xs[-1] + w / 2 + 0.095, y0 + h + 0.095)
-    pads = {}
-    for i, x in enumerate(xs):
-        for end, ya in (("bot", y0 + 0.08), ("top", y0 + h - 2.08)):
-            dr.rect(LICON, x - 0.095, ya, x + 0.095, ya + 2.0)
-            dr.rect(LI, x - w / 2, ya - 0.08, x + w / 2, ya + 2.08)
-            for j in range(6):
-                dr.square(MCON, x, ya + 0.095 + j * 0.36, CT)
-            dr.rect(M1, x - 0.145, ya - 0.055, x + 0.145, ya + 2.05)
-            pads[(i, end)] = ya
-    # series joints: bottom ends of segments 0-1, 2-3, ...; top ends of 1-2, 3-4, ...
-    for i in range(n - 1):
-        end = "bot" if i % 2 == 0 else "top"
-        ya = pads[(i, end)]
-        dr.rect(M1, xs[i], ya + 0.7, xs[i + 1], ya + 1.3)
-    top = pads[(0, "top")] + 2.05
+def draw_res(dr, el, x0, y0):
+    """res_high_po along x from x0: body (POLYRES) of the schematic's l, a 2 um contact slot at
+    each end (as the kit's cell), p+ implant, RPM and NPC around it. Returns its two pins."""
+    w, l = el["W"], el["L"]
+    x0 = snap(x0 + 0.75)
+    x1 = x0 + 2 * RES_HEAD + l
+    dr.rect(POLY, x0, y0, x1, y0 + w)
+    dr.rect(POLYRES, x0 + RES_HEAD, y0, x0 + RES_HEAD + l, y0 + w)
+    dr.rect(RPM, x0 - 0.2, y0 - 0.46, x1 + 0.2, y0 + w + 0.46)
+    dr.rect(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y0 + w + 0.11)
+    dr.rect(NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y0 + w + 0.095)
+    pins = []
+    yc = y0 + w / 2
     ends = (el["a"], el["c"]) if not el.get("flip") else (el["c"], el["a"])
-    return [(ends[0], xs[0], top - 0.3), (ends[1], xs[-1], top - 0.3)]
+    for net, xa in zip(ends, (x0 + 0.08, x1 - 2.08)):
+        dr.rect(LICON, xa, yc - 0.095, xa + 2.0, yc + 0.095)
+        dr.rect(LI, xa - 0.08, y0, xa + 2.08, y0 + w)
+        for i in range(6):
+            dr.square(MCON, xa + 0.095 + i * 0.36, yc, CT)
+        dr.rect(M1, xa - 0.055, yc - 0.145, xa + 2.05, yc + 0.145)
+        pins.append((net, snap(xa + 1.0), yc - 0.145))
+    return pins
 
 
 # --- rows, channels, spines ----------------------------------------------------------------------
@@ -525,22 +515,20 @@ def floorplan():
         # above their nfets; then the bias pfets
         pc_core = [chain(c[n]) for n in ("XMCP", "XMPL1", "XMPL2", "XMPO0", "XMPO1")]
         pc_rest = [chain(c[n]) for n in ("XMRP", "XMPN", "XMPP", "XMCPR")]
-        # r row: XMFB (X end over the clamps, A end over the stage-1 devices), then XRPS
-        r_core = [serpentine(c["XMFB"], 4), serpentine(c["XRPS"], 2)]
         seg[k] = dict(n=(n_core, n_casc, n_rest), pt=(pt_core, [], pt_rest),
-                      pc=(pc_core, [], pc_rest), r=(r_core, [], []))
+                      pc=(pc_core, [], pc_rest))
 
     def width(els):
         return sum(el_width(e) for e in els)
 
     def mirrored(els):
-        return [dict(e, flip=True) if e["kind"] == "r" else e for e in reversed(els)]
+        return list(reversed(els))
 
-    # Each slice's core (its comparator's signal devices) lines up in the n, pc and r rows at
+    # Each slice's core (its comparator's signal devices) lines up in the n and pc rows at
     # one x, the slice's meeting point of X; slice 13's core is the block's middle, 12's and
     # 14's face it from either side (mirrored for 12), and the branches sit at 13's.
-    rn, rpt, rpc, rr = Row("n", "n"), Row("pt", "p"), Row("pc", "p"), Row("r", "r")
-    rowmap = dict(n=rn, pt=rpt, pc=rpc, r=rr)
+    rn, rpt, rpc = Row("n", "n"), Row("pt", "p"), Row("pc", "p")
+    rowmap = dict(n=rn, pt=rpt, pc=rpc)
     a, b, c3 = SLICES
     core0 = {b: 0.0}
     nb_core, nb_casc, nb_rest = seg[b]["n"]
@@ -565,6 +553,20 @@ def floorplan():
                 els = rest[:h] + core + casc + rest[h:]
                 x0 = core0[b] - width(rest[:h])
             row.place(els, snap(x0))
+    # the resistors, straight (58 um for XMFB): each XMFB's A end at its core, its X end away
+    # from it (X is the less sensitive node); 12's and 14's XMFB and 13's XRPS in r1, 13's
+    # XMFB and 12's and 14's XRPS in r2
+    r1, r2 = Row("r1", "r"), Row("r2", "r")
+    fb = {k: per[k]["cmp"]["XMFB"] for k in SLICES}
+    rp = {k: per[k]["cmp"]["XRPS"] for k in SLICES}
+    lf = el_width(straight(fb[a]))
+    lp = el_width(straight(rp[a]))
+    r1.place([straight(fb[a])], snap(core1_a - lf))
+    r1.place([straight(rp[b])], snap(core0[b] + 4.0))
+    r1.place([straight(fb[c3], flip=True)], snap(core0[c3]))
+    r2.place([straight(rp[a])], snap(core0[b] + 3.0 - lf - 2.0 - lp))
+    r2.place([straight(fb[b])], snap(core0[b] + 3.0 - lf))
+    r2.place([straight(rp[c3])], snap(core0[c3]))
     # the branches: side by side in one row, same orientation, at slice 13's X group
     br = Row("br", "p")
     brs = [chain(d) for k in SLICES for d in per[k]["br"]]
@@ -575,7 +577,7 @@ def floorplan():
         x0, x1 = r.extent()
         shift = snap(mid - (x0 + x1) / 2)
         r.items = [(e, snap(x + shift)) for e, x in r.items]
-    rows += [br, rpt, rn, rpc, rr]
+    rows += [br, rpt, rn, rpc, r1, r2]
     # the whole block from x = 6
     x_min = min(r.extent()[0] for r in rows)
     for r in rows:
@@ -601,7 +603,7 @@ class Null:
 def row_pins(row, y0, dr):
     pins = []
     for el, x in row.items:
-        got = draw_chain(dr, el, x, y0) if el["kind"] != "r" else draw_serpentine(dr, el, x, y0)
+        got = draw_chain(dr, el, x, y0) if el["kind"] != "r" else draw_res(dr, el, x, y0)
         pins += [(net, xp, yp, el["name"]) for net, xp, yp in got]
     return pins
 
@@ -719,10 +721,9 @@ def build(out_path):
                     via2(dr, xs, yr)
     os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
     dr.lib.write_gds(out_path)
-    n_dev = sum(len(el["nets"]) - 1 if el["kind"] != "r" else len(el["segs"])
+    n_dev = sum(len(el["nets"]) - 1 if el["kind"] != "r" else 1
                 for r in rows for el, _ in r.items)
-    print(f"{CELL}: {x_right:.1f} x {height:.1f} um, {n_dev} fingers and resistor segments, "
-          f"{out_path}")
+    print(f"{CELL}: {x_right:.1f} x {height:.1f} um, {n_dev} fingers and resistors, {out_path}")
 
 
 if __name__ == "__main__":
