@@ -2,7 +2,7 @@
 """Plots the drawn block tf_slice3 from its GDS (made by `make corners`) into a small PNG for the
 docs: wells, diffusion, poly, resistor bodies, met1, met2 and met3, with the row names.
 
-Usage: python3 layout/plot_tf_slice3.py build/layout/tf_slice3.gds doc/layout-tf_slice3.png
+Usage: python3 tools/plot_layout.py build/layout/tf_slice3.gds doc/layout-tf_slice3.png
 """
 import sys
 
@@ -26,7 +26,7 @@ LAYERS = [((64, 20), ("#f2e6c9", 1.0, "nwell")),
 
 def main(argv):
     if len(argv) != 3:
-        sys.exit("usage: plot_tf_slice3.py IN.gds OUT.png")
+        sys.exit("usage: plot_layout.py IN.gds OUT.png")
     lib = gdstk.read_gds(argv[1])
     top = lib.top_level()[0]
     polys = {}

@@ -4,7 +4,7 @@ Script: `layout/tf_slice3.py` (gdstk; `make corners` writes build/layout/tf_slic
 Schematic: `cells/tf_slice3.spice` (the four blocks of each slice, without the estimated Cwx on
 X). tf_core instantiates it in place of tf_slice_12..14. Configuration of the drawn block:
 `signoff/tf_slice3.toml` (kind analog); its bench `benches/tf_slice3_delay.sp`.
-Plot: `doc/layout-tf_slice3.png`, generated from the GDS by `layout/plot_tf_slice3.py`.
+Plot: `doc/layout-tf_slice3.png`, generated from the GDS by `tools/plot_layout.py`.
 
 ## Which slices
 
