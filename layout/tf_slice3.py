@@ -6,26 +6,25 @@ doc/notes/layout-three-slices.md.
 Usage: python3 layout/tf_slice3.py build/layout/tf_slice3.gds
 
 The devices and their sizes are read from the four blocks' schematics (cells/tf_cmp.spice,
-tf_trim.spice, tf_branch.spice, tf_refunit.spice): a kit instance with m = mult = N is drawn as N
-unit devices of its W and L. Every device is one finger drawn here: diffusion, gate, contacts.
+tf_trim.spice, tf_branch.spice, tf_refunit.spice). A kit instance with m = mult = N is drawn as
+one diffusion with N gate fingers of its W and L (a chain: contacts alternate source and drain,
+the fingers joined by a poly bar to one gate contact); each finger extracts as one unit device,
+and LVS merges them back. The poly resistors are drawn straight, as the kit's cell draws them.
 
-Floorplan (bottom to top), one band a row of devices with its routing channel above it:
-  ref0..ref2  reference units (nfet), the three slices' 29 + 31 + 33 units interdigitated, one
-              dummy unit (all pins on VSSA) at both ends of every row
-  br          the three PMOS branches (W=16 mirror, W=32 cascode) side by side, same orientation
-  n           the comparators' and trim DACs' nfets, slice 12 | 13 | 14 in columns
-  pt, pc      the trim DACs' and the comparators' pfets, same columns
-  r1, r2      the comparators' poly resistors XMFB (l=54) and XRPS (l=27), straight, same columns
-Wiring: every device pin rises on met1 to the channel above its row; a channel holds one met2
-track per net, packed left to right (pins enter only from below, so any order of tracks is
-legal); a net in more than one channel gets a met3 spine at a column of its own. Each node X runs
-between grounded tracks (VSSA on both sides in every channel, VSSA spines on both sides of its
-spine). Taps: a ptap (nfet rows) or ntap (pfet rows) rail under every row, on met1, tied to the
-VSSA or VDDA spines at the block's edges. Ports are labelled on met3 (or met2) in the top cell.
+Floorplan (bottom to top), each row of devices with its routing channel above it: the reference
+mirror devices (interdigitated, two rows), the three branches, the trim DACs' pfets, the nfets
+(comparators, reference cascodes, trim DACs), the comparators' pfets, two rows of resistors;
+floorplan() says how and why.
+Wiring, drawn here: every pin rises on met1 to the channel above its row; a channel holds one
+met2 track a net, packed left to right (pins enter only from below, so any order of tracks is
+legal); a net in more than one channel gets a met3 spine at a free column near its pins. Each node
+X runs between grounded tracks (VSSA on both sides one level away in every channel, VSSA spines on
+both sides one column away of its spine). Taps: a ptap (nfet rows) or ntap (pfet rows) rail under
+every row on met1, tied to the VSSA or VDDA spines at the block's edges. Ports are labelled on
+met3 (VGP on met2) in the top cell.
 """
 import math
 import os
-import re
 import sys
 
 import gdstk
@@ -77,7 +76,7 @@ class Drawing:
         self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
 
-def centred(n_max_span, pitch, lo, hi):
+def centred(pitch, lo, hi):
     """Centres of as many cuts of pitch `pitch` as fit between lo and hi (cut centres)."""
     n = max(1, int(math.floor((hi - lo) / pitch + 1e-9)) + 1)
     span = (n - 1) * pitch
@@ -223,8 +222,8 @@ def draw_chain(dr, el, x0, y0):
     dr.rect(LI, xg - 0.085, ybar - 0.005, xg + 0.085, ybar + 0.335)
     dr.square(MCON, xg, ybar + 0.165, CT)
     pins = [(el["g"], xg, ybar + 0.165 - 0.145)]
-    cuts = centred(None, CT_PITCH, y0 + 0.06 + 0.085, y0 + W - 0.06 - 0.085)
-    mcs = centred(None, MC_PITCH, cuts[0], cuts[-1])
+    cuts = centred(CT_PITCH, y0 + 0.06 + 0.085, y0 + W - 0.06 - 0.085)
+    mcs = centred(MC_PITCH, cuts[0], cuts[-1])
     for net, x in zip(nets, xc):
         for yc in cuts:
             dr.square(LICON, x, yc, CT)
@@ -306,10 +305,10 @@ def draw_row(dr, row, y0, x_left, x_right):
     wmax = max(el["W"] for el, _ in row.items)
     # tap rail under the row, tied at both ends to the block's edge spines
     dr.rect(TAP, rx0, y0 - 0.79, rx1, y0 - 0.37)
-    for xc in centred(None, 2 * CT_PITCH, rx0 + 0.2, rx1 - 0.2):
+    for xc in centred(2 * CT_PITCH, rx0 + 0.2, rx1 - 0.2):
         dr.square(LICON, xc, y0 - 0.58, CT)
     dr.rect(LI, rx0 + 0.03, y0 - 0.665, rx1 - 0.03, y0 - 0.495)
-    for xc in centred(None, 2 * MC_PITCH, rx0 + 0.2, rx1 - 0.2):
+    for xc in centred(2 * MC_PITCH, rx0 + 0.2, rx1 - 0.2):
         dr.square(MCON, xc, y0 - 0.58, CT)
     dr.rect(M1, x_left, y0 - 0.725, x_right, y0 - 0.435)
     dev_impl, tap_impl = (NSDM, PSDM) if row.kind == "n" else (PSDM, NSDM)
@@ -321,7 +320,7 @@ def draw_row(dr, row, y0, x_left, x_right):
         # lies 15 um or more from a tap (latch-up rule LU.3)
         for c0 in (rx0 - 0.92, rx1 + 0.5):
             dr.rect(TAP, c0, y0 - 0.79, c0 + 0.42, y0 + wmax)
-            for yc in centred(None, 2 * CT_PITCH, y0 - 0.58, y0 + wmax - 0.2):
+            for yc in centred(2 * CT_PITCH, y0 - 0.58, y0 + wmax - 0.2):
                 dr.square(LICON, c0 + 0.21, yc, CT)
                 dr.square(MCON, c0 + 0.21, yc, CT)
             dr.rect(LI, c0 + 0.125, y0 - 0.665, c0 + 0.295, y0 + wmax - 0.03)
@@ -443,10 +442,10 @@ def floorplan():
       n             each slice's reference cascodes (one chain, drains on X), the trim DACs'
                     nfets and the comparators' nfets
       pc            the comparators' pfets
-      r             the comparators' resistors XMFB and XRPS, folded
-    Slice 12 takes the left, 13 the middle, 14 the right; in every row a slice's elements on X
-    sit together, in line with the branches' side (X runs short to them), and the comparator's
-    signal devices (on X, A, S2, Q0, V) sit next to them in the n and pc rows, under XMFB.
+      r1, r2        the comparators' resistors XMFB (l=54) and XRPS (l=27), straight
+    Slice 12 takes the left, 13 the middle, 14 the right; each comparator's core (its devices on
+    X, A, S2, Q0 and V) lines up in the n and pc rows, 12's and 14's facing 13's, which sits at
+    the branches; each XMFB has its A end at its core.
     The reference cascodes sit with their slice, not interdigitated: the mirror devices set the
     currents and their matching; interdigitating the cascodes would put each X on some 200 um
     of track (doc/notes/layout-three-slices.md)."""

@@ -28,12 +28,13 @@ track a net, packed left to right; a net in more than one channel gets a met3 sp
 - br: the three PMOS branches (W=16 mirror on VGP, W=32 cascode on VCP), side by side, same
   orientation, one finger each, ntap columns at both ends (latch-up rule LU.3).
 - pt: the trim DACs' pfets. n: each slice's comparator nfets, its reference cascodes (one
-  31-finger chain, drains on X) and its trim nfets. pc: the comparators' pfets. r: XMFB folded in
-  4 segments of l = 13.5 um, XRPS in 2 of 13.5 um (LVS merges series segments; each segment is a
-  kit res_high_po with its own end contacts in the extraction).
+  31-finger chain, drains on X) and its trim nfets. pc: the comparators' pfets. r1, r2: XMFB
+  (l = 54 um) and XRPS (l = 27 um) straight, as the kit's cell draws them, so that each extracts
+  as one sky130_fd_pr__res_high_po_0p35 of the schematic's w and l; XMFB's A end sits at its
+  comparator's core and its X end 58 um away (X is the less sensitive of the two nodes).
 - Slice 12 left (mirrored), 13 middle, 14 right; each comparator's core (clamps and input on X,
-  stage-1 and stage-2 devices, inverters, XMFB) lines up in the n, pc and r rows, and the
-  branches sit at slice 13's core.
+  stage-1 and stage-2 devices, inverters) lines up in the n and pc rows, and the branches sit
+  at slice 13's core.
 - X: in every channel its met2 track has a VSSA track on each side, one free level away; its
   met3 spine has a VSSA spine on each side, one free column away, tied to every VSSA track it
   crosses. The comparators' signal nodes A, S2, Q0, V take the lowest tracks.
@@ -45,12 +46,12 @@ delay went to 12 ns (doc/notes/layout-x-wiring.md). The mirror devices, which se
 current and carry its matching, are interdigitated; the cascode's source carries the array's
 wiring behind about 1/gm of the cascode.
 
-Size: 250.3 um x 127.3 um (31,860 um2, the lvs check's figure), 535 fingers and resistor
-segments. Checks, `signoff run signoff/tf_slice3.toml --only drawn,faults` (2026-12-24, the
+Size: 250.3 um x 116.2 um (29,091 um2, the lvs check's figure), 517 transistor fingers and 6
+resistors. Checks, `signoff run signoff/tf_slice3.toml --only drawn,faults` (2026-12-24, the
 committed script): drc pass (KLayout deck on one thread, and Magic), lvs pass (netgen, unique
-match), pex pass: 2048 fF of wiring in all (C only). Per net (the same extraction): X12 55.9,
-X13 54.6, X14 58.8 fF; A 9.9 / 11.6 / 9.9 fF; S2 7.2 / 8.2 / 7.1 fF; Q0 7.6 / 8.5 / 7.3 fF;
-V 5.6 / 5.6 / 5.1 fF; VGP 20.7 fF (the three branch gates' wiring). Fault missing_via
+match), pex pass: WIRING_FF fF of wiring in all (C only). Per net (the same extraction): X12
+60.1, X13 59.3, X14 62.9 fF; A 10.7 / 11.8 / 10.4 fF; S2 7.4 / 8.0 / 7.1 fF; Q0 7.6 / 8.5 /
+7.3 fF; V 5.1 / 5.6 / 5.0 fF; VGP 20.7 fF (the three branch gates' wiring). Fault missing_via
 (tests/faults/missing_via.patch: the via1 from slice 12's XMN1 gate strip to the X12 track left
 out) is caught by lvs (99 nets in the layout against 98).
 

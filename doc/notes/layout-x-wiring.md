@@ -26,14 +26,19 @@ Fix (layout/tf_slice3.py as committed):
   31-finger chain. The cascode's source m carries the mirror array's wiring, at about
   1/gm of the cascode (1.5 kOhm at 66 uA), which costs nothing in speed.
 - Every kit instance with m = mult = N is one diffusion with N fingers (shared contacts).
-- XMFB and XRPS are folded into 4 and 2 series segments (LVS merges series resistors).
+- XMFB and XRPS were folded into 4 and 2 series segments for one step (LVS merges series
+  resistors), and are drawn straight again: each segment is a kit device with its own end
+  resistance, and 4 x 13.5 um came to 62.4 kOhm against 59.2 kOhm for one 54 um device (ngspice
+  op, ss, res high, -10 C, scratch), 5 % off the schematic. Straight, XMFB's A end sits at the
+  comparator's core and X takes the 58 um.
 - Each slice's comparator core (the clamps and input on X, the stage-1 and stage-2 devices,
-  the inverters, XMFB) lines up in the n, pc and r rows at one x; in every channel the signal
+  the inverters) lines up in the n and pc rows at one x; in every channel the signal
   nodes A, S2, Q0 and V take the lowest tracks, and their strips keep 0.6 um from neighbours.
-Result: X 55 to 59 fF, A 10 to 12 fF, S2 7 to 8 fF, Q0 7 to 9 fF, V 5 to 6 fF (extraction of
-the committed drawing), and the extracted delay at ss_cold, -10 C fell from 12.06 to 10.23, 8.38
-and 7.73 ns in the three steps (same bench; the figures of the committed drawing are in
-doc/notes/layout-three-slices.md).
+Result: X 59 to 63 fF, A 10 to 12 fF, S2 7 to 8 fF, Q0 7 to 9 fF, V 5 to 6 fF (extraction of
+the committed drawing). The extracted delay at ss_cold, -10 C, same bench, through the steps:
+12.06 ns (second drawing), 10.23 (chains, cascodes with their slice), 8.38 (cores lined up),
+7.73 (signal nodes on the lowest tracks), 7.24 (0.6 um beside their strips, folded resistors);
+the committed drawing's figures are in doc/notes/layout-three-slices.md.
 
 Open: tf_cmp's schematic carries no wire load on its inner nodes; the 47 fF on A, S2, Q0 and V
 of the lumped run added 2.73 ns at ss_cold, -10 C (about 0.06 ns per fF). The schematic delay of
