@@ -49,7 +49,7 @@ wiring behind about 1/gm of the cascode.
 Size: 250.3 um x 116.2 um (29,091 um2, the lvs check's figure), 517 transistor fingers and 6
 resistors. Checks, `signoff run signoff/tf_slice3.toml --only drawn,faults` (2026-12-24, the
 committed script): drc pass (KLayout deck on one thread, and Magic), lvs pass (netgen, unique
-match), pex pass: WIRING_FF fF of wiring in all (C only). Per net (the same extraction): X12
+match), pex pass: 2041 fF of wiring in all (C only). Per net (the same extraction): X12
 60.1, X13 59.3, X14 62.9 fF; A 10.7 / 11.8 / 10.4 fF; S2 7.4 / 8.0 / 7.1 fF; Q0 7.6 / 8.5 /
 7.3 fF; V 5.1 / 5.6 / 5.0 fF; VGP 20.7 fF (the three branch gates' wiring). Fault missing_via
 (tests/faults/missing_via.patch: the via1 from slice 12's XMN1 gate strip to the X12 track left
@@ -76,25 +76,28 @@ ss_cold, -10 C) and the thresholds agree with the 0.05 uA sweep within 0.03 uA.
 ## Delay, extracted and schematic
 
 `signoff sim signoff/tf_slice3.toml delay --corner C -j 2` and the same with `--schematic`
-(2026-12-24, the committed drawing, nominal devices, untrimmed: code 4). t_dec_ns, the worst of
-the 12 steps, in ns; the worst is slice 12, 13 or 14's far step 0 -> T'+2 uA in every run:
+(2026-12-24; extracted: the committed drawing; nominal devices, untrimmed: code 4). t_dec_ns,
+the worst of the 12 steps, in ns; the worst step is a far step 0 -> T'+2 uA in every run (slice
+14's on the schematic; 12's or 13's extracted):
 
 | corner | temp (C) | extracted | schematic | extracted, worst near step |
 |---|---|---|---|---|
-| tt | -10 | 6.33 | 3.95 | 4.73 |
-| tt | 27 | 6.66 | 4.19 | 4.88 |
-| tt | 100 | 8.45 | 5.48 | 5.22 |
-| ss_cold | -10 | 7.24 | 4.57 | 5.38 |
-| ss_cold | 27 | 7.49 | 4.77 | 5.46 |
-| ss_cold | 100 | 9.22 | 6.05 | 5.71 |
-| ff_hot | -10 | 5.80 | 3.61 | 4.31 |
-| ff_hot | 27 | 6.16 | 3.84 | 4.49 |
-| ff_hot | 100 | 7.95 | 5.11 | 4.90 |
+| tt | -10 | 6.47 | 3.95 | 4.78 |
+| tt | 27 | 6.79 | 4.19 | 4.93 |
+| tt | 100 | 8.64 | 5.48 | 5.27 |
+| ss_cold | -10 | 7.40 | 4.57 | 5.45 |
+| ss_cold | 27 | 7.65 | 4.77 | 5.52 |
+| ss_cold | 100 | 9.40 | 6.05 | 5.77 |
+| ff_hot | -10 | 5.91 | 3.61 | 4.35 |
+| ff_hot | 27 | 6.28 | 3.84 | 4.53 |
+| ff_hot | 100 | 8.17 | 5.11 | 4.98 |
 
-The binding 10 ns holds in all nine extracted runs (9.22 ns at ss_cold, 100 C); the 7 ns stretch
-is missed in five (tt 100 C, ss_cold at all three temperatures, ff_hot 100 C). Drawing adds 2.4
-to 3.2 ns, twice the 1.5 ns that architecture.md budgets for the extracted wiring: the
-comparators' inner nodes (see doc/notes/layout-x-wiring.md).
+The binding 10 ns holds in all nine extracted runs (9.40 ns at ss_cold, 100 C: 0.6 ns of
+margin); the 7 ns stretch is missed in five (tt 100 C, ss_cold at all three temperatures, ff_hot
+100 C). Drawing adds 2.5 to 3.4 ns, more than twice the 1.5 ns that architecture.md budgets for
+the extracted wiring: mostly the comparators' inner nodes (doc/notes/layout-x-wiring.md).
+
+CORE_RESULT
 
 Not run: mismatch samples of the drawn block; the whole core's other benches with the
 extraction (trim, tempco, startup, stability, staircase, power).
