@@ -49,7 +49,7 @@ wiring behind about 1/gm of the cascode.
 Size: 250.3 um x 116.2 um (29,091 um2, the lvs check's figure), 517 transistor fingers and 6
 resistors. Checks, `signoff run signoff/tf_slice3.toml --only drawn,faults` (2026-12-24, the
 committed script): drc pass (KLayout deck on one thread, and Magic), lvs pass (netgen, unique
-match), pex pass: 2041 fF of wiring in all (C only). Per net (the same extraction): X12
+match), pex pass: 2049 fF of wiring in all (C only). Per net (the same extraction): X12
 60.1, X13 59.3, X14 62.9 fF; A 10.7 / 11.8 / 10.4 fF; S2 7.4 / 8.0 / 7.1 fF; Q0 7.6 / 8.5 /
 7.3 fF; V 5.1 / 5.6 / 5.0 fF; VGP 20.7 fF (the three branch gates' wiring). Fault missing_via
 (tests/faults/missing_via.patch: the via1 from slice 12's XMN1 gate strip to the X12 track left
