@@ -97,7 +97,12 @@ margin); the 7 ns stretch is missed in five (tt 100 C, ss_cold at all three temp
 100 C). Drawing adds 2.5 to 3.4 ns, more than twice the 1.5 ns that architecture.md budgets for
 the extracted wiring: mostly the comparators' inner nodes (doc/notes/layout-x-wiring.md).
 
-CORE_RESULT
+The whole core with the extraction (the models configuration's delay bench, tf_core with the
+drawn block and 12 schematic slices): `signoff sim signoff/tatflash.toml delay --corner ss_cold
+--at temp=-10` (2026-12-24, the committed drawing, nominal devices, code 4): t_dec_ns = 7.578 ns
+(slice 14's far step up; 5.451 ns on the schematic), slices 12 to 14's near steps 5.13 to 5.38
+ns against 3.21 to 3.36 ns for slice 11, q_max_uans 2.844 (limit 6), t_spread_ns 0.750 (the
+SNDR budget asks 1 ns rms at most), th_dev_lsb 0.075.
 
 Not run: mismatch samples of the drawn block; the whole core's other benches with the
 extraction (trim, tempco, startup, stability, staircase, power).
