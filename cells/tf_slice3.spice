@@ -5,8 +5,8 @@
 * and the comparator outputs V14 V13 V12, as tf_core names them.
 * Each slice is the schematic slice of cells/tf_slices.spice (PMOS branch, 5 + 2k reference units,
 * trim DAC, comparator) without the estimated wire load Cwx on X: the extraction of the drawn
-* block carries the wiring of X12, X13 and X14 instead. The layout adds one dummy reference unit
-* (all pins on VSSA) at each end of its three unit rows; LVS drops them as shorted devices.
+* block carries the wiring of X12, X13 and X14 instead. The layout adds a dummy mirror device
+* (all pins on VSSA) at each end of its two rows of reference mirrors; LVS drops them as shorted.
 .subckt tf_slice3 VDDA VSSA VGP VCP VBN VCN VBP VBC T44 T43 T42 T41 T40 T39 T38 T37 T36 V14 V13 V12
 * slice 12: threshold 50 uA, reference 29 x 2 uA = 58 uA
 Xbr12 VDDA VGP VCP X12 tf_branch
