@@ -3,8 +3,11 @@
 #                converting the 32-level staircase at typical; prints the 32 codes
 #   make test    unit tests (measurement code, logic bench in Icarus, generated files up to date)
 #   make logic   synthesise tf_convert (Yosys, sky130_fd_sc_hd) and write its transistor netlist
+#   make layout  draw the three slices 12-14 (layout/tf_slice3.py, gdstk) into build/layout/
+#   make corners corners and mismatch: the whole sign-off, signoff run on every configuration in
+#                signoff/ (every corner, mismatch samples, the drawn block extracted)
 #   make tables  gm/ID tables of nfet_01v8 and pfet_01v8 (build/tables, from ngspice sweeps)
-#   make check   the whole sign-off: signoff run signoff/tatflash.toml
+#   make check   the same as make corners
 #   make crossings  each block's shortest bench once at the five crossing corners of
 #                crossings/tatflash-crossings.toml (outside CI; results go in doc/crossings.md)
 # PDK_ROOT must point at the kits (default /opt/pdk).
@@ -15,7 +18,7 @@ PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_PORTS := VDDD VSSD CLK RST_N V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2 V1 V0 CODE3 CODE2 CODE1 CODE0
 
-.PHONY: all typ test logic tables slices check crossings clean
+.PHONY: all typ test logic tables slices layout corners check crossings clean
 
 all: logic
 
@@ -30,6 +33,11 @@ build/logic/tf_convert.v: rtl/tf_convert.sv tools/synth_logic.ys
 build/logic/tf_convert.spice: build/logic/tf_convert.v tools/netlist_to_spice.py
 	$(PYTHON) tools/netlist_to_spice.py build/logic/tf_convert.v $@ --ports "$(LOGIC_PORTS)"
 
+layout: build/layout/tf_slice3.gds
+
+build/layout/tf_slice3.gds: layout/tf_slice3.py cells/tf_cmp.spice cells/tf_trim.spice cells/tf_branch.spice cells/tf_refunit.spice
+	$(PYTHON) layout/tf_slice3.py $@
+
 tables:
 	$(PYTHON) tools/gmid.py build/tables
 
@@ -37,7 +45,7 @@ tables:
 slices:
 	$(PYTHON) tools/gen_slices.py cells/tf_slices.spice
 
-typ: logic
+typ: logic layout
 	signoff sim signoff/tatflash.toml staircase --corner tt
 	@grep -h '^codes' build/signoff/tatflash.sim.staircase/spec/staircase/tt/post.log
 
@@ -45,14 +53,17 @@ test: logic
 	$(PYTHON) -m pytest -q tests
 	bash tests/logic/run.sh build/logic
 
-check: logic
-	signoff run signoff/tatflash.toml
+corners: logic layout
+	@st=0; for cfg in signoff/*.toml; do case $$cfg in *.limits.toml) continue ;; esac; \
+	  signoff run $$cfg || st=1; done; exit $$st
+
+check: corners
 
 # corner:temperature pairs of crossings/tatflash-crossings.toml
 CROSSINGS := ff_cold_lowv:-10 ff_hot_lowv:100 ss_hot_highv:100 ff_rc_high:100 ss_rc_low:-10
 CROSS_CFG := crossings/tatflash-crossings.toml
 
-crossings: logic
+crossings: logic layout
 	@st=0; for ct in $(CROSSINGS); do c=$${ct%%:*}; t=$${ct#*:}; \
 	  for b in stability "delay --at temp=$$t" staircase "startup --at temp=$$t --samples 2"; do \
 	    n=$${b%% *}; \
