@@ -65,25 +65,73 @@ def probed_netlist(text, cell, inst, node):
     return "\n".join(out) + "\n"
 
 
-# (name, subcircuit, device, node, instance path in the deck, IIN in uA or "trip" for T'_k)
-LOOPS = [("cmp0", "tf_cmp", "XMFB", "X", "xcore.xs0.xcmp", ("trip", 0)),
-         ("cmp14", "tf_cmp", "XMFB", "X", "xcore.xs14.xcmp", ("trip", 14)),
-         ("iref_iin0", "tf_bias", "XRFB", "VBI", "xcore.xbias", ("uA", 0.0)),
-         ("iref_iin60", "tf_bias", "XRFB", "VBI", "xcore.xbias", ("uA", 60.0))]
+def probed_between(text, cell, node, other):
+    """The netlist with a Tian probe in subcircuit `cell` on the one kit poly resistor
+    (res_high_po) between nets `node` and `other` (either order; a flat extraction keeps no device
+    names): its terminal on `node` moves to <node>_fb, with the same probe sources as
+    probed_netlist. Fails unless exactly one such resistor is found. The extraction's coupling
+    capacitance between the two nets stays in the loop, as the input device's Cgd does."""
+    out, inside, placed = [], False, 0
+    fb = f"{node}_fb"
+    for line in text.splitlines():
+        low = line.strip().lower()
+        f = line.split()
+        if low.startswith(f".subckt {cell} "):
+            inside = True
+        elif inside and low.startswith(".ends"):
+            if placed != 1:
+                raise tfbench.BenchError(f"{cell}: {placed} poly resistors between {node} and {other}, not one")
+            out += ["* stability probe (bench only): Tian's 0 V source and current injection",
+                    f"Vprb_{node} {fb} {node} dc 0 ac 0", f"Iprb_{node} 0 {fb} dc 0 ac 0"]
+            inside = False
+        elif inside and len(f) > 4 and low[0] == "x" and "res_high_po" in low and \
+                {f[1].lower(), f[2].lower()} == {node.lower(), other.lower()}:
+            i = 1 if f[1].lower() == node.lower() else 2
+            f[i] = fb
+            line = " ".join(f)
+            placed += 1
+        out.append(line)
+    if placed != 1:
+        raise tfbench.BenchError(f"no {cell} subcircuit with one poly resistor between {node} and {other}")
+    return "\n".join(out) + "\n"
+
+
+def is_flat(text, cell, inst):
+    """True if subcircuit `cell` holds no instance line named `inst` (an extraction is flat)."""
+    m = re.search(rf"(?ims)^\.subckt {cell} .*?^\.ends", text)
+    if not m:
+        raise tfbench.BenchError(f"no {cell} subcircuit in the netlist")
+    return not re.search(rf"(?im)^{inst}\s", m.group(0))
+
+
+def loops(text):
+    """The loops as (name, instance path, probed node, IIN: ("uA", value) or ("trip", slice)), and
+    the netlist with every probe placed. Slice 14's comparator sits in the drawn block tf_slice3:
+    its XMFB is the one res_high_po between X14 and xcmp14_a in the extraction, or XMFB of the
+    instance Xcmp14 in the schematic."""
+    text = probed_netlist(text, "tf_cmp", "XMFB", "X")
+    text = probed_netlist(text, "tf_bias", "XRFB", "VBI")
+    if is_flat(text, "tf_slice3", "Xcmp14"):
+        text = probed_between(text, "tf_slice3", "x14", "xcmp14_a")
+        cmp14 = ("cmp14", "xcore.xs12_14", "x14", ("trip", 14))
+    else:
+        cmp14 = ("cmp14", "xcore.xs12_14.xcmp14", "X", ("trip", 14))
+    return [("cmp0", "xcore.xs0.xcmp", "X", ("trip", 0)), cmp14,
+            ("iref_iin0", "xcore.xbias", "VBI", ("uA", 0.0)),
+            ("iref_iin60", "xcore.xbias", "VBI", ("uA", 60.0))], text
 
 
 def main():
     e = tfbench.env()
     with open(e["SIGNOFF_NETLIST"]) as f:
         text = f.read()
-    for cell, inst, node in {(c, i, n) for _, c, i, n, _, _ in LOOPS}:
-        text = probed_netlist(text, cell, inst, node)
+    loop_list, text = loops(text)
     net = os.path.join(e["SIGNOFF_DIR"], "cells_probed.spice")
     with open(net, "w") as f:
         f.write(text)
     code4 = [4] * tfbench.SLICES
     probes = []
-    for name, cell, inst, node, path, _ in LOOPS:
+    for name, path, node, _ in loop_list:
         probes += [f"v({path}.{node}_fb)".lower(), f"v.{path}.vprb_{node}#branch".lower()]
     core = tfbench.Core(e, "loops", code4, minutes=28, flop_load=True, netlist=net,
                         save=sorted(set(probes)))
@@ -91,7 +139,7 @@ def main():
         th = core.thresholds(code4, predicted=tfbench.code4_thresholds(), window=0.8)
         # the AC runs: the sweep source off, IIN from the pwl source's dc value
         core.cmd(["alter ven dc=0"])
-        for name, cell, inst, node, path, (kind, val) in LOOPS:
+        for name, path, node, (kind, val) in loop_list:
             iin = th[val] if kind == "trip" else val
             v = f"v.{path}.vprb_{node}".lower()
             i = f"i.{path}.iprb_{node}".lower()
@@ -107,7 +155,7 @@ def main():
     finally:
         core.close()
     pms = []
-    for name, *_ in LOOPS:
+    for name, *_ in loop_list:
         a = io.read_columns(os.path.join(e["SIGNOFF_DIR"], f"lg_v_{name}.txt"), 8)
         b = io.read_columns(os.path.join(e["SIGNOFF_DIR"], f"lg_i_{name}.txt"), 8)
         f = a[:, 0]

@@ -76,7 +76,7 @@ def id_vector(path, kind):
 
 
 def x_vectors():
-    return [f"v(xcore.xs{k}.x)" for k in range(N)]
+    return [f"v({tfbench.x_node(k)})" for k in range(N)]
 
 
 def expected(iin_ua):

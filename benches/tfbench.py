@@ -42,6 +42,18 @@ import netlist_to_spice  # noqa: E402
 
 SLICES = 15
 LSB_UA = 4.0
+# slices drawn as one leaf block (cells/tf_slice3.spice, instance Xs12_14 of tf_core); their
+# comparator nodes are nets X12..X14 of that block in the schematic and in the extraction alike
+DRAWN = {12: "xs12_14", 13: "xs12_14", 14: "xs12_14"}
+
+
+def x_node(k):
+    """Instance path of slice k's comparator node X in the deck (xcore = tf_core)."""
+    if not 0 <= k < SLICES:
+        raise BenchError(f"no slice {k}")
+    if k in DRAWN:
+        return f"xcore.{DRAWN[k]}.x{k}"
+    return f"xcore.xs{k}.x"
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
