@@ -2,24 +2,25 @@
 """tatflash stability bench (command bench, one run a corner).
 
 The feedback loops of the IP: each comparator's (X -> amplifier -> XMFB, the NMOS resistive
-feedback -> X) and tf_bias's regulated IREF input (VBI -> input devices -> pin -> XRFB -> VBI).
-tf_split has no loop (cascodes only).
+feedback -> X), tf_bias's regulated IREF input (VBI -> input devices -> pin -> XRFB -> VBI) and
+tf_bias's VCP generator (VCPD -> follower XVF -> VCP -> XVCP -> VCPD). tf_split has no loop
+(cascodes only).
 
 Method (Tian): the bench copies $SIGNOFF_NETLIST and breaks each loop at the first terminal of
 its feedback devices (XMFB and XMFBC in tf_cmp, whose first node must be X; XRFB in tf_bias, whose first node
-must be VBI): that terminal moves to a new node, joined to the loop node by a 0 V probe source
+must be VBI; XVCP in tf_bias, whose first node must be VCPD): that terminal moves to a new node, joined to the loop node by a 0 V probe source
 (+ on the new node) and fed by a current source from ground, both AC 0 and DC 0, so the circuit is
 unchanged; the bench fails if a device is not found so. In tf_core at trim code 4 the slices' own
 thresholds are found by a windowed DC sweep of IIN (0.08 uA steps within +-0.8 uA of the nominal
 code-4 thresholds, tfbench.Core.thresholds) in the same ngspice session as
 the AC runs; each loop is then measured by two AC runs (voltage
 injection, then current injection) at its operating point: the comparators of slices 0 and 14 at
-their trip points (IIN = T'_k), the IREF regulator at IIN = 0 and 60 uA. tfmeas.loopgain combines
+their trip points (IIN = T'_k), the IREF regulator at IIN = 0 and 60 uA, the VCP generator at IIN = 0. tfmeas.loopgain combines
 the runs into the return ratio and reads the phase margin.
 
 Figures printed:
   pm_deg          worst phase margin of the loops measured, deg
-  pm_deg_NAME     phase margin of loop NAME (cmp0, cmp14, iref_iin0, iref_iin60); fc_mhz_NAME its
+  pm_deg_NAME     phase margin of loop NAME (cmp0, cmp14, iref_iin0, iref_iin60, vcp_iin0); fc_mhz_NAME its
                   unity-gain frequency, MHz; t0_db_NAME its loop gain at 1 kHz, dB
 """
 import os
@@ -69,7 +70,8 @@ def probed_netlist(text, cell, inst, node):
 LOOPS = [("cmp0", "tf_cmp", "XMFB", "X", "xcore.xs0.xcmp", ("trip", 0)),
          ("cmp14", "tf_cmp", "XMFB", "X", "xcore.xs14.xcmp", ("trip", 14)),
          ("iref_iin0", "tf_bias", "XRFB", "VBI", "xcore.xbias", ("uA", 0.0)),
-         ("iref_iin60", "tf_bias", "XRFB", "VBI", "xcore.xbias", ("uA", 60.0))]
+         ("iref_iin60", "tf_bias", "XRFB", "VBI", "xcore.xbias", ("uA", 60.0)),
+         ("vcp_iin0", "tf_bias", "XVCP", "VCPD", "xcore.xbias", ("uA", 0.0))]
 
 
 def main():

@@ -39,8 +39,9 @@ Bias currents (drain currents of the devices; design values from what each devic
 carry, as the headers of tf_bias and tf_split give it; every PMOS unit on VBP carries IREF/7 = 8/7 uA):
   vbp     tf_bias XPB, the VBP diode's 7 units (IREF)                   8 uA
   vbnfeed tf_bias XPF, the 112 PMOS units that feed the VBN diode        128 uA
-  vcn     tf_bias XVCN, the VCN diode, fed by one unit (XPN0)            8/7 uA
-  vcp     tf_bias XVCP, the VCP diodes (4 units at 1 uA)                 4 uA
+  vcn     tf_bias XVCN, the VCN diodes (14 units), fed by 14 units (XPN0)  14 x 8/7 = 16 uA
+  vcp     tf_bias XVCP, the VCP generator's PMOS (8 units), whose drain
+          current is 4 ladder units (2 uA each, cascoded) by KCL         8 uA
   vbc     tf_bias XVBC0, the two VBC diodes (one instance, m = 2), fed by 7 units  8 uA
   ped     tf_split XPP, the pedestal's 7 units                          8 uA
 """
@@ -65,8 +66,8 @@ IIN_TOP_UA = 60.0
 IU_UA = IREF_UA / 7     # one PMOS unit on VBP (tf_bias: the VBP diode is 7 units)
 BIAS = [("vbp", "xcore.xbias.xpb", "pfet", 7 * IU_UA),
         ("vbnfeed", "xcore.xbias.xpf", "pfet", 112 * IU_UA),
-        ("vcn", "xcore.xbias.xvcn", "nfet", IU_UA),
-        ("vcp", "xcore.xbias.xvcp", "pfet", 4.0),
+        ("vcn", "xcore.xbias.xvcn", "nfet", 14 * IU_UA),
+        ("vcp", "xcore.xbias.xvcp", "pfet", 4 * 2.0),
         ("vbc", "xcore.xbias.xvbc0", "nfet", 7 * IU_UA),
         ("ped", "xcore.xsplit.xpp", "pfet", 7 * IU_UA)]
 
