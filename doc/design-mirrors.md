@@ -39,7 +39,9 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
 - **Matched drains.** Every mirror device sits under a cascode of equal density to its partner's:
   reference units and the VBN diode (gate VCN); head NMOS diode and output (local VCH, ~0.23 V on
   the drains so that the output cascode fits under VGP at ss_cold); PMOS diode and branches, and
-  pedestal, trim and VBP units (gate VCP). VCN ~1.1 V, VCP 0.08 (ss_cold) .. 0.47 V (ff_hot).
+  pedestal, trim and VBP units (gate VCP). VCN ~1.1 V, VCP 0.01 (ss_cold) / 0.23 (tt) / 0.49 V (ff_hot)
+  since the level-shifted VCP generator (was 0.08 / 0.19 / 0.46 V with the VCP sinks in triode at
+  ss_cold; tf_bias alone, DC, doc/notes/tf_bias-power-up-dead-state.md).
 - **VBN diode:** 64 separate reference units in parallel at 2 uA under 64 unit cascodes, fed by
   128 uA (a 16x copy of IREF through the VBP diode: 112 units of 8/7 uA). A stacked 64-unit diode fed by IREF directly
   read +9 % (doc/notes/tf_bias-vbn-composite-diode.md).
@@ -47,10 +49,13 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
   trim step is 8/7 uA and the trim sink two ladder units; pedestal 7 units, boost 21 + 84, VBN feed
   112, VBC feed 7 units into two W=1 L=1 diodes, VCH feed 4 units into 5 diodes (so the figures
   below that name 1 uA units, 8 or 24 or 96 or 128 of them, are from the cells before this change).
-- **Bias current:** 128 (VBN diode) + 8 (VBP diode) + 1.14 (VCN) + 4 (VCP) + 8 (VBC) = 149 uA from
-  VDDA, plus 3 x 1.3..1.9 uA for the IREF input's regulator (about 154 uA in all, ~4 uA over the
-  150 uA line since VBC is fed by 7 units; the scratch DC operating point of tf_bias + one tf_trim
-  at tt drew 4.1 uA more than before, besides the trim's own +1 uA), plus IREF's own 8 uA.
+- **Bias current:** 128 (VBN diode) + 8 (VBP diode) + 16 (VCN, 14 units) + 8 (VCP generator, 4
+  ladder units) + 24 (VCP follower, 12 ladder units) + 8 (VBC) = 192 uA, plus 6 x 1.3..1.9 uA for the
+  IREF input's regulator (its bias branch, the copy branch and XRP's two doubled copies) and the
+  start-up's 3.4..4.2 uA (kit poly resistor into the sensing stack): tf_bias alone draws 202 uA at tt
+  (DC, IREF's 8 uA excluded; scratch dc run of the cell, doc/notes/tf_bias-power-up-dead-state.md),
+  was ~154 uA before the start-up change: over the architecture's 150 uA bias line, for the
+  start-up's settling (VCN and VCP need ~30 ns time constants, not ~0.5 us).
 - **IREF input: a regulated (flipped voltage follower) input.** The bench's 10 MOhm on IREF took
   ~1 % of IREF while the pin sat at a Vgs (~0.8 V). A wide input device does not reach low
   enough with this kit's nfet (W/L = 200/1 needs 0.50 V at tt, 0.55 V at ss_cold for 8 uA), so
@@ -61,7 +66,15 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
   the same current back from the VBP diode's node, so only IREF reaches the chain. This bias is not
   from IREF and not from the chain: no self-biased loop, no start-up circuit. The copy side's
   cascodes (gate VRG, at XRFB's current density) hold the copy's drains within 0..30 mV of the pin.
-  Loop node for a stability bench: VBI, the first node of XRFB in tf_bias.
+  Loop node for a stability bench: VBI, the first node of XRFB in tf_bias. Since the start-up
+  change (doc/notes/tf_bias-power-up-dead-state.md): input and copy units 4 x 12/8 (VBI ~6.5 pF, so
+  the regulator can follow IREF's ramp), XRFB and both copies of the bias (XRP1, XRP2) two units
+  each (2 IB into VBI and back out of pbd); the pin's voltage is unchanged.
+- **VCP generator: a level-shifted diode.** XVCP (8 x W/L = 1/11.5, gate VCP) has its drain on VCPD,
+  where 4 cascoded ladder units sink 8 uA; a follower XVF (4/0.5) drives VCP from VCPD, biased by 12
+  ladder units. XVCP carries the sinks' current by KCL although VCP sits ~0.01 V above VSSA at
+  ss_cold, where a sink on VCP itself is in triode. Loop node VCPD (XVCP's first node), its MIM
+  (~0.8 pF) the dominant pole.
 - **Splitter boost current IB = 24 uA** (doc/notes/tf_split-settling-boost.md): 24 x 1 uA units
   into the NMOS diode's node nd and 96 x 1 uA into the output's node no, below the cascodes, so the
   NMOS mirror devices run at IIN + 32 uA (diode) while the cascodes, the PMOS diode and the
@@ -125,6 +138,12 @@ at the 150 uA budget. Node IIN now sits at 0.66 .. 0.82 V over IIN = 0 .. 60 uA 
 Stability of the IREF regulator (Tian's method, loop broken at XRFB's drain, node VBI; tf_bias
 alone with the bench's 10 MOhm || 0.5 pF on IREF): loop gain 72 / 71 / 68 dB at 1 kHz, unity gain
 at 3.8 / 3.4 / 3.6 MHz, phase margin 55 / 53 / 57 deg at tt / ss_cold / ff_hot (cells before XNPS).
+Since the start-up change, stability bench (`signoff sim signoff/tatflash.toml stability --corner C`,
+schematic, nominal devices, whole tf_core): IREF regulator 60.2 / 58.0 / 62.4 deg at 5.4 / 4.9 /
+5.2 MHz (IIN = 0; 60 uA within 0.03 deg), VCP generator (vcp_iin0) 72.1 / 87.9 / 70.3 deg at 4.0 /
+0.68 / 4.2 MHz, loop gain 46.6 / 34.5 / 33.6 dB, at tt / ss_cold / ff_hot. ss_cold is the committed
+cell (25ab405); tt and ff_hot are from the cell one step before (clamp XDCL at W = 2 instead of 8,
+a device that is off at the operating point), not rerun.
 
 One mismatch run (header_tt_mm3, X = 0.9 V, IIN = 60 uA): branch errors -1.11 .. +4.46 uA (mean +1.24, sigma over the 15 branches 1.28 uA), reference errors -0.44 .. +0.64 uA (sigma 0.27 uA). The same run on the cells before XNPS (one device fewer, so every later device draws another sample) gave branch -1.70 .. +0.52 uA (mean -0.71, sigma 0.60 uA) and reference sigma 0.24 uA: one draw each, not a statistic. The mismatch budget is still
 NOT met: the branch and head are sized for speed.
