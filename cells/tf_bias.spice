@@ -2,7 +2,7 @@
 * Every mirrored current comes from IREF (8 uA into pin IREF). Other currents, none of which sets
 * an output current: the input regulator's own bias (kit poly resistor from VDDA, 1.3..1.9 uA, and
 * its two copies of 2 x that), the VCP follower's bias (12 ladder units) and the start-up
-* pull-up (kit poly resistor from VDDA, 3.4..4.2 uA into the sensing stack).
+* pull-up (kit poly resistor from VDDA, 2.7 (ss, 100 C) .. 4.4 uA (ff, -10 C) into the sensing stack; tf_bias alone, DC).
 * Chain: IREF -> regulated NMOS input (VBI) -> NMOS copy 1:1 -> PMOS diode VBP (7 units, so that
 * each PMOS unit on VBP carries Iu = IREF/7 = 8/7 uA: the trim DAC's step, doc/notes/tf_trim-reach.md)
 * -> 112 PMOS units (128 uA, a 16x scaled copy of IREF) -> VBN diode of 64 units at 2 uA each.
@@ -117,9 +117,9 @@ XCVCN VCN VSSA sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 *  - XSW (low-Vt) ties the pin to VBI: the input devices are a diode that IREF charges directly,
 *    with the pin at VBI instead of rising to volts against the bench's 10 MOhm while VBI is low;
 *    XSPI-XSSI add a small current (~1..3 uA) into that diode so that VBI leads the ramp
-* Once VBN and VCN carry ~25 % of their currents the stack out-sinks XSR, su falls to ~0.05..0.1 V
+* Once VBN and VCN carry a good part of their currents the stack out-sinks XSR, su falls to ~0.05..0.1 V
 * and every device above is off (Vgs ~50..100 mV, below threshold; XSW and XSSI have Vgs < 0). In
-* operation the start-up draws XSR's VDDA/0.47 MOhm (3.4..4.2 uA) through the stack to VSSA.
+* operation the start-up draws XSR's ~VDDA/R (2.7..4.4 uA) through the stack to VSSA.
 XSR VDDA su VSSA sky130_fd_pr__res_high_po w=0.35 l=500
 * sensing stack: 4 VBN units (W/L = 1/2) over 4 units with gate VCN (W/L = 1/2): ~25 kOhm on, so
 * su sits at 50..100 mV in operation; VBN alone is no sensor (with VCN low, XPF pulls VBN to VDDA

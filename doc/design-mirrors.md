@@ -52,7 +52,7 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
 - **Bias current:** 128 (VBN diode) + 8 (VBP diode) + 16 (VCN, 14 units) + 8 (VCP generator, 4
   ladder units) + 24 (VCP follower, 12 ladder units) + 8 (VBC) = 192 uA, plus 6 x 1.3..1.9 uA for the
   IREF input's regulator (its bias branch, the copy branch and XRP's two doubled copies) and the
-  start-up's 3.4..4.2 uA (kit poly resistor into the sensing stack): tf_bias alone draws 202 uA at tt
+  start-up's 2.7..4.4 uA (kit poly resistor into the sensing stack): tf_bias alone draws 202 uA at tt
   (DC, IREF's 8 uA excluded; scratch dc run of the cell, doc/notes/tf_bias-power-up-dead-state.md),
   was ~154 uA before the start-up change: over the architecture's 150 uA bias line, for the
   start-up's settling (VCN and VCP need ~30 ns time constants, not ~0.5 us).

@@ -96,7 +96,7 @@ currents read at 1.2 us. Percentages are the largest error of the six bench curr
 
 ## Final design (cells/tf_bias.spice)
 
-- Start-up node su: kit poly resistor from VDDA (3.4..4.2 uA in operation, through the sensing
+- Start-up node su: kit poly resistor from VDDA (2.7..4.4 uA in operation, through the sensing
   stack); pulled down by 4 VBN units in series with 4 units on VCN (VBN alone is no sensor: with
   VCN low the VBN diode's node floats up with no current). While su is high: VCP pulled to VSSA
   (XSU), VCPD held a diode up (XSDD-XSD), pbd pulled (XSB, ~12 uA), VCN lifted (XSC), nrp pulled
@@ -109,5 +109,5 @@ currents read at 1.2 us. Percentages are the largest error of the six bench curr
 - Bench design values changed to what the cell is built to carry: XVCN 14 x 8/7 = 16 uA, XVCP
   4 ladder units = 8 uA (benches/startup.py).
 - Static cost: VCN +14.9 uA, VCP +4 uA and the follower's 24 uA, the regulator's second IB copies
-  +2 x 1.5 uA, the start-up's 3.4..4.2 uA: tf_bias alone draws 202 uA at tt (DC, dc.py scratch,
+  +2 x 1.5 uA, the start-up's 2.7..4.4 uA: tf_bias alone draws 202 uA at tt (DC, dc.py scratch,
   IREF 8 uA excluded) against ~154 uA before.
