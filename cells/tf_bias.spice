@@ -3,8 +3,8 @@
 * an output current: the input regulator's own bias (kit poly resistor from VDDA, 1.3..1.9 uA, and
 * its two copies of 2 x that), the VCP follower's bias (12 ladder units) and the start-up
 * pull-up (kit poly resistor from VDDA, 2.7 (ss, 100 C) .. 4.4 uA (ff, -10 C) into the sensing stack; tf_bias alone, DC).
-* Chain: IREF -> regulated NMOS input (VBI) -> NMOS copy 4:1 -> PMOS diode VBP (28 units at 4 IREF,
-* so that each PMOS unit on VBP carries Iu = IREF/7 = 8/7 uA: the trim DAC's step, doc/notes/tf_trim-reach.md)
+* Chain: IREF -> regulated NMOS input (VBI) -> NMOS copy 1:1 -> PMOS diode VBP (7 units, so that
+* each PMOS unit on VBP carries Iu = IREF/7 = 8/7 uA: the trim DAC's step, doc/notes/tf_trim-reach.md)
 * -> 112 PMOS units (128 uA, a 16x scaled copy of IREF) -> VBN diode of 64 units at 2 uA each.
 * One self-biased loop: VCP sets the cascodes of the 112 copies that feed the VBN diode, and VBN
 * sets the current of VCP's generator. Its dead state at power-up is left by the start-up circuit
@@ -36,30 +36,27 @@ XRB VDDA VRG VSSA sky130_fd_pr__res_high_po w=0.35 l=500
 XRD VRG VRG nrs VSSA sky130_fd_pr__nfet_01v8 W=0.55 L=0.5 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XRS nrs VRG VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * its copy (same stack, gates VRG) pulls the same current from the PMOS diode XRP; XRP's two copies
-* (XRP1, 2 units) gives 2 IB into VBI (through XRFB into the input devices), the other (XRP2, 8
-* units) takes the 4 x 2 IB of the 4:1 copy back from pbd (the copy side below), so the VBP diode
-* carries 4 IREF alone. Long PMOS (W/L = 2/8, area 16 um2 a unit, sigma ~1 %: ~0.2 uA of the copy's
-* 12 uA of IB, 0.6 % of 4 IREF) in saturation at Vsd 0.9..1.2 V
+* (2 units each) give 2 IB into VBI (through XRFB into the input devices) and take the same 2 IB back
+* from pbd (the copy side below), so the VBP diode carries IREF alone. Long PMOS (W/L = 2/8, area 16 um2 a
+* unit, sigma ~1 %: ~40 nA between the two copies, 0.5 % of IREF) in saturation at Vsd 0.9..1.2 V
 XRD2 nrp VRG nrs2 VSSA sky130_fd_pr__nfet_01v8 W=0.55 L=0.5 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XRS2 nrs2 VRG VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRP nrp nrp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRP1 VBI nrp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ 2 units as one kit instance (m = mult = 2): 2 IB
-XRP2 pbd nrp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ 8 units as one kit instance (m = mult = 8): takes back the 4 x 2 IB that the 4x copy XIO carries
-* NMOS copy 4:1 of the input devices into the VBP diode: 4 (IREF + 2 IB), less the 8 IB of XRP2, so
-* the diode carries 4 IREF = 32 uA (28 units at 8/7 uA: four times the area of 7 units halves VBP's share
-* of the common gain error, design review R9, doc/notes/threshold-mismatch-budget.md).
+XRP2 pbd nrp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ 2 units as one kit instance (m = mult = 2): 2 IB
+* NMOS copy 1:1 of the input devices into the VBP diode: IREF + 2 IB, less the 2 IB of XRP2.
 * Cascodes (the 1/0.5 unit, gate VRG, ~2.7 uA a unit, near the density of XRFB) hold the copy's drains at the pin's
 * voltage (same unit, same gate)
-XIO nio VBI VSSA VSSA sky130_fd_pr__nfet_01v8 W=12 L=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=16 mult=16 $ 16 units as one kit instance (m = mult = 16): 4x the input units, same density
-XIOC pbd VRG nio VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ 16 units as one kit instance (m = mult = 16): the copy's cascodes, same density
-* VBP diode: 28 cascoded PMOS units (W/L = 1/2, the pedestal/trim unit) at IREF/7 = 8/7 uA each,
+XIO nio VBI VSSA VSSA sky130_fd_pr__nfet_01v8 W=12 L=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
+XIOC pbd VRG nio VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
+* VBP diode: 7 cascoded PMOS units (W/L = 1/2, the pedestal/trim unit) at IREF/7 = 8/7 uA each,
 * with cascodes (1/0.5, gate VCP); wide-swing diode (gates on the cascode drain pbd) so that its
-* drains sit at the pedestal and trim units' drain voltage. 28 units at 4 IREF (not 32): every PMOS unit on VBP
+* drains sit at the pedestal and trim units' drain voltage. 7 units, not 8: every PMOS unit on VBP
 * then carries 8/7 uA, the trim step (reach 3.5 x 8/7 uA = 1.0 LSB), and every current made of
 * these units stays a whole count: pedestal 7 (8 uA), boost 21 and 84 (24 and 96 uA), VBN feed
 * 112 (128 uA), VBC feed 7 (8 uA), VCN feed 14 (16 uA), trim sink 3.5 x 8/7 = 4 uA = two ladder units
-XPB pb VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28 $ 28 units as one kit instance (m = mult = 28): 4 IREF / 28 = 8/7 uA a unit
-XPBC pbd VCP pb VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28 $ 28 unit cascodes as one kit instance (m = mult = 28)
+XPB pb VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 $ 7 units as one kit instance (m = mult = 7): IREF/7 a unit
+XPBC pbd VCP pb VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 $ 7 unit cascodes as one kit instance (m = mult = 7)
 Rvbp pbd VBP sky130_fd_pr__res_generic_m1 w=0.5 l=2
 * 16x scaled copy of IREF: 112 cascoded 8/7 uA PMOS units feed the VBN diode (112 x 8/7 = 128 uA)
 XPF pf VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=112 mult=112 $ 112 units as one kit instance (m = mult = 112)
