@@ -192,18 +192,28 @@ drains sit higher where VGP allows it (ff_hot: more gm at the top, faster far st
 over corners (VCH2 is referred to VSSA, VGP to VDDA), which would also shrink the systematic
 spread that the denser head made larger (slice 14 +0.52 uA at ss_cold to -0.78 uA at ff_hot).
 
-## What went into the converter
+## What went into the converter: nothing yet (attempt 4 reverted)
 
 Attempt 3 was split when it met the drawn block. On main with the drawn slices 12 to 14
 extracted (tf_slice3), `signoff sim signoff/tatflash.toml delay --corner ss_cold --at temp=100`
 gave 10.507 ns with the 4.5/0.75 head (over the 10 ns limit) against 9.553 ns without it
 (2026-12-24; nominal devices, code 4; tf_slice3 extracted, the other blocks schematic). The head
-change is therefore not taken: cells/tf_split.spice keeps its 6/0.5 units and VCH2 from 4 diodes.
-The tf_bias part (a 4:1 copy of IREF into a 28-unit VBP diode, each unit still 8/7 uA) costs no
-speed (VBP is a static node) and is taken, with XRP2 at 8 units because tf_bias's regulator now
-gives 2 IB into VBI (start-up work, doc/notes/tf_bias-power-up-dead-state.md). With it and the new
-tf_bias, the same delay run gives 9.534 ns, and `signoff sim signoff/tatflash.toml trim --corner
-ss_cold -j 3` found all 120 thresholds in 10 of 10 samples (dnl_trimmed 0.168 to 0.295 LSB,
-inl_trimmed 0.248 to 0.297, trim_span 0.881 to 0.990; schematic with tf_slice3 extracted,
-trimmed; untrimmed DNL up to 1.127 LSB, stretch row missed). The head's 1.25 uA at slice 14 and
-the branch's 0.98 uA remain the largest terms; the budget's 0.20 LSB total is not met.
+change was therefore not taken: cells/tf_split.spice keeps its 6/0.5 units and VCH2 from 4 diodes.
+
+4. The tf_bias part alone (a 4:1 copy of IREF into a 28-unit VBP diode, each unit still 8/7 uA,
+   XRP2 at 8 units because tf_bias's regulator now gives 2 IB into VBI), on the new tf_bias with
+   its start-up circuit. It costs no decision delay (VBP is a static node): the same delay run
+   gave 9.534 ns, and `signoff sim signoff/tatflash.toml trim --corner ss_cold -j 3` found all 120
+   thresholds in 10 of 10 samples (dnl_trimmed 0.168 to 0.295 LSB, inl_trimmed 0.248 to 0.297,
+   trim_span 0.881 to 0.990; trimmed; untrimmed DNL up to 1.127 LSB). But it broke the start-up:
+   `signoff sim signoff/tatflash.toml startup -j 3` (18 runs, 3 samples) read bias_err_pct 95 to
+   97 % at ss_cold (the pedestal 0.26 uA 1.2 us after the 1 us ramp), 12.8 to 17.4 % at tt, -10 C
+   (every current 7 to 12 % high: still settling) and up to 6.4 % at ff_hot; the 4x copy puts
+   about 15 pF of input-device gates on VBI and 4x the gates on the VBP diode's node, which the
+   start-up circuit was not sized for. Reverted; the start-up circuit would have to be sized again
+   for it.
+
+So the common gain error is as on the cells of 274d52f: slice 14's untrimmed sigma about 2 uA,
+and one sample in 30 (ss_cold sample 8) beyond the trim reach. The head's 1.25 uA and the
+branch's 0.98 uA at slice 14 remain the largest terms; the budget's 0.20 LSB total is not met,
+and a re-planned branch and head (above) is the next step.
