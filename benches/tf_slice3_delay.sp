@@ -23,7 +23,7 @@
 * code 4 (100) on the three slices, each pin through 100 Ohm; each comparator output loaded by 10 fF
 * of wire and the D pin of its capture flip-flop (kit sky130_fd_sc_hd__dfrtp_1, clock low, reset
 * off). The neighbours carry what tf_core gives them: its estimated wire loads on VGP and the bias
-* lines, its kit MIM decoupling, and the gate load of the other 12 branches on VGP (tf_branch, drains
+* lines, its kit MIM decoupling, and the gate load of the other 12 branches on VGP (tf_branch's devices, drains
 * on VSSA: the cascode holds the mirror device's drain, so the load on VGP is the core's). The bias
 * lines do not carry the other 12 slices' trim DACs and reference units (static loads behind the
 * decoupling).
@@ -43,25 +43,22 @@ Rref IREF 0 10meg
 Cref IREF 0 0.5p
 
 * neighbours: bias and input splitter
+* the neighbours' schematics, included by the bench (they are not drawn; the configuration lists
+* only the drawn block and the cells of its own schematic)
+.include $ROOT/cells/tf_bias.spice
+.include $ROOT/cells/tf_split.spice
 Xbias VDDA VSSA IREF VBN VBP VCN VCP VBC tf_bias
 Xsplit VDDA VSSA IIN VBP VCP VCN VGP tf_split
 
 * the drawn block
 Xdut VDDA VSSA VGP VCP VBN VCN VBP VBC T44 T43 T42 T41 T40 T39 T38 T37 T36 V14 V13 V12 tf_slice3
 
+* the other 12 branches of tf_core on VGP: tf_branch's two devices, 12 of each as one kit instance
+* (m = mult = 12; they add at all four terminals), drains on VSSA
+XLM ls VGP VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=12 mult=12
+XLC VSSA VCP ls VDDA sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=12 mult=12
+
 * the other 12 branches of tf_core on VGP
-Xl0 VDDA VGP VCP VSSA tf_branch
-Xl1 VDDA VGP VCP VSSA tf_branch
-Xl2 VDDA VGP VCP VSSA tf_branch
-Xl3 VDDA VGP VCP VSSA tf_branch
-Xl4 VDDA VGP VCP VSSA tf_branch
-Xl5 VDDA VGP VCP VSSA tf_branch
-Xl6 VDDA VGP VCP VSSA tf_branch
-Xl7 VDDA VGP VCP VSSA tf_branch
-Xl8 VDDA VGP VCP VSSA tf_branch
-Xl9 VDDA VGP VCP VSSA tf_branch
-Xl10 VDDA VGP VCP VSSA tf_branch
-Xl11 VDDA VGP VCP VSSA tf_branch
 
 * tf_core's estimated wiring and kit MIM decoupling on VGP, the bias lines and the supply
 Cw_vgp VGP VDDA 30f

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots the drawn block tf_slice3 from its GDS (made by `make corners`) into a small PNG for the
+"""Plots the drawn block tf_slice3 from its GDS (made by `make layout`) into a small PNG for the
 docs: wells, diffusion, poly, resistor bodies, met1, met2 and met3, with the row names.
 
 Usage: python3 tools/plot_layout.py build/layout/tf_slice3.gds doc/layout-tf_slice3.png

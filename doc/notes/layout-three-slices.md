@@ -1,6 +1,6 @@
 # Layout: three slices drawn (tf_slice3, slices 12, 13 and 14)
 
-Script: `layout/tf_slice3.py` (gdstk; `make corners` writes build/layout/tf_slice3.gds).
+Script: `layout/tf_slice3.py` (gdstk; `make layout` writes build/layout/tf_slice3.gds).
 Schematic: `cells/tf_slice3.spice` (the four blocks of each slice, without the estimated Cwx on
 X). tf_core instantiates it in place of tf_slice_12..14. Configuration of the drawn block:
 `signoff/tf_slice3.toml` (kind analog); its bench `benches/tf_slice3_delay.sp`.
