@@ -1,17 +1,228 @@
-Design review: cases held against the plan
-==========================================
+Design review: findings and cases held against the design
+=========================================================
 
-Cases found by reading the plan and the specification, kept here when they held. Each names
-the part that answers it and how it is shown. The review table of the findings R1 to R13 is
-doc/review-table.md. Findings R14 to R20 (the review of the first circuit) are not entered in
-either table yet; their fixes and runs are in doc/notes/ (tf_cmp-second-state-and-cold-bias.md,
-tf_trim-reach.md, tf_split-head-headroom.md, tf_bias-power-up-dead-state.md, unit-collapse.md,
-ci-sweep-cost.md) and in signoff/pending.
+The review table has one row for each finding R1 to R20 of the plan's design review (R1 to R13:
+review of the plan; R14 to R20: review of the first circuit): the failing case, its severity,
+the fix or the reason for none, the test or run that shows it, and its result now. "Schematic"
+means the transistor netlists of cells/ simulated in ngspice with junction areas and estimated
+wire loads. Each result names its run; "CI run" is a whole `.ci/run` on a clean clone.
+
+Review table
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 7 24 18 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - shown by
+     - result now
+   * - R1 Bias and supply nets missing from ports
+     - tf_slice had no VBP (the trim DAC's gates would float and pour tens of uA into X), tf_cmp
+       no bias pin, the logic and the top no VDDA/VDDD split
+     - high
+     - every bias and supply net is a port: tf_slice_k has VBP VCN VCP VBC, tf_cmp VBC, tatflash
+       VDDA VSSA VDDD VSSD
+     - the netlists in cells/; benches/power.sp reads VDDA and VDDD apart
+     - done; power bench prints analog_mw and logic_mw (whole .ci/run on a clean clone of
+       1ab23f7, 2026-12-24 (schematic; slices 12 to 14 extracted): power met)
+   * - R2 Plain mirrors copy at unequal drain voltages
+     - PMOS branch at Vsd 0.81 V against its diode's 1.1 V at ss_cold, ladder at X against 0.45
+       to 0.7 V: about 0.6 LSB systematic at the top slice
+     - high
+     - cascoded PMOS branches and diode, cascoded ladder units, the VBN diode's drain at a
+       replica of X, equal drains in the head (second diode cascode, R17)
+     - untrimmed thresholds per corner (trim bench), tempco rows, threshold_code4 (nominal
+       devices)
+     - built; threshold_code4 (nominal devices, code 4) 0.075 to 0.222 LSB in all 9 delay runs
+       (limit 0.3); untrimmed INL up to 1.25 LSB with mismatch (trim bench, 30 runs), which is
+       R9's, not the mirrors' (whole .ci/run on a clean clone of 1ab23f7, 2026-12-24 (schematic;
+       slices 12 to 14 extracted))
+   * - R3 Latency stated as one clock
+     - capture n, resolve n+1, output n+2: a bench aligned at n+1 reads the previous level (2 of
+       32 wrong)
+     - high
+     - latency two clocks everywhere; V(-1) = 1, V(15) = 0 in the bubble logic
+     - staircase rows; logic bench cases for codes 1 and 15 (tests/logic)
+     - staircase 32 of 32 at tt, ss_cold and ff_hot; logic bench 56 of 56 (whole .ci/run on a
+       clean clone of 1ab23f7, 2026-12-24 (schematic; slices 12 to 14 extracted))
+   * - R4 Decision delay about the ideal threshold
+     - at code 4 one direction gets 0.7 uA of overdrive instead of 2 uA; a slice 1.5 uA off
+       never crosses
+     - high
+     - each slice's own threshold by DC sweep first, steps of +-2 uA about it, every slice, both
+       directions; a missing crossing fails
+     - delay bench (decision_delay, every corner, -10/27/100 C)
+     - decision_delay met at every corner and temperature: 5.91 to 9.51 ns, worst at ss_cold,
+       100 C (slice 14's far step, drawn block extracted); 7 ns stretch missed in 5 of 9 runs
+       (whole .ci/run on a clean clone of 1ab23f7, 2026-12-24 (schematic; slices 12 to 14
+       extracted))
+   * - R5 Recovery from a far input never measured
+     - a 60 -> 0 uA column step drives X toward a rail; neither the 2 uA steps nor the staircase
+       exercise it
+     - high
+     - far steps 0 -> T'+2 and 60 -> T'-2 uA in the delay bench; X held near the trip by fixed-
+       bias replica clamps (tf_cmp)
+     - delay bench far steps at slices 0, 7, 14 (every drawn slice once drawn)
+     - the far steps set the worst delay in the runs read (9.51 ns at ss_cold, 100 C, within 10
+       ns); the model's recovery term is not built (whole .ci/run on a clean clone of 1ab23f7,
+       2026-12-24 (schematic; slices 12 to 14 extracted))
+   * - R6 Trim sweep could not find the end slices' thresholds
+     - slice 0 at codes 6 and 7 trips below 0 uA, slice 14 at code 0 above 60 uA; a failed .meas
+       keeps its old value
+     - high
+     - sweep -6 to 66 uA; the bench fails unless all 120 thresholds are found; 'else code 0' in
+       the code rule
+     - trim bench's found count; tfmeas tests on garbled and missing sweeps
+     - 120 of 120 found in 29 of 30 runs; ss_cold sample 8 fails: slice 14's threshold at code 0
+       is above 66 uA (R9), and the bench refuses the run rather than report a value (whole
+       .ci/run on a clean clone of 1ab23f7, 2026-12-24 (schematic; slices 12 to 14 extracted))
+   * - R7 Calibration restart with stale codes
+     - a held CAL_START restarts every cycle; trial bits on an old code end 0.75 to 1 LSB wrong;
+       TRIM_WE during a run corrupts it
+     - high
+     - rising edge of the registered CAL_START; 000 loaded at a slice's start; TRIM_WE ignored
+       while busy
+     - cocotb logic bench
+     - not built yet (pending: sequencer, cocotb_bench)
+   * - R8 The model's delay law divides by zero on a sine
+     - t0 + q/\|I_od\| is infinite at each crossing of a ramp; SNDR would follow the time step
+     - high
+     - the integral of \|I_od\| dt from the last sign change reaches q
+     - model unit test; SNDR at half the time step
+     - not built yet (pending: model)
+   * - R9 Threshold budget left out shared errors
+     - a 4-unit VBN diode gives 2.1 % common scale error; total sigma 0.5 LSB against a 0.875
+       LSB reach
+     - high
+     - VBN diode of 64 units fed by a 16x IREF copy; budget lines shared <= 0.05, head <= 0.10
+       LSB sigma, total <= 0.20, 3.4 sigma for 150 draws
+     - trim bench untrimmed thresholds per sample; doc/notes/threshold-mismatch-budget.md
+     - not met: untrimmed sigma at slice 14 about 2 uA (0.5 LSB) against 0.20 LSB; head NMOS
+       ratio 1.25 uA, branch 0.98 uA, VBP diode 0.69 uA, PMOS diode 0.45 uA (40 seeds,
+       doc/notes/threshold-mismatch-budget.md); four attempts recorded, none kept; dnl_trimmed,
+       inl_trimmed and trim_span miss in 1 or 2 of 30 runs (pending)
+   * - R10 SNDR had no budget
+     - a 7.5 LSB-peak sine is 25.3 dB ideal; trim residual, ramp delay spread and skew cost
+       about 1.4 dB with q at its limit
+     - medium
+     - static <= 0.3 dB, dynamic <= 0.9 dB: q <= 6 uA ns, delay spread <= 1 ns rms
+     - delay bench t0, q and spread (own row delay_charge); the model's SNDR
+     - q 2.08 to 2.74 uA ns (limit 6), delay spread 0.57 to 0.75 ns rms (budget 1 ns) in the 9
+       delay runs (whole .ci/run on a clean clone of 1ab23f7, 2026-12-24 (schematic; slices 12
+       to 14 extracted)); the model's SNDR is not built
+   * - R11 CI time counted 69 of 110 runs
+     - staircase and power with logic, stability, the drawn block and the fault reruns were
+       missing from the count
+     - medium
+     - only acting logic in transistor decks; one sweep a code; every run timed
+     - doc/ci-budget.md
+     - doc/ci-budget.md: the last whole run's tatflash configuration took 2308 s on 8 cores; its
+       CPU time is not measured yet (pending ci_time)
+   * - R12 Pedestal fault aimed at the wrong row
+     - without the pedestal the delay about the own threshold is no slower; it would fail only
+       through a failed measurement
+     - medium
+     - aimed at staircase_typ, a single tt run
+     - [[fault]] no_pedestal (tests/faults/no_pedestal.patch)
+     - caught: staircase_typ fails with the patch applied (whole .ci/run on a clean clone of
+       1ab23f7, 2026-12-24 (schematic; slices 12 to 14 extracted), faults 1 of 1, 335 s)
+   * - R13 Staircase at code 4 has little margin
+     - levels 2 uA from the thresholds; code 4's +0.5 uA and the systematic error leave 0.7 uA
+     - medium
+     - \|error + 0.125\| <= 0.3 LSB at code 4 (own row threshold_code4), decided within 20 ns
+     - delay bench th_dev_lsb; staircase rows
+     - threshold_code4 0.075 to 0.222 LSB (limit 0.3) in all 9 delay runs; staircase 32 of 32 at
+       every corner (whole .ci/run on a clean clone of 1ab23f7, 2026-12-24 (schematic; slices 12
+       to 14 extracted))
+   * - R14 The comparator starves at ss, 1.62 V, -10 C
+     - Vtn + \|Vtp\| about VDDA: stage 1 idled at 1.3 uA instead of 12 uA; decision delay 11.09 ns
+       there (limit 10)
+     - high
+     - every stage's current a count of 4 uA units from VBC; nfet input stages; feedback a kit
+       poly resistor (doc/notes/tf_cmp-second-state-and-cold-bias.md); departs from the
+       specified class-AB complementary topology (pending cmp_topology)
+     - delay rows at every corner and temperature, schematic, then extracted (analog
+       configuration of the drawn block)
+     - decision_delay met at every corner and temperature (worst 9.51 ns at ss_cold, 100 C,
+       slices 12 to 14 extracted; the drawn block alone 9.05 ns extracted, 5.86 ns schematic);
+       comparator phase margin 59.7 deg or more at the three corners (whole .ci/run on a clean
+       clone of 1ab23f7, 2026-12-24 (schematic; slices 12 to 14 extracted))
+   * - R15 The comparator's second DC state
+     - XMFB's gate followed X + 1.2 V: with X at 0 V it took the whole pull-up; slices 3 to 14
+       read 1 at IIN = 0 (CODE 15 for zero input)
+     - high
+     - clamps on X with gates at fixed replica biases; a feedback that cannot carry more than
+       the pull-up: the net current into X falls monotonically with X, one DC solution
+     - startup rows (X started at either rail at IIN = 0 and 60 uA, 3 samples, -10 and 100 C);
+       trim and tempco runs at -10 C
+     - startup: no second DC state in 18 runs (X from either rail at IIN = 0 and 60 uA); the row
+       misses in sample 1 at -10 C (4 wrong outputs: slice 0's untrimmed threshold below 0 uA in
+       that draw, R9; pending) (whole .ci/run on a clean clone of 1ab23f7, 2026-12-24
+       (schematic; slices 12 to 14 extracted))
+   * - R16 Trim reach set by the branch gain
+     - reach 3.5 Iu/G_k = 0.864 LSB nominal; 0.797 LSB measured at tt sample 8
+     - high
+     - Iu = 8/7 uA by unit count (VBP diode of 7 units), sink 3.5 Iu as two ladder units
+       (doc/notes/tf_trim-reach.md)
+     - trim_span at every corner, 10 samples
+     - trim_span 0.863 to 1.002 LSB in 29 of 30 runs (limit 0.8); the 30th gives no value (R9)
+       (whole .ci/run on a clean clone of 1ab23f7, 2026-12-24 (schematic; slices 12 to 14
+       extracted))
+   * - R17 No headroom under VGP at ss, 1.62 V, top of range
+     - VGP about 0.30 V for the head's output cascode and mirror device: the branch read -0.61
+       uA at 60 uA
+     - medium
+     - a second diode-side cascode XNDC2 (gate VCH2) matches the head's drains; VCH lowered so
+       VGP - V(no) >= Vdsat + 70 mV (doc/notes/tf_split-head-headroom.md)
+     - untrimmed thresholds per corner; trimmed rows; scratch DC runs of the head
+     - headroom mean - 3 sigma 57.6 mV at ss, 1.62 V, 66 uA; branch error at 60 uA within 0.6 uA
+       at every corner (scratch DC runs, doc/notes/tf_split-head-headroom.md); trimmed INL 0.241
+       to 0.325 LSB in 29 of 30 runs (whole .ci/run on a clean clone of 1ab23f7, 2026-12-24
+       (schematic; slices 12 to 14 extracted))
+   * - R18 The bias block has a self-biased loop
+     - VCP sets the cascodes that feed the VBN diode, VBN sets VCP's sinks; its escape rested on
+       a 0.2 uA device seen only in scratch runs
+     - high
+     - a start-up circuit: node su, pulled up by a kit poly resistor and down by VBN and VCN
+       units in series, forces the chain on while it carries no current and turns itself off
+       (2.7 to 4.4 uA standing); VCP made by a follower from VCPD, where XVCP carries its design
+       value by unit count (doc/notes/tf_bias-power-up-dead-state.md, attempts 1 to 9)
+     - startup_bias (power-up after 1 us and 100 us ramps, 3 samples, every corner, -10 and 100
+       C)
+     - startup_bias met in all 18 runs, worst 4.73 % (limit 5) (whole .ci/run on a clean clone
+       of 1ab23f7, 2026-12-24 (schematic; slices 12 to 14 extracted)); VCP generator's loop 69.5
+       deg or more and the IREF regulator 57.96 deg or more at the three corners (whole .ci/run
+       on a clean clone of 1ab23f7, 2026-12-24 (schematic; slices 12 to 14 extracted))
+   * - R19 A threshold that crosses and falls back is accepted
+     - the finder returned -5.96 uA for slices 2 to 14 at ff, -10 C, each bracketed
+     - medium
+     - a threshold is a single crossing in the sweep's direction, or the measurement fails
+       naming the slice
+     - tests/test_tfmeas_thresholds.py (rise-fall-rise in both directions)
+     - done: the tests pass in CI (whole .ci/run on a clean clone of 1ab23f7, 2026-12-24
+       (schematic; slices 12 to 14 extracted): 88 pytest cases)
+   * - R20 CI past its budget
+     - 99 minutes on 8 cores, 466 CPU-minutes, 10 runs failing early
+     - high
+     - units that add at all four terminals as one kit instance with m = mult = N (866 instances
+       instead of 2,241; doc/notes/unit-collapse.md); 0.24 uA steps between the 0.08 uA windows;
+       a shorter staircase
+     - doc/ci-budget.md; the whole .ci/run timed (it prints its CPU time)
+     - 866 instances; the whole .ci/run of 1ab23f7 ran every run to completion, its tatflash
+       configuration in 2308 s on 8 cores (1972 s of spec runs, 335 s of the fault's rerun); CPU
+       time not measured (pending ci_time)
+
+Cases held against the plan
+---------------------------
 
 Case 1: the delay steps could not separate t0 and q
 ---------------------------------------------------
 
-Held. The model's step delay is t0 + q/|I_od|. With every step ending 2 uA past the threshold,
+Held. The model's step delay is t0 + q/\|I_od\|. With every step ending 2 uA past the threshold,
 one delay fits any pair on the line t0 + q/2 (8 ns is t0 = 8 ns, q = 0, or t0 = 2 ns,
 q = 12 uA ns). On a sine the two differ: a ramp of slope S adds sqrt(2q/S), which is 5.6 ns at
 mid-scale (0.75 uA/ns) and 9.4 ns at the end thresholds (0.27 uA/ns), about 0.9 dB of SNDR

@@ -2,106 +2,148 @@
 
 tatflash is a 4-bit current-mode flash ADC on SKY130 (sky130_fd_pr nfet_01v8 and pfet_01v8,
 logic on sky130_fd_sc_hd) for the column read-out of an analog in-memory-compute array. It
-converts the summed bitline current flowing into IIN, 0 to 60 uA with a 4 uA LSB, at 40 MS/s,
-from 1.62 to 1.98 V and -10 to 100 C. Each of its 15 comparators has its own 3-bit trim current
-(offset-binary, 8/7 uA step, -4 to +4 uA), which cancels the mirror mismatch that sets the
-thresholds of an untrimmed current-mode flash. In this version the trim pins T44..T0 are driven
-from outside; the start-up calibration sequencer that will set them is not built yet.
+converts the summed bitline current that you feed into IIN, 0 to 60 uA with a 4 uA LSB, at
+40 MS/s, from 1.62 to 1.98 V and -10 to 100 C. Each of its 15 comparators has its own 3-bit trim
+current (offset-binary, 8/7 uA step, -4 to +4 uA), which cancels the mirror mismatch that sets
+the thresholds of an untrimmed current-mode flash.
+
+What this version holds: the whole converter as transistors (bias, input splitter, 15 slices,
+conversion logic), three of its slices (12, 13 and 14) drawn by a gdstk script, DRC and LVS clean
+and simulated from their extraction, and the benches that hold it to its specification at three
+corners, two temperatures and fixed-seed mismatch. What it does not hold yet: the start-up
+calibration sequencer that sets the trim codes (you drive the trim pins T44..T0 yourself), the
+real-number model, the logic's cocotb bench and its OpenROAD flow, and the datasheet.
 
 ## Block diagram
 
 ```
- IREF 8 uA --> tf_bias --> VBN VCN (2 uA reference units), VBP VCP (1 uA trim / pedestal units), VBC
+ IREF 8 uA --> tf_bias --> VBN VCN (2 uA reference units), VBP VCP (8/7 uA pedestal and trim units), VBC
                  | 8 uA pedestal
  IIN ------------+--> tf_split: NMOS diode (IIN + 8 uA) -> NMOS out (1:N) -> cascoded PMOS diode, gate VGP
                                                                                    | 15 branches
         +------------------------- slice k (k = 0..14) -------------------------------+
         | tf_branch   sources IIN + 8 uA ------------+                                 |
         | tf_refunit  x (5+2k) sink 8 uA + T_k ------+-- node X --> tf_cmp --> V[k]      |
-        | tf_trim     sources (c_k - 3.5) uA --------+   (held at the trip point)        |
+        | tf_trim     sources (c_k - 3.5) 8/7 uA ----+   (held at the trip point)        |
         +------------------------------------------------------------------------------+
+        slices 12, 13, 14 drawn together: tf_slice3 (layout/tf_slice3.py)
  V[14:0] --> tf_convert: capture (n) -> resolve (n+1) -> bubble X(N)=V(N)V(N-1)!V(N+1) -> encode -> CODE[3:0] (n+2)
  T[44:0] (trim codes, slice k on T[3k+2:3k]) --> tf_trim x 15
 ```
 
 Threshold of slice k: T_k = (k + 0.5) LSB = 2, 6, ..., 58 uA; V[k] = 1 when IIN is above it.
-A higher trim code lowers the threshold; code 4 sources +0.5 uA.
+A higher trim code lowers the threshold; code 4 (the reset value) sources +4/7 uA.
+
+## Using it
+
+The top level is `tatflash` in cells/tatflash.spice. Its pins:
+
+| pin | what you connect |
+|---|---|
+| VDDA, VSSA | analog supply, 1.62 to 1.98 V |
+| VDDD, VSSD | logic supply (the same range) |
+| IIN | the column current, 0 to 60 uA, flowing into the pin (the pin sits at about 0.8 V) |
+| IREF | an 8 uA reference current into the pin (the pin sits at 0.25 to 0.39 V) |
+| CLK | 40 MHz conversion clock |
+| RST_N | asynchronous reset, active low: clears the logic, CODE = 0 |
+| T44..T0 | trim codes, slice k on T[3k+2:3k], MSB first, CMOS levels |
+| CODE3..CODE0 | the output code |
+
+CODE for the input present at capture edge n is valid after edge n+2 (two clocks of latency).
+To trim: for each slice, find the largest code whose threshold is at or above its ideal
+(k + 0.5) LSB (else code 0), as benches/trim.py does; a sequencer that does this at start-up is
+planned, not built.
+
+Two commands do all the set-up on a fresh machine of this kind (ngspice, Yosys with read_slang,
+Icarus Verilog, the sky130A kit under PDK_ROOT, and the `signoff` command; Python packages from
+requirements.txt):
+
+    make typ     # main job: synthesises tf_convert, draws the slices, runs the staircase at typical and prints the 32 codes
+    make test    # the tests: measurement code (pytest), the logic's Icarus bench, the logic netlist
+
+More targets: `make corners` (the whole sign-off: every corner, every mismatch sample, the drawn
+block extracted), `make layout` (the GDS of the drawn slices into build/layout/), `make
+crossings` (each block's shortest bench at five more corners, outside CI; doc/crossings.md),
+`make tables` (gm/ID tables of the kit's devices), `make slices` (regenerates
+cells/tf_slices.spice).
+
+`signoff` is a tool the project needs: it must be installed on the machine. It runs the benches
+at every corner and judges every figure against the specification's limits
+(signoff/tatflash.limits.toml). Its last line is the verdict, and only SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that all that failed is on the pending list, signoff/pending, which CI
+prints. CI (`.ci/run`) installs what it uses, builds everything, runs `make test` and then
+`signoff run` on every configuration in signoff/.
 
 ## Results
 
-This version's whole sign-off has not been run yet. Since the run below, the comparator is new
-(tf_cmp third cut: bias-set stages, poly feedback, fixed-bias clamps on X; no second DC state),
-the trim step is 8/7 uA (VBP diode of 7 units), the splitter head has a second cascode bias
-(R17), repeated units are single kit instances (m = mult = N), and X carries a 25 fF wire
-estimate. Single runs of the new cells (schematic, `signoff sim`, 2026-12-24) are recorded in
-doc/notes/tf_cmp-second-state-and-cold-bias.md (decision delay 5.56 to 7.09 ns over the nine
-corner and temperature runs, trim code 4), doc/notes/tf_trim-reach.md (trim span 0.92 to 0.97 LSB
-in 7 mismatch runs, trimmed), doc/notes/tf_split-head-headroom.md and doc/crossings.md. The table
-below is the last whole run, of the first circuit (commit 0e3b192), kept until the next one.
+From the whole `.ci/run` on a clean clone of commit 1ab23f7 (2026-12-24, 8 cores): every run of
+the tatflash configuration completed, verdict SIGNOFF OPEN (all that failed is on
+signoff/pending). Figures are from ngspice on the schematic, with slices 12 to 14 simulated from
+the extraction of their layout (C only); the trim pins at code 4 (untrimmed) unless the row says
+trimmed. Mismatch: 10 fixed-seed samples a corner for the trim rows, 5 for tempco, 3 for start-up.
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, passives high), ff_hot (ff, 1.98 V,
+100 C, passives low); rows with temperatures run each corner at -10, 27 and 100 C (or -10 and 100).
 
-| figure | limit | result (worst, where) | runs | trimmed? |
-|---|---|---|---|---|
-| staircase.codes_ok | = 32 | 32 of 32 at tt, ss_cold and ff_hot | staircase | trim pins at code 4 |
-| stability.pm_deg (comparators of slices 0 and 14; IREF regulator at IIN = 0, 60 uA) | >= 45 deg | 50.8 deg (ss_cold); 52.6 at tt | stability, 3 corners | code 4 |
-| power.total_mw | <= 5 mW | 2.44 mW at tt (analog 2.42, logic 0.02) | power, tt | code 4 |
-| delay.t_dec_ns | <= 10 ns (stretch 7) | missed: 11.09 ns (ss_cold, -10 C); 10.05 at ss_cold, 27 C; 7.25 to 8.15 at tt and ff_hot; the run at ff_hot, -10 C failed | delay, 9 runs | code 4 |
-| delay.q_max_uans (own row) | <= 6 uA ns | missed: 6.75 uA ns (ss_cold, -10 C); 2.1 to 2.6 at tt and ff_hot | delay | code 4 |
-| delay.th_dev_lsb (own row) | <= 0.3 LSB | 0.095 LSB (ff_hot, 27 C); 8 of 9 runs | delay | code 4 |
-| trim.dnl_lsb / trim.inl_lsb | <= 0.5 LSB | 0.36 / 0.27 LSB; 27 of 30 runs (3 at ss_cold failed) | trim, 30 runs | trimmed |
-| trim.dnl_raw_lsb / trim.inl_raw_lsb | stretch <= 0.5 / printed | 0.90 / 0.97 LSB (missed stretch) | trim | untrimmed |
-| trim.span_lsb | >= 0.8 LSB | missed: 0.797 LSB (tt, sample 8); 0.80 to 0.87 in the rest | trim | trim reach |
-| tempco.inl_cold_lsb / inl_hot_lsb | <= 0.75 LSB | 0.32 / 0.28 LSB; 9 of 15 runs (6 failed) | tempco, 15 runs | trimmed at 27 C |
-| model, logic bench, reset test, flow | | not built yet | | |
+| figure | limit | result (worst, where) | trimmed? |
+|---|---|---|---|
+| staircase.codes_ok | = 32 | 32 of 32 at tt, ss_cold and ff_hot | code 4 |
+| delay.t_dec_ns | <= 10 ns (stretch 7) | 9.51 ns (ss_cold, 100 C, slice 14's far step, extracted); 5.91 to 9.51 over the 9 runs; stretch missed in 5 | code 4 |
+| delay.q_max_uans (own row) | <= 6 uA ns | 2.74 uA ns (ss_cold, 27 C) | code 4 |
+| delay.th_dev_lsb (own row) | <= 0.3 LSB | 0.222 LSB (ff_hot, -10 C) | code 4 |
+| trim.dnl_lsb / trim.inl_lsb | <= 0.5 LSB | missed: no value in ss_cold sample 8 (slice 14 beyond the trim reach); DNL 0.530 LSB at ss_cold sample 1; INL at most 0.325 LSB in the 29 runs with a value | trimmed |
+| trim.span_lsb | >= 0.8 LSB | 0.863 LSB in the 29 runs with a value | trim reach |
+| trim.dnl_raw_lsb | stretch <= 0.5 | missed, up to 1.26 LSB | untrimmed |
+| tempco.inl_cold_lsb / inl_hot_lsb | <= 0.75 LSB | 0.450 / 0.412 LSB (15 runs) | trimmed at 27 C |
+| startup.bias_err_pct | <= 5 % | 4.73 % (18 runs) | code 4 |
+| startup.wrong_outputs | = 0 | missed: 4 in sample 1 at -10 C (slice 0's untrimmed threshold below 0 uA in that draw; no second DC state) | code 4 |
+| stability.pm_deg | >= 45 deg | 57.96 deg (IREF regulator, ss_cold); comparators 59.7 deg or more, VCP generator 69.5 or more | code 4 |
+| power.total_mw | <= 5 mW | 3.08 mW at tt, IIN = 30 uA | code 4 |
+| planted fault no_pedestal | fails staircase_typ | caught | |
+| model, logic bench, reset test, flow | | not built yet (pending) | |
 
-What the mismatch runs show: untrimmed, the thresholds sit up to 0.97 LSB from ideal (0.90 LSB
-of DNL); the 3-bit trim brings every run that finished within 0.27 LSB of INL and 0.36 LSB of
-DNL. The failed runs are tf_cmp's second DC state at -10 C (doc/notes/tf_cmp-hang-cold-mismatch.md),
-the first thing to mend.
+The drawn block alone (signoff/tf_slice3.toml: drc, lvs, pex, decision delay of slices 12 to 14
+with their real neighbours; clean clone of 4f24669, SIGNOFF PASS, 83 s): area 29,091 um2, X
+carries 59 to 63 fF of wiring. Decision delay, nominal devices, code 4, in ns, extracted /
+schematic (`signoff sim signoff/tf_slice3.toml delay --schematic`, same commit's cells):
 
-Threshold figures are read from DC sweeps whose points are 0.08 uA apart about each threshold,
-so a threshold moves by up to 0.04 uA (0.01 LSB) from one sweep to another of the same circuit.
+| corner | -10 C | 27 C | 100 C |
+|---|---|---|---|
+| tt | 6.27 / 3.80 | 6.56 / 4.02 | 8.19 / 5.22 |
+| ss_cold | 7.26 / 4.50 | 7.50 / 4.66 | 9.05 / 5.86 |
+| ff_hot | 5.78 / 3.52 | 6.08 / 3.73 | 7.72 / 4.89 |
 
-## Use
+Drawing adds 2.5 to 3.2 ns, mostly the comparators' inner nodes (doc/notes/layout-x-wiring.md);
+the 12 undrawn slices carry no estimate for those nodes yet, so their schematic delays are
+optimistic (pending cmp_inner_wire_loads).
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice, Yosys with read_slang,
-Icarus Verilog and the sky130A kit under PDK_ROOT):
-
-    make typ     # main job: synthesises tf_convert and runs the staircase at typical, printing the 32 codes
-    make test    # the tests: measurement code (pytest), the logic's Icarus bench, the logic netlist
-
-`make check` runs the whole sign-off, `signoff run signoff/tatflash.toml`; CI (`.ci/run`) runs
-it after the tests. `signoff` is a tool the project needs: it must be installed on the machine.
-Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
-that failed is on the pending list, signoff/pending, which CI prints.
+![layout of tf_slice3](doc/layout-tf_slice3.png)
 
 ## Known limits of this version
 
-- Corners and mismatch are not closed (milestone 2): the decision delay, the decision charge and
-  the trim span miss their limits at some corners or samples, and runs at -10 C fail on tf_cmp's
-  second DC state (doc/notes/tf_cmp-hang-cold-mismatch.md).
-- The whole `signoff run` takes about 100 minutes on 8 cores, over CI's 30-minute target and
-  close to its 120-minute limit (doc/ci-budget.md).
-- The logic is synthesised with Yosys and written as a Verilog cell netlist, which
-  tools/netlist_to_spice.py turns into SPICE by pin name; Yosys's own write_spice is not used
-  because it lists a kit cell's pins in the Liberty's order, not the kit SPICE's
-  (doc/notes/logic-spice-pin-order.md). The kit's cell SPICE has no junction areas.
-- tf_bias's regulated IREF input takes its own bias (about 1.5 uA) from a kit poly resistor, not
-  from IREF (doc/design-mirrors.md).
+- Threshold mismatch is over its budget (doc/notes/threshold-mismatch-budget.md): untrimmed, slice
+  14 has about 2 uA (0.5 LSB) of sigma, and in 1 or 2 of 30 samples a slice lies beyond the trim
+  reach. The head and the branches need re-planning (a larger branch slows VGP).
+- tf_cmp departs from the specified class-AB complementary comparator (doc/design-comparator.md).
+- In the drawn block the reference mirror devices are interdigitated, their cascodes are not.
+- The whole sign-off's CPU time is not measured yet (doc/ci-budget.md).
+- The logic's kit cell SPICE has no junction areas. tf_bias's regulated IREF input takes its own
+  bias (about 1.5 uA) from a kit poly resistor, not from IREF (doc/design-mirrors.md).
 
 ## Layout of the repository
 
 - cells/: one block a file, hand-written SPICE with the reasons for the sizes beside the devices
-  (tf_slices.spice is generated by tools/gen_slices.py and committed).
-- rtl/: tf_convert in SystemVerilog. tools/synth_logic.ys and tools/netlist_to_spice.py turn it
+  (tf_slices.spice is generated by tools/gen_slices.py and committed); tf_slice3.spice is the
+  drawn block's schematic.
+- layout/tf_slice3.py: the gdstk script that draws slices 12 to 14 (`make layout`);
+  tools/plot_layout.py makes doc/layout-tf_slice3.png from its GDS.
+- rtl/: tf_convert in SystemVerilog; tools/synth_logic.ys and tools/netlist_to_spice.py turn it
   into build/logic/tf_convert.spice, a netlist of the kit's transistor-level cells.
-- benches/: plain ngspice decks (staircase, power) and command benches (delay, trim, tempco,
-  stability); each one's header defines the figures it prints. The command benches share
-  tfbench.py, which parses tf_core once a run and drives one ngspice process (`ngspice -p`)
-  through the run's analyses.
-- tfmeas/: the project's measurement code (threshold finder, windowed sweep plans, DNL/INL,
-  staircase reader, delay extraction and t0/q fit, loop gain), with tests in tests/.
-- tools/gmid.py: gm/ID tables of the kit's devices (`make tables`, not committed).
-- signoff/: tatflash.limits.toml (the specification's locked limits), tatflash.toml (this
-  implementation's configuration) and pending (every row, part and fault not met or not built).
-- doc/: design_review.rst (the review table and cases), review-table.md (R1 to R13), crossings.md, ci-budget.md (CI's runs and
-  their times), notes/ (design failures, cause and fix), design notes of the blocks.
+- benches/: plain ngspice decks (staircase, power, tf_slice3_delay) and command benches (delay,
+  trim, tempco, startup, stability; tfbench.py drives one ngspice process a run); each one's header
+  defines the figures it prints.
+- tfmeas/: the project's measurement code, with tests in tests/; tests/faults/: planted faults.
+- signoff/: tatflash.limits.toml (the specification's locked limits), tatflash.toml and
+  tf_slice3.toml (this implementation's configurations) and pending.
+- crossings/: the five extra corners of `make crossings`.
+- doc/: design_review.rst (the review table R1 to R20 and the cases), crossings.md, ci-budget.md,
+  design-comparator.md, design-mirrors.md, notes/ (design failures, cause and fix).

@@ -15,6 +15,37 @@ so each figure carries that much noise). A mismatch sample costs about what the 
 costs (the same sweeps and transients); that was not measured here. The whole `.ci/run` was not
 run for this document: the totals below are projections from these single runs.
 
+## The whole run of commit 1ab23f7 (2026-12-24, clean clone, 8 cores)
+
+`.ci/run` on a clean clone of 1ab23f7 (this machine, nothing else running): the tatflash
+configuration ran every run to completion in 2308 s of wall time (1972 s of [[spec]] runs and
+335 s for the planted fault's rerun of staircase_typ); verdict SIGNOFF OPEN. Its CPU time was not
+read: the run was stopped in the tf_slice3 configuration, whose fault then rebuilt with `make
+corners` (the whole sign-off) instead of `make layout` (mended in 4f24669). The tf_slice3
+configuration alone, on a clean clone of 4f24669: 83 s wall, 421.6 s (7.0 min) user CPU
+(`/usr/bin/time`), SIGNOFF PASS.
+
+Each run's wall time in that whole run (from its run folder's first and last file times; eight
+single-thread runs on eight cores, so about its CPU time, plus waits for memory):
+
+| bench | runs | sum of run times | longest run |
+|---|---|---|---|
+| trim | 30 | 80.0 min | 263 s |
+| delay | 9 | 57.3 min | 461 s |
+| startup | 18 | 39.5 min | 166 s |
+| tempco | 15 | 31.2 min | 170 s |
+| staircase | 3 | 19.9 min | 412 s |
+| stability | 3 | 6.5 min | 156 s |
+| power | 1 | 4.1 min | 248 s |
+| fault no_pedestal (staircase_typ at tt) | 1 | about 5.6 min (335 s stage) | |
+| tf_slice3 configuration | 9 delay runs, drc, lvs, pex, fault | 7.0 min user CPU | |
+
+Sum: about 251 run-minutes against the 200 CPU-minute budget, so the budget is very likely
+missed by about a quarter (pending ci_time); on a 2-core machine that would be about 125 minutes,
+over CI's 120. `.ci/run` now prints its own CPU time at the end (`times`), which the next whole run
+gives. The delay runs (9, up to 461 s each, with the drawn block's extraction) and the trim runs
+are the levers; the tables below are the earlier single-run measurements.
+
 ## Runs
 
 | bench (rows) | runs in the whole sign-off | measured at tt | measured at its slowest corner | peak memory | projected (runs x larger time) |
