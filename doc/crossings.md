@@ -89,3 +89,22 @@ doc/notes/crossings-tf_bias.md.
   (before main's bench changes, same cells): t_dec_ns within 0.04 ns and q_max_uans within
   0.07 uA ns (ff_cold_lowv, ff_hot_lowv, ss_hot_highv); the worst phase margin the same to 0.01
   deg, the comparator loops within 2.3 deg (ff_cold_lowv, ff_hot_lowv, ss_hot_highv, ff_rc_high).
+
+## Start-up again, on the tf_bias start-up circuit (2026-12-24)
+
+Rerun of the start-up bench alone on the cells of commit bf2d3ae (tf_bias with its start-up
+circuit; slices 12 to 14 extracted, the rest schematic), samples 1 and 2 at each crossing corner:
+`signoff sim crossings/tatflash-crossings.toml startup --corner C --at temp=T --samples 2 -j 2`.
+The other benches (stability, delay, staircase) were not rerun on these cells.
+
+| corner | temp | startup_bias (limit 5 %), samples 1 / 2 | wrong_outputs, samples 1 / 2 |
+|---|---|---|---|
+| ff_cold_lowv | -10 C | 4.085 / 4.933 % (met, 0.07 % margin) | 4 / 0 |
+| ff_hot_lowv | 100 C | 4.185 / 2.462 % | 0 / 0 |
+| ss_hot_highv | 100 C | 4.619 / 3.082 % | 0 / 0 |
+| ff_rc_high | 100 C | 4.575 / 2.979 % | 0 / 0 |
+| ss_rc_low | -10 C | 3.801 / 1.748 % | 4 / 0 |
+
+The bias now starts at all five corners, within 5 % in every run (as little as 0.07 % to spare at
+ff_cold_lowv). The 4 wrong outputs of sample 1 at -10 C are the same draw as in the CI corners
+(slice 0's untrimmed threshold below 0 uA; see signoff/pending, startup).
