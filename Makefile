@@ -55,7 +55,7 @@ test: logic
 
 corners: logic layout
 	@st=0; for cfg in signoff/*.toml; do case $$cfg in *.limits.toml) continue ;; esac; \
-	  signoff run $$cfg || st=1; done; exit $$st
+	  echo "== signoff run $$cfg"; signoff run $$cfg || st=1; done; exit $$st
 
 check: corners
 

@@ -37,65 +37,65 @@ from tfmeas import io, loopgain  # noqa: E402
 
 
 
-def probed_netlist(text, cell, inst, node):
-    """The netlist with a Tian probe in subcircuit `cell`: the first terminal of every device whose
-    name starts with `inst` (the loop's feedback devices, e.g. XMFB; each
-    first terminal must be `node`) moves to a new node <node>_fb, joined to `node` by a 0 V source
-    Vprb_<node> (+ on <node>_fb) and fed by a current source Iprb_<node> from ground, both AC 0
-    and DC 0 (the circuit is unchanged). Fails if the device can't be found as described."""
-    out, inside, placed = [], False, 0
+def _probe(text, cell, node, pick, what, count_ok):
+    """The walk shared by the two probes below: in subcircuit `cell`, every device line for which
+    pick(fields) gives a terminal index has that terminal moved to a new node <node>_fb, joined to
+    `node` by a 0 V source Vprb_<node> (+ on <node>_fb) and fed by a current source Iprb_<node>
+    from ground, both AC 0 and DC 0 (the circuit is unchanged). Fails unless count_ok(devices
+    moved) holds in the subcircuit; `what` names the devices in the error."""
+    out, inside, placed, seen = [], False, 0, False
     fb = f"{node}_fb"
     for line in text.splitlines():
         low = line.strip().lower()
         if low.startswith(f".subckt {cell} "):
-            inside = True
+            inside, seen = True, True
         elif inside and low.startswith(".ends"):
-            if placed < 1:
-                raise tfbench.BenchError(f"{cell} must hold an {inst} {node} ... line, found none")
+            if not count_ok(placed):
+                raise tfbench.BenchError(f"{cell}: {placed} of {what}")
             out += ["* stability probe (bench only): Tian's 0 V source and current injection",
                     f"Vprb_{node} {fb} {node} dc 0 ac 0", f"Iprb_{node} 0 {fb} dc 0 ac 0"]
             inside = False
-        elif inside and re.match(inst.lower() + r"\w*\s", low):
+        elif inside:
             f = line.split()
-            if f[1].upper() != node.upper():
-                raise tfbench.BenchError(f"{inst}'s first node is {f[1]}, not {node}: {line.strip()}")
-            line = " ".join([f[0], fb] + f[2:])
-            placed += 1
+            i = pick(f, line)
+            if i is not None:
+                f[i] = fb
+                line = " ".join(f)
+                placed += 1
         out.append(line)
-    if placed < 1:
-        raise tfbench.BenchError(f"no {cell} subcircuit with an {inst} line in the netlist")
+    if not seen:
+        raise tfbench.BenchError(f"no {cell} subcircuit in the netlist")
     return "\n".join(out) + "\n"
+
+
+def probed_netlist(text, cell, inst, node):
+    """The netlist with a Tian probe on the first terminal of every device of subcircuit `cell`
+    whose name starts with `inst` (the loop's feedback devices, e.g. XMFB; each first terminal
+    must be `node`). Fails if no such device is found, or one has another first node."""
+    def pick(f, line):
+        if not re.match(inst.lower() + r"\w*\s", line.strip().lower()):
+            return None
+        if f[1].upper() != node.upper():
+            raise tfbench.BenchError(f"{inst}'s first node is {f[1]}, not {node}: {line.strip()}")
+        return 1
+    return _probe(text, cell, node, pick, f"{inst} lines with first node {node}, not one or more",
+                  lambda n: n >= 1)
 
 
 def probed_between(text, cell, node, other):
-    """The netlist with a Tian probe in subcircuit `cell` on the one kit poly resistor
-    (res_high_po) between nets `node` and `other` (either order; a flat extraction keeps no device
-    names): its terminal on `node` moves to <node>_fb, with the same probe sources as
-    probed_netlist. Fails unless exactly one such resistor is found. The extraction's coupling
-    capacitance between the two nets stays in the loop, as the input device's Cgd does."""
-    out, inside, placed = [], False, 0
-    fb = f"{node}_fb"
-    for line in text.splitlines():
+    """The netlist with a Tian probe on the one kit poly resistor (res_high_po) of subcircuit
+    `cell` between nets `node` and `other` (either order; a flat extraction keeps no device
+    names): its terminal on `node` moves. Fails unless exactly one such resistor is found. The
+    extraction's coupling capacitance between the two nets stays in the loop, as the input
+    device's Cgd does."""
+    def pick(f, line):
         low = line.strip().lower()
-        f = line.split()
-        if low.startswith(f".subckt {cell} "):
-            inside = True
-        elif inside and low.startswith(".ends"):
-            if placed != 1:
-                raise tfbench.BenchError(f"{cell}: {placed} poly resistors between {node} and {other}, not one")
-            out += ["* stability probe (bench only): Tian's 0 V source and current injection",
-                    f"Vprb_{node} {fb} {node} dc 0 ac 0", f"Iprb_{node} 0 {fb} dc 0 ac 0"]
-            inside = False
-        elif inside and len(f) > 4 and low[0] == "x" and "res_high_po" in low and \
+        if len(f) > 4 and low[0] == "x" and "res_high_po" in low and \
                 {f[1].lower(), f[2].lower()} == {node.lower(), other.lower()}:
-            i = 1 if f[1].lower() == node.lower() else 2
-            f[i] = fb
-            line = " ".join(f)
-            placed += 1
-        out.append(line)
-    if placed != 1:
-        raise tfbench.BenchError(f"no {cell} subcircuit with one poly resistor between {node} and {other}")
-    return "\n".join(out) + "\n"
+            return 1 if f[1].lower() == node.lower() else 2
+        return None
+    return _probe(text, cell, node, pick, f"poly resistors between {node} and {other}, not one",
+                  lambda n: n == 1)
 
 
 def is_flat(text, cell, inst):

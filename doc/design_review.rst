@@ -148,7 +148,8 @@ Review table
      - delay rows at every corner and temperature, schematic, then extracted (analog
        configuration of the drawn block)
      - decision_delay met at every corner and temperature (worst 9.51 ns at ss_cold, 100 C,
-       slices 12 to 14 extracted; the drawn block alone 9.05 ns extracted, 5.86 ns schematic);
+       slices 12 to 14 extracted; the drawn block alone
+       9.05 ns extracted, 5.86 ns schematic, signoff/tf_slice3.toml on a clean clone of 4f24669);
        comparator phase margin 59.7 deg or more at the three corners (whole .ci/run on a clean
        clone of 1ab23f7, 2026-12-24 (schematic; slices 12 to 14 extracted))
    * - R15 The comparator's second DC state
