@@ -12,7 +12,9 @@
 *   far_dn_K       far step 60 -> T'_K - 2 uA, ns
 * A step's delay runs from the midpoint of its 1 ns edge to V[K] crossing VDD/2 in the step's
 * direction, within the 20 ns that the level holds; a missing crossing is a failed measure, which
-* fails the run.
+* fails the run. The run also fails if V[K] reads 1 at its bracket's low end or 0 at its high end
+* before the bisection, or the wrong side of T'_K at the end of any of its seven levels in the
+* transient (a threshold that crosses and falls back, or a slice in another DC state).
 *
 * Schedule (one transient, thresholds from the sweep by alterparam and reset): from IIN = 0, for
 * K = 12, 13, 14 in turn, 132 ns each: T'-2 (12 ns), T'+2, T'-2, 0, T'+2, 60, T'-2 uA (20 ns each).
@@ -115,60 +117,51 @@ Cin IIN 0 200f
 set num_threads=1
 save v(V12) v(V13) v(V14) v(vh)
 * 1. the slices' own thresholds at code 4, by bisection on DC operating points: 8 halvings of a
-*    bracket of +-1.7 uA about each nominal code-4 threshold (k + 0.5) LSB - 0.5 uA, to 0.013 uA.
+*    bracket of +-1.7 uA about each nominal code-4 threshold (k + 0.5) LSB - 0.5 uA, to 0.013 uA,
+*    after checking that V[k] reads 0 at the bracket's low end and 1 at its high end.
 *    (A dc sweep here falls back to gmin stepping at every point under signoff's ngspice
 *    settings, about 2 s a point on the extraction: doc/notes/layout-three-slices.md.)
-let lo = 47.8u
-let hi = 51.2u
-repeat 8
-  let mid = (lo + hi) / 2
-  alter isw dc = $&mid
+*    Each op makes a new plot: lo, hi, mid and s are made here in the constants' plot, which every
+*    plot sees, and the results come back through shell variables.
+let lo = 0
+let hi = 0
+let mid = 0
+let s = 0
+foreach k 12 13 14
+  let lo = ($k + 0.5) * 4u - 2.2u
+  let hi = lo + 3.4u
+  set blo = "$&lo"
+  set bhi = "$&hi"
+  alter isw dc = $blo
   op
-  if v(V12) > v(vh)
-    let hi = mid
-  else
-    let lo = mid
+  if v(V$k) > v(vh)
+    echo Error: V$k reads 1 at the low end of its bracket, $blo A
+    quit 1
   end
-end
-let s12 = (lo + hi) / 2
-set sv12 = $&s12
-let lo = 51.8u
-let hi = 55.2u
-repeat 8
-  let mid = (lo + hi) / 2
-  alter isw dc = $&mid
+  alter isw dc = $bhi
   op
-  if v(V13) > v(vh)
-    let hi = mid
-  else
-    let lo = mid
+  if v(V$k) < v(vh)
+    echo Error: V$k reads 0 at the high end of its bracket, $bhi A
+    quit 1
   end
-end
-let s13 = (lo + hi) / 2
-set sv13 = $&s13
-let lo = 55.8u
-let hi = 59.2u
-repeat 8
-  let mid = (lo + hi) / 2
-  alter isw dc = $&mid
-  op
-  if v(V14) > v(vh)
-    let hi = mid
-  else
-    let lo = mid
+  let lo = $blo
+  let hi = $bhi
+  repeat 8
+    let mid = (lo + hi) / 2
+    alter isw dc = $&mid
+    op
+    if v(V$k) > v(vh)
+      let hi = mid
+    else
+      let lo = mid
+    end
   end
+  let s = (lo + hi) / 2
+  set sv$k = "$&s"
 end
-let s14 = (lo + hi) / 2
-set sv14 = $&s14
-* (each op makes a new plot: the results come back from shell variables)
 let s12 = $sv12
 let s13 = $sv13
 let s14 = $sv14
-* a threshold at an end of its bracket was not bracketed: the run fails
-if s12 < 47.82u or s12 > 51.18u or s13 < 51.82u or s13 > 55.18u or s14 < 55.82u or s14 > 59.18u
-  echo Error: a threshold lies outside its bracket
-  quit 1
-end
 alter isw dc = 0
 let th_ua_12 = s12 * 1e6
 let th_ua_13 = s13 * 1e6
@@ -178,34 +171,63 @@ alterparam th12 = $&s12
 alterparam th13 = $&s13
 alterparam th14 = $&s14
 reset
-* 2. the steps
+* 2. the steps. Slice k's 132 ns start at o = (k - 12) x 132 ns; its levels, each reached by a
+*    1 ns edge: T'-2 from o+2 ns, then from o+14, o+34, o+54, o+74, o+94, o+114 ns T'+2, T'-2, 0,
+*    T'+2, 60, T'-2 uA. A delay runs from the edge's midpoint (o+13.5, o+33.5, o+73.5, o+113.5)
+*    to V[k] crossing VDD/2 before its level ends. V[k] must also read the level's side of T'
+*    (0 below, 1 above) 0.2 ns before each of the seven levels ends: an output that crossed and
+*    fell back, or that sits in another DC state, fails the run.
 tran 0.05n 397n 0 0.25n
-meas tran x_t_up_12 when v(V12)=v(vh) rise=1 from=13n to=33n
-let t_up_12 = (x_t_up_12 - 13.5n) * 1e9
-meas tran x_t_dn_12 when v(V12)=v(vh) fall=1 from=33n to=53n
-let t_dn_12 = (x_t_dn_12 - 33.5n) * 1e9
-meas tran x_far_up_12 when v(V12)=v(vh) rise=1 from=73n to=93n
-let far_up_12 = (x_far_up_12 - 73.5n) * 1e9
-meas tran x_far_dn_12 when v(V12)=v(vh) fall=1 from=113n to=133n
-let far_dn_12 = (x_far_dn_12 - 113.5n) * 1e9
-meas tran x_t_up_13 when v(V13)=v(vh) rise=1 from=145n to=165n
-let t_up_13 = (x_t_up_13 - 145.5n) * 1e9
-meas tran x_t_dn_13 when v(V13)=v(vh) fall=1 from=165n to=185n
-let t_dn_13 = (x_t_dn_13 - 165.5n) * 1e9
-meas tran x_far_up_13 when v(V13)=v(vh) rise=1 from=205n to=225n
-let far_up_13 = (x_far_up_13 - 205.5n) * 1e9
-meas tran x_far_dn_13 when v(V13)=v(vh) fall=1 from=245n to=265n
-let far_dn_13 = (x_far_dn_13 - 245.5n) * 1e9
-meas tran x_t_up_14 when v(V14)=v(vh) rise=1 from=277n to=297n
-let t_up_14 = (x_t_up_14 - 277.5n) * 1e9
-meas tran x_t_dn_14 when v(V14)=v(vh) fall=1 from=297n to=317n
-let t_dn_14 = (x_t_dn_14 - 297.5n) * 1e9
-meas tran x_far_up_14 when v(V14)=v(vh) rise=1 from=337n to=357n
-let far_up_14 = (x_far_up_14 - 337.5n) * 1e9
-meas tran x_far_dn_14 when v(V14)=v(vh) fall=1 from=377n to=397n
-let far_dn_14 = (x_far_dn_14 - 377.5n) * 1e9
-compose all values $&t_up_12 $&t_dn_12 $&far_up_12 $&far_dn_12 $&t_up_13 $&t_dn_13 $&far_up_13 $&far_dn_13 $&t_up_14 $&t_dn_14 $&far_up_14 $&far_dn_14
-let t_dec_ns = vecmax(all)
+compose ends values 12.8n 32.8n 52.8n 72.8n 92.8n 112.8n 132.8n
+compose side values 0 1 0 0 1 1 0
+let half = v(vh)[0]
+let t_dec_ns = 0
+foreach k 12 13 14
+  let o = ($k - 12) * 132n
+  let a = o + 13n
+  let b = o + 33n
+  meas tran x_t_up_$k when v(V$k)=v(vh) rise=1 from=$&a to=$&b
+  let t_up_$k = (x_t_up_$k - a - 0.5n) * 1e9
+  if t_up_$k > t_dec_ns
+    let t_dec_ns = t_up_$k
+  end
+  let a = o + 33n
+  let b = o + 53n
+  meas tran x_t_dn_$k when v(V$k)=v(vh) fall=1 from=$&a to=$&b
+  let t_dn_$k = (x_t_dn_$k - a - 0.5n) * 1e9
+  if t_dn_$k > t_dec_ns
+    let t_dec_ns = t_dn_$k
+  end
+  let a = o + 73n
+  let b = o + 93n
+  meas tran x_far_up_$k when v(V$k)=v(vh) rise=1 from=$&a to=$&b
+  let far_up_$k = (x_far_up_$k - a - 0.5n) * 1e9
+  if far_up_$k > t_dec_ns
+    let t_dec_ns = far_up_$k
+  end
+  let a = o + 113n
+  let b = o + 133n
+  meas tran x_far_dn_$k when v(V$k)=v(vh) fall=1 from=$&a to=$&b
+  let far_dn_$k = (x_far_dn_$k - a - 0.5n) * 1e9
+  if far_dn_$k > t_dec_ns
+    let t_dec_ns = far_dn_$k
+  end
+  let j = 0
+  while j < 7
+    let t = o + ends[j]
+    let lv = 1e3
+    meas tran lv find v(V$k) at=$&t
+    if lv > 100 or lv < -1
+      echo Error: V$k was not read at $&t s
+      quit 1
+    end
+    if (lv > half) ne side[j]
+      echo Error: V$k reads the wrong side of its threshold at $&t s
+      quit 1
+    end
+    let j = j + 1
+  end
+end
 print t_dec_ns
 print t_up_12 t_dn_12 far_up_12 far_dn_12
 print t_up_13 t_dn_13 far_up_13 far_dn_13

@@ -7,12 +7,15 @@ switch and seed, .temp, .param vdd) and the listed cells ($SIGNOFF_NETLIST), the
 above them (the slices and tf_core) from cells/. Nothing is shared between benches or kept
 between runs.
 
-Cost (measured on tf_core at tt, doc/ci-budget.md): ngspice spends about two minutes parsing
-tf_core with the kit's models in the plain mode that DC sweeps need, and each DC analysis starts
-with a fresh operating point (about 10 s) while a sweep point costs about 70 ms. So a bench
-parses its deck once and drives one ngspice process (Session) through all its analyses, sets the
-trim codes by `alter`, and finds thresholds by windowed sweeps: coarse steps between the slices'
-thresholds, 0.08 uA steps in a window about each (tfmeas.sweep).
+Cost (tf_core with the drawn block's extraction, at tt, doc/ci-budget.md): ngspice copies the
+kit's model cards into every transistor instance, and its expansion grows faster than the
+instance count, so a bench includes the listed cells with their parallel fingers merged into one
+kit instance each (merged_cells, tools/spice_parallel.py: 871 kit instances in tf_core instead
+of 1234; parse 12 s instead of 31 s in the trim deck); each DC analysis starts with a fresh
+operating point, which falls back to gmin stepping (a few seconds), while a sweep point costs
+about 12 ms. So a bench parses its deck once and drives one ngspice process (Session) through
+all its analyses, sets the trim codes by `alter`, and finds thresholds by windowed sweeps: coarse
+steps between the slices' thresholds, 0.08 uA steps in a window about each (tfmeas.sweep).
 
 The fixture around tf_core has the bench conditions of the plain decks' fixture
 (benches/tatflash_fixture.inc, which wraps the whole tatflash top with its logic): supplies through 1 Ohm and
@@ -39,6 +42,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from tfmeas import MeasureError  # noqa: E402
 import netlist_to_spice  # noqa: E402
+import spice_parallel  # noqa: E402
 
 SLICES = 15
 LSB_UA = 4.0
@@ -162,7 +166,10 @@ def fixture(e, codes, flop_load, temp=None, netlist=None, ramp=False):
              ".option klu"]
     if temp is not None:
         lines.append(f".temp {temp:g}")
-    lines += [f".include {netlist or e['SIGNOFF_NETLIST']}",
+    cells, before, after = merged_cells(e, netlist or e["SIGNOFF_NETLIST"])
+    lines += [f"* listed cells with parallel fingers merged: {before} kit transistors, "
+              f"{after} instances (tools/spice_parallel.py)",
+              f".include {cells}",
               f".include {ROOT}/cells/tf_slices.spice",
               f".include {ROOT}/cells/tf_core.spice"]
     if ramp:
@@ -194,6 +201,24 @@ def fixture(e, codes, flop_load, temp=None, netlist=None, ramp=False):
     if flop_load:
         lines.append(kit_cell("sky130_fd_sc_hd__dfrtp_1"))
     return lines
+
+
+def merged_cells(e, path):
+    """A copy of the listed cells' netlist in the run folder with the parallel fingers of kit
+    transistors merged into one instance each (tools/spice_parallel.py): the drawn block's
+    extraction writes every gate finger as its own transistor (523 where its schematic has
+    160), and each costs the run its share of ngspice's model-card copies and device
+    evaluations (doc/notes/extraction-finger-merge.md). Returns (path, fingers, instances)."""
+    try:
+        with open(path) as f:
+            text, before, after = spice_parallel.merge_parallel(f.read())
+    except (OSError, spice_parallel.SpiceParallelError) as err:
+        raise BenchError(f"{path}: {err}") from None
+    out = os.path.join(e["SIGNOFF_DIR"],
+                       os.path.splitext(os.path.basename(path))[0] + ".merged.spice")
+    with open(out, "w") as f:
+        f.write(text)
+    return out, before, after
 
 
 def pin_levels(codes, vdd):

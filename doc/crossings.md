@@ -80,10 +80,11 @@ four comparator outputs read 1 at IIN = 0 after the 1 us ramp, in both samples. 
 stayed in the second DC state in the four X-at-a-rail phases at either -10 C corner. See
 doc/notes/crossings-tf_bias.md.
 
-## Open
+## Open (on the cells of 50c2d88; superseded by the two sections below)
 
 - startup_bias missed at all five corners, startup missed at ss_rc_low (tf_bias start-up; not
-  changed here, cells are not this work's files).
+  changed here, cells are not this work's files). Mended by tf_bias's start-up circuit: see
+  "Start-up again".
 - decision_delay_7ns (stretch) missed at ff_hot_lowv, 100 C: 7.095 ns; cause not looked into.
 - Cross-check, not a record: the same stability and delay runs at the earlier commit d32633d
   (before main's bench changes, same cells): t_dec_ns within 0.04 ns and q_max_uans within
@@ -108,3 +109,61 @@ The other benches (stability, delay, staircase) were not rerun on these cells.
 The bias now starts at all five corners, within 5 % in every run (as little as 0.07 % to spare at
 ff_cold_lowv). The 4 wrong outputs of sample 1 at -10 C are the same draw as in the CI corners
 (slice 0's untrimmed threshold below 0 uA; see signoff/pending, startup).
+
+## Stability, delay and staircase again, on the cells of commit 25a8621 (2026-12-24)
+
+Each bench once at each crossing corner, cells of commit 25a8621 (tf_bias with its start-up
+circuit; slices 12 to 14 as the drawn block's extraction, the rest schematic), nominal devices,
+benches of that commit (the listed cells included as signoff wrote them, before the command
+benches merged parallel fingers; doc/notes/extraction-finger-merge.md shows the merge changes no
+printed figure by more than 0.001 at tt), two lanes of one `signoff sim` at a time, `-j 1`:
+
+    signoff sim crossings/tatflash-crossings.toml delay --corner C --at temp=T -j 1 --out build/cross/delay_C
+    signoff sim crossings/tatflash-crossings.toml stability --corner C -j 1 --out build/cross/stability_C
+    signoff sim crossings/tatflash-crossings.toml staircase --corner C -j 1 --out build/cross/staircase_C
+
+Delay (at the corner's own temperature; limits as above):
+
+| corner, temp | t_dec_ns (step) | worst near step | t_spread_ns | q_max_uans | th_dev_lsb | rows |
+|---|---|---|---|---|---|---|
+| ff_cold_lowv, -10 C | 6.60 (far_up_14) | 4.81 (t_up_13) | 0.646 | 3.05 | 0.135 | all met |
+| ff_hot_lowv, 100 C | 9.06 (far_up_14) | 5.31 (t_up_13) | 0.697 | 2.93 | 0.075 | met; stretch 7 ns missed |
+| ss_hot_highv, 100 C | 8.44 (far_up_14) | 5.39 (t_up_13) | 0.672 | 2.37 | 0.135 | met; stretch 7 ns missed |
+| ff_rc_high, 100 C | 7.97 (far_up_14) | 5.00 (t_up_12) | 0.627 | 2.24 | 0.175 | met; stretch 7 ns missed |
+| ss_rc_low, -10 C | 7.46 (far_up_14) | 5.47 (t_up_13) | 0.768 | 3.75 | 0.095 | met; stretch 7 ns missed |
+
+The worst step is now the far step 0 -> T'_14 + 2 uA on slice 14 of the drawn block everywhere
+(its extraction carries 59 to 63 fF on X, doc/notes/layout-x-wiring.md); the binding 10 ns row
+holds at every crossing corner, with 0.94 ns to spare at ff, 1.62 V, 100 C. The stretch row is
+missed at four of the five, as at ss_cold and ff_hot in CI.
+
+Stability (worst loop of the run; row comparator_stability, at least 45 deg):
+
+| corner | pm_deg | cmp0 | cmp14 | iref at IIN 0 / 60 uA | vcp | row |
+|---|---|---|---|---|---|---|
+| ff_cold_lowv | 59.82 | 71.94 | 66.32 | 59.83 / 59.82 | 77.92 | met |
+| ff_hot_lowv | 59.40 | 78.23 | 74.26 | 59.41 / 59.40 | 74.35 | met |
+| ss_hot_highv | 59.45 | 71.08 | 80.46 | 59.45 / 59.45 | 74.01 | met |
+| ff_rc_high | 61.00 | 75.91 | 127.99 | 61.01 / 61.00 | 73.69 | met |
+| ss_rc_low | 58.08 | 70.92 | 64.01 | 58.08 / 58.11 | 88.99 | met |
+
+The worst loop is still tf_bias's regulated IREF input. Slice 14's loop at ff_rc_high crosses
+unity at 46 MHz with 128 deg, where the other corners give 141 to 168 MHz and 64 to 80 deg; that
+reading was not looked into (the row is met either way).
+
+Staircase (rows staircase_typ and staircase, codes_ok at least 32):
+
+| corner | codes_ok | vdda_min | row |
+|---|---|---|---|
+| ff_cold_lowv | 32 | 1.617 V | met |
+| ff_hot_lowv | 32 | 1.617 V | met |
+| ss_hot_highv | 32 | 1.976 V | met |
+| ff_rc_high | 32 | 1.976 V | met |
+| ss_rc_low | 32 | 1.617 V | met |
+
+Run cost (user CPU, `/usr/bin/time`, two runs at a time with other work on the machine): delay
+286 to 358 s, stability 105 to 150 s, staircase 363 to 388 s a run.
+
+So at the five crossing corners every binding row of these benches and of the start-up bench is
+met on this version, except startup in mismatch sample 1 at -10 C (the same draw as in CI). The
+7 ns stretch is missed at four of them.
