@@ -36,3 +36,25 @@ Worth: the two extra fall-backs of a sweep cost about 4 s; removing them from th
 that have them would take about 28 s (a third) off a trim run at tt. Next probes, not run: which
 number of changed pins starts them; whether a session that changes codes only through pins of
 one level (all 0 or all 7) keeps them away.
+
+## The DC iteration limit, and source stepping (2026-12-24)
+
+The first point of every `dc` is solved by Newton from the junction guesses with at most itl2
+iterations (dctrcurv.c), and a fall-back to CKTop follows when that fails. Trim bench at tt,
+`--samples 0`, cells and benches of commit 25a8621 with `.option itl2=N` added to the fixture,
+four runs side by side on the shared machine (load about 5), wall time from the run folders:
+
+| itl2 | fall-backs (dynamic gmin) | wall time |
+|---|---|---|
+| 50 (ngspice's default, as committed) | 23 | 3 min 10 s (186.9 s user CPU) |
+| 100 | 23 | 3 min 08 s (185.2 s user CPU) |
+| 200 | 21 | about 3 min 30 s (206.1 s user CPU) |
+| 500 | 9 at sweep 5 of 10 | slower: 5 sweeps in the time the others made 10 (stopped) |
+
+A larger limit does not let Newton converge from the junction guesses; it only spends more
+iterations before the fall-back. Scratch ngspice runs of the trim deck (three `dc` of 301 points
+after a change of three trim pins, machine shared by 8 runs, ngspice's `rusage`): analysis time
+34.4 s as committed, 32.2 s with `.option noopiter`, 45.4 s with `.option gminsteps=0` (source
+stepping in place of gmin stepping), 38.0 s with noopiter and itl2=20. None was taken: the
+machine's noise is as large as the gains. What did cut the cost was the instance count
+(doc/notes/extraction-finger-merge.md).
