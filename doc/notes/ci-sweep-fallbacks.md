@@ -49,7 +49,7 @@ four runs side by side on the shared machine (load about 5), wall time from the 
 | 50 (ngspice's default, as committed) | 23 | 3 min 10 s (186.9 s user CPU) |
 | 100 | 23 | 3 min 08 s (185.2 s user CPU) |
 | 200 | 21 | about 3 min 30 s (206.1 s user CPU) |
-| 500 | 9 at sweep 5 of 10 | slower: 5 sweeps in the time the others made 10 (stopped) |
+| 500 | 23 | 5 min 04 s (301.2 s user CPU) |
 
 A larger limit does not let Newton converge from the junction guesses; it only spends more
 iterations before the fall-back. Scratch ngspice runs of the trim deck (three `dc` of 301 points
