@@ -37,7 +37,7 @@ Figures printed:
   i_NAME_P_ua     each bias current at the end of power-up phase P, uA
 Bias currents (drain currents of the devices; design values from what each device is built to
 carry, as the headers of tf_bias and tf_split give it; every PMOS unit on VBP carries IREF/7 = 8/7 uA):
-  vbp     tf_bias XPB, the VBP diode's 7 units (IREF)                   8 uA
+  vbp     tf_bias XPB, the VBP diode's 28 units (4 IREF)                 32 uA
   vbnfeed tf_bias XPF, the 112 PMOS units that feed the VBN diode        128 uA
   vcn     tf_bias XVCN, the VCN diodes (14 units), fed by 14 units (XPN0)  14 x 8/7 = 16 uA
   vcp     tf_bias XVCP, the VCP generator's PMOS (8 units), whose drain
@@ -63,8 +63,8 @@ RAMP_SLOW_US = 100.0
 IREF_UA = 8.0
 IIN_TOP_UA = 60.0
 # (name, device path in the deck, kit device inside it, design current in uA)
-IU_UA = IREF_UA / 7     # one PMOS unit on VBP (tf_bias: the VBP diode is 7 units)
-BIAS = [("vbp", "xcore.xbias.xpb", "pfet", 7 * IU_UA),
+IU_UA = IREF_UA / 7     # one PMOS unit on VBP (tf_bias: the VBP diode is 28 units at 4 IREF)
+BIAS = [("vbp", "xcore.xbias.xpb", "pfet", 28 * IU_UA),
         ("vbnfeed", "xcore.xbias.xpf", "pfet", 112 * IU_UA),
         ("vcn", "xcore.xbias.xvcn", "nfet", 14 * IU_UA),
         ("vcp", "xcore.xbias.xvcp", "pfet", 4 * 2.0),

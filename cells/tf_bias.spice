@@ -3,29 +3,32 @@
 * an output current: the input regulator's own bias (kit poly resistor from VDDA, 1.3..1.9 uA, and
 * its two copies of 2 x that), the VCP follower's bias (12 ladder units) and the start-up
 * pull-up (kit poly resistor from VDDA, 2.7 (ss, 100 C) .. 4.4 uA (ff, -10 C) into the sensing stack; tf_bias alone, DC).
-* Chain: IREF -> regulated NMOS input (VBI) -> NMOS copy 1:1 -> PMOS diode VBP (7 units, so that
-* each PMOS unit on VBP carries Iu = IREF/7 = 8/7 uA: the trim DAC's step, doc/notes/tf_trim-reach.md)
+* Chain: IREF -> regulated NMOS input (VBI) -> NMOS copy 4:1 -> PMOS diode VBP (28 units at 4 IREF,
+* so that each PMOS unit on VBP carries Iu = IREF/7 = 8/7 uA: the trim DAC's step, doc/notes/tf_trim-reach.md)
 * -> 112 PMOS units (128 uA, a 16x scaled copy of IREF) -> VBN diode of 64 units at 2 uA each.
 * One self-biased loop: VCP sets the cascodes of the 112 copies that feed the VBN diode, and VBN
 * sets the current of VCP's generator. Its dead state at power-up is left by the start-up circuit
 * (node su, at the end), which forces the chain on while VBN or VCN carry no current and then
 * turns itself off (doc/notes/tf_bias-power-up-dead-state.md; start-up bench rows startup_bias).
-* Design currents the start-up bench reads: XPB 8, XPF 128, XVCN 16, XVCP 8, XVBC0 8 uA.
+* Design currents the start-up bench reads: XPB 32 (28 units), XPF 128, XVCN 16, XVCP 8, XVBC0 8 uA.
 .subckt tf_bias VDDA VSSA IREF VBN VBP VCN VCP VBC
 * --- regulated input (flipped voltage follower): pin IREF held at V(nrs), 0.25..0.39 V, not at a
 * Vgs: the bench's source resistance (10 MOhm) then leaks 25..39 nA instead of ~80 nA (~0.8 V).
-* input devices: 4 W/L = 12/8 units as one kit instance (m = mult = 4) (area 96 um2 each, sigma
-* of the 1:1 copy ~0.3 %). 12, not 16: VBI's gates (~6.5 pF with the copy) are what the
-* regulator must slew while IREF ramps up; at 16/8 (~9 pF) and 1.5 uA it fell behind a 1 us
-* ramp and the pin ran up to 1 V (doc/notes/tf_bias-power-up-dead-state.md, attempt 2). ~2.7 uA a
-* unit, weak inversion, Vdsat ~0.1 V: saturated at the pin's 0.25..0.39 V; drains on the pin, gates VBI
-XI IREF VBI VSSA VSSA sky130_fd_pr__nfet_01v8 W=12 L=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
+* input devices: 4 W/L = 9/6 units as one kit instance (m = mult = 4) (area 54 um2 each; against
+* the 16 units of the 4:1 copy XIO, sigma ~0.32 % by area from the 1:1 12/8 pair's ~0.3 %).
+* 9/6, not 12/8: VBI carries the gates of 4 + 16 units, and that charge is what the start-up and
+* the regulator must bring while IREF ramps up. 12/8 (~16 pF) came up late at ss_cold (pedestal
+* 0.27 uA at 1.2 us) and overshot at tt, -10 C (+15 %); 9/6 (~9 pF, the 1:1 16/8 cell's load,
+* now met by 2 IB and the start-up) settles within 2 % by 1.2 us at ss_cold, tt -10 C and ff_hot
+* 100 C (doc/notes/tf_bias-vbp-28-units.md). Same W/L (1.5), so the same density: ~2.7 uA a
+* unit, moderate inversion, Vdsat ~0.1 V: saturated at the pin's 0.25..0.39 V; drains on the pin, gates VBI
+XI IREF VBI VSSA VSSA sky130_fd_pr__nfet_01v8 W=9 L=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
 * regulator XRFB (loop node VBI, its first node): common-gate nfet, 2 units of W/L = 0.55/0.5,
 * each at the copy cascodes' current density (2.4 uA per um) with the ~1.3..1.9 uA of one bias
 * branch; from VBI down to the pin; the pin rising cuts its current and VBI rises: the input devices then sink
 * IREF + 2 IB with the pin at VRG - Vgs. Two units (with XRP1 and XRP2 doubled): 2 IB slews VBI
 * upward twice as fast, and the pin's pole (0.5 pF of the bench against 1/gm of XRFB, ~60 uS) moves
-* up with the faster VBI pole (~6.5 pF of gates, 1/gds), so the margin stays (doc/design-mirrors.md)
+* up with the faster VBI pole (~9 pF of the 20 input and copy gates, 1/gds), so the margin stays (doc/design-mirrors.md)
 XRFB VBI VRG IREF VSSA sky130_fd_pr__nfet_01v8 W=0.55 L=0.5 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 m=2 mult=2 $ 2 units as one kit instance (m = mult = 2)
 * the regulator's bias: a kit high-resistance poly resistor (W/L = 0.35/500, ~0.47 MOhm) from
 * VDDA into a stacked nfet diode: XRD (the same device as a unit of XRFB, same current: same Vgs) on XRS
@@ -36,27 +39,30 @@ XRB VDDA VRG VSSA sky130_fd_pr__res_high_po w=0.35 l=500
 XRD VRG VRG nrs VSSA sky130_fd_pr__nfet_01v8 W=0.55 L=0.5 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XRS nrs VRG VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * its copy (same stack, gates VRG) pulls the same current from the PMOS diode XRP; XRP's two copies
-* (2 units each) give 2 IB into VBI (through XRFB into the input devices) and take the same 2 IB back
-* from pbd (the copy side below), so the VBP diode carries IREF alone. Long PMOS (W/L = 2/8, area 16 um2 a
-* unit, sigma ~1 %: ~40 nA between the two copies, 0.5 % of IREF) in saturation at Vsd 0.9..1.2 V
+* (XRP1, 2 units) gives 2 IB into VBI (through XRFB into the input devices), the other (XRP2, 8
+* units) takes the 4 x 2 IB of the 4:1 copy back from pbd (the copy side below), so the VBP diode
+* carries 4 IREF alone. Long PMOS (W/L = 2/8, area 16 um2 a unit, sigma ~1 %: ~0.2 uA of the copy's
+* 12 uA of IB, 0.6 % of 4 IREF) in saturation at Vsd 0.9..1.2 V
 XRD2 nrp VRG nrs2 VSSA sky130_fd_pr__nfet_01v8 W=0.55 L=0.5 nf=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XRS2 nrs2 VRG VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRP nrp nrp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRP1 VBI nrp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ 2 units as one kit instance (m = mult = 2): 2 IB
-XRP2 pbd nrp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ 2 units as one kit instance (m = mult = 2): 2 IB
-* NMOS copy 1:1 of the input devices into the VBP diode: IREF + 2 IB, less the 2 IB of XRP2.
+XRP2 pbd nrp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ 8 units as one kit instance (m = mult = 8): takes back the 4 x 2 IB that the 4x copy XIO carries
+* NMOS copy 4:1 of the input devices into the VBP diode: 4 (IREF + 2 IB), less the 8 IB of XRP2, so
+* the diode carries 4 IREF = 32 uA (28 units at 8/7 uA: four times the area of 7 units halves VBP's share
+* of the common gain error, design review R9, doc/notes/threshold-mismatch-budget.md).
 * Cascodes (the 1/0.5 unit, gate VRG, ~2.7 uA a unit, near the density of XRFB) hold the copy's drains at the pin's
 * voltage (same unit, same gate)
-XIO nio VBI VSSA VSSA sky130_fd_pr__nfet_01v8 W=12 L=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
-XIOC pbd VRG nio VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
-* VBP diode: 7 cascoded PMOS units (W/L = 1/2, the pedestal/trim unit) at IREF/7 = 8/7 uA each,
+XIO nio VBI VSSA VSSA sky130_fd_pr__nfet_01v8 W=9 L=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=16 mult=16 $ 16 units as one kit instance (m = mult = 16): 4x the input units (9/6), same density
+XIOC pbd VRG nio VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ 16 units as one kit instance (m = mult = 16): the copy's cascodes, same density
+* VBP diode: 28 cascoded PMOS units (W/L = 1/2, the pedestal/trim unit) at IREF/7 = 8/7 uA each,
 * with cascodes (1/0.5, gate VCP); wide-swing diode (gates on the cascode drain pbd) so that its
-* drains sit at the pedestal and trim units' drain voltage. 7 units, not 8: every PMOS unit on VBP
+* drains sit at the pedestal and trim units' drain voltage. 28 units at 4 IREF (not 32): every PMOS unit on VBP
 * then carries 8/7 uA, the trim step (reach 3.5 x 8/7 uA = 1.0 LSB), and every current made of
 * these units stays a whole count: pedestal 7 (8 uA), boost 21 and 84 (24 and 96 uA), VBN feed
 * 112 (128 uA), VBC feed 7 (8 uA), VCN feed 14 (16 uA), trim sink 3.5 x 8/7 = 4 uA = two ladder units
-XPB pb VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 $ 7 units as one kit instance (m = mult = 7): IREF/7 a unit
-XPBC pbd VCP pb VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 $ 7 unit cascodes as one kit instance (m = mult = 7)
+XPB pb VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28 $ 28 units as one kit instance (m = mult = 28): 4 IREF / 28 = 8/7 uA a unit
+XPBC pbd VCP pb VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28 $ 28 unit cascodes as one kit instance (m = mult = 28)
 Rvbp pbd VBP sky130_fd_pr__res_generic_m1 w=0.5 l=2
 * 16x scaled copy of IREF: 112 cascoded 8/7 uA PMOS units feed the VBN diode (112 x 8/7 = 128 uA)
 XPF pf VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=112 mult=112 $ 112 units as one kit instance (m = mult = 112)
@@ -116,7 +122,7 @@ XCVCN VCN VSSA sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 *  - XSC lifts VCN by a follower to ~VDDA - 0.8 V, so the VBN diode's cascodes conduct
 *  - XSW (low-Vt) ties the pin to VBI: the input devices are a diode that IREF charges directly,
 *    with the pin at VBI instead of rising to volts against the bench's 10 MOhm while VBI is low;
-*    XSPI-XSSI add a small current (~1..3 uA) into that diode so that VBI leads the ramp
+*    XSPI-XSSI add a small current (~1..4 uA) into that diode so that VBI leads the ramp
 * Once VBN and VCN carry a good part of their currents the stack out-sinks XSR, su falls to ~0.05..0.1 V
 * and every device above is off (Vgs ~50..100 mV, below threshold; XSW and XSSI have Vgs < 0). In
 * operation the start-up draws XSR's ~VDDA/R (2.7..4.4 uA) through the stack to VSSA.
@@ -139,9 +145,14 @@ XSB pbd su VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.5
 XSC VDDA su VCN VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XSW (low-Vt nfet W/L = 16/0.5): ties the pin to VBI with su high (Vgs ~0.6 V at ss_cold, 1.3 V)
 XSW IREF su VBI VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* XSPI (pfet W/L = 0.42/3, gate VSSA, ~1..3 uA) through switch XSSI (W/L = 1/0.5, gate su) into VBI
-XSPI spi VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSSI spi su VBI VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XSPI (4 pfets W/L = 0.42/3 as one kit instance, gate VSSA, ~1..4 uA while VDDA ramps) through
+* switch XSSI (low-Vt nfet W/L = 4/0.5, gate su) into VBI. 4 units, not 1, and a low-Vt switch:
+* VBI now carries the 4:1 copy's gates (~9 pF); with 1 unit and a W/L = 1/0.5 nfet switch (Vgs
+* ~0.6 V, near its threshold at ss_cold) VBI stood ~25 mV low when su let go at ss_cold, 100 C,
+* and the bench read +7 to +18 % at 1.2 us (doc/notes/tf_bias-vbp-28-units.md). In operation
+* XSSI has Vgs = su - VBI ~ -0.5 V (off) and spi sits at VDDA: no current
+XSPI spi VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
+XSSI spi su VBI VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * XSNR (W/L = 0.42/4, ~1..2 uA with su high): pulls the regulator's PMOS diode node nrp down.
 * nrp carries the gates of XRP, XRP1 and XRP2 (~0.7 pF) and rides up with VDDA; charged by IB
 * alone it came down only ~1 us after the ramp began, so the regulator had no upward slew (2 IB)
