@@ -19,8 +19,8 @@
 * 9/6, not 12/8: VBI carries the gates of 4 + 16 units, and that charge is what the start-up and
 * the regulator must bring while IREF ramps up. 12/8 (~16 pF) came up late at ss_cold (pedestal
 * 0.27 uA at 1.2 us) and overshot at tt, -10 C (+15 %); 9/6 (~9 pF, the 1:1 16/8 cell's load,
-* now met by 2 IB and the start-up) settles within 2 % by 1.2 us at ss_cold, tt -10 C and ff_hot
-* 100 C (doc/notes/tf_bias-vbp-28-units.md). Same W/L (1.5), so the same density: ~2.7 uA a
+* now met by 2 IB and the start-up with its 4-unit XSPI) reads 1.2 to 3.7 % on the start-up bench
+* (18 runs, 3 samples; doc/notes/tf_bias-vbp-28-units.md). Same W/L (1.5), so the same density: ~2.7 uA a
 * unit, moderate inversion, Vdsat ~0.1 V: saturated at the pin's 0.25..0.39 V; drains on the pin, gates VBI
 XI IREF VBI VSSA VSSA sky130_fd_pr__nfet_01v8 W=9 L=6 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
 * regulator XRFB (loop node VBI, its first node): common-gate nfet, 2 units of W/L = 0.55/0.5,
@@ -139,7 +139,9 @@ XSU VCP su VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.5
 * resumes from near its level: pulled to VSSA, VCPD took ~0.3 us to recover there
 XSDD VCPD VCPD sdd VSSA sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSD sdd su VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* XSB (W/L = 1/2): ~12 uA from pbd with su high
+* XSB (W/L = 1/2): ~12 uA from pbd with su high, a third of the 28-unit diode's 32 uA. Not scaled with
+* the diode: four times XSB tripped the sensing stack before VBI was up, and su let go twice
+* (doc/notes/tf_bias-vbp-28-units.md)
 XSB pbd su VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XSC (W/L = 1/1 follower from VDDA): ~2 uA into VCN with su high, lifting it to ~VDDA - 0.8 V
 XSC VDDA su VCN VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -154,7 +156,7 @@ XSW IREF su VBI VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=1 ad=4.64 as=4.64
 XSPI spi VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4 $ 4 units as one kit instance (m = mult = 4)
 XSSI spi su VBI VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * XSNR (W/L = 0.42/4, ~1..2 uA with su high): pulls the regulator's PMOS diode node nrp down.
-* nrp carries the gates of XRP, XRP1 and XRP2 (~0.7 pF) and rides up with VDDA; charged by IB
+* nrp carries the gates of XRP, XRP1 and XRP2 (11 units, ~1.5 pF) and rides up with VDDA; charged by IB
 * alone it came down only ~1 us after the ramp began, so the regulator had no upward slew (2 IB)
 * while IREF was still ramping, and at 100 C the pin ran up to ~1 V after the start-up let go
 XSNR nrp su VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

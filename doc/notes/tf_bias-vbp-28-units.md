@@ -63,9 +63,11 @@ Why 9/6: the input copy's mismatch goes with the area of XI and XIO. From the 1:
   diode and the copy's extra IB).
 - `signoff sim signoff/tatflash.toml delay --corner ss_cold --at temp=100`: 9.515 ns (limit 10).
 - Trim: see threshold-mismatch-budget.md, attempt 5.
-- No second DC state seen: the 100 us ramp's currents equal the settled values of the 1 us
-  phase's scratch runs (e.g. ss_cold -10 C nominal XPB 31.77 uA after 100 us, 31.71 uA at 1.3 us).
+- No second DC state seen: in each of those 18 runs the six currents at the end of the 1 us
+  ramp's phase are within 0.41 to 2.00 % of those after the 100 us ramp (read from each run's
+  pup_1us.txt and pup_100us.txt), so most of the 3.68 % is the settled currents' own mismatch
+  against their design values, not start-up.
 
 Not run: the crossing corners' start-up bench (doc/notes/crossings-tf_bias.md; thin at ff, 1.62 V,
--10 C before this change), startup with more than 3 samples, the drawn block's extracted runs
-other than the delay command above.
+-10 C before this change), startup with more than 3 samples, the delay bench at other corners and
+temperatures, staircase, and signoff/tf_slice3.toml's rows.

@@ -217,3 +217,20 @@ So the common gain error is as on the cells of 274d52f: slice 14's untrimmed sig
 and one sample in 30 (ss_cold sample 8) beyond the trim reach. The head's 1.25 uA and the
 branch's 0.98 uA at slice 14 remain the largest terms; the budget's 0.20 LSB total is not met,
 and a re-planned branch and head (above) is the next step.
+
+5. Attempt 4's tf_bias part again, with a start-up that holds (doc/notes/tf_bias-vbp-28-units.md):
+   the 4:1 copy into the 28-unit VBP diode, input and copy units 9/6 instead of 12/8 (VBI ~9 pF
+   instead of ~16 pF; the input copy's sigma ~0.32 % by area instead of ~0.24 %, not simulated
+   alone), a 4-unit VBI pre-charge through a low-Vt switch. tf_slice3 extracted (C only), other
+   blocks schematic, 2026-12-24: `signoff sim signoff/tatflash.toml trim -j 3` (30 runs, 10
+   samples at tt, ss_cold, ff_hot; trimmed) found all 120 thresholds in every run, ss_cold sample
+   8 included (dnl_trimmed 0.194 LSB there); dnl_trimmed 0.137 to 0.398 LSB in 28 runs, but 0.658
+   (tt) and 0.690 LSB (ss_cold) in sample 10, over the 0.5 LSB limit; inl_trimmed 0.125 to 0.455
+   LSB (met), trim_span 0.92 to 0.99 LSB (met), dnl_untrimmed 0.441 to 1.11 LSB (25 of 30 over
+   the 0.5 LSB stretch). In sample 10 slices 6, 7, 8, 10 and 13 end at code 0 (raw thresholds
+   3.1 to 5.5 uA below ideal at tt; slice 10 at 38.10 uA below slice 9 at 38.38 uA, slice 13 at
+   48.52 uA against 54 uA): single slices' draws, which no common tf_bias error can give. The
+   cell's changed instances (a low-Vt switch where an nfet was) likely moved the kit's mismatch
+   draws of the later instances, so sample 10 is not the same draw as in attempt 4; this was
+   not separated by a run here. startup_bias is met in all 18 runs (1.17 to 3.68 %); stability,
+   power and delay as in the tf_bias note.
