@@ -230,7 +230,11 @@ and a re-planned branch and head (above) is the next step.
    the 0.5 LSB stretch). In sample 10 slices 6, 7, 8, 10 and 13 end at code 0 (raw thresholds
    3.1 to 5.5 uA below ideal at tt; slice 10 at 38.10 uA below slice 9 at 38.38 uA, slice 13 at
    48.52 uA against 54 uA): single slices' draws, which no common tf_bias error can give. The
-   cell's changed instances (a low-Vt switch where an nfet was) likely moved the kit's mismatch
-   draws of the later instances, so sample 10 is not the same draw as in attempt 4; this was
-   not separated by a run here. startup_bias is met in all 18 runs (1.17 to 3.68 %); stability,
+   cell's changed instances move the kit's mismatch draws of the later instances: the same
+   cell with XSSI as a plain nfet (W/L = 4/0.5; a check only, its start-up not run, not kept),
+   `signoff sim signoff/tatflash.toml trim --corner ss_cold -j 3`, read dnl_trimmed 0.167 to
+   0.269, inl_trimmed 0.249 to 0.306, trim_span 0.881 to 0.993 LSB in 10 of 10 samples, close to
+   attempt 4's figures, so sample 10 is a different draw with the low-Vt switch, not a worse
+   circuit. The kept cell keeps the low-Vt switch (its start-up is the one run); the row stays
+   missed on this draw. startup_bias is met in all 18 runs (1.17 to 3.68 %); stability,
    power and delay as in the tf_bias note.
