@@ -217,3 +217,24 @@ So the common gain error is as on the cells of 274d52f: slice 14's untrimmed sig
 and one sample in 30 (ss_cold sample 8) beyond the trim reach. The head's 1.25 uA and the
 branch's 0.98 uA at slice 14 remain the largest terms; the budget's 0.20 LSB total is not met,
 and a re-planned branch and head (above) is the next step.
+
+5. Attempt 4's tf_bias part again, with a start-up that holds (doc/notes/tf_bias-vbp-28-units.md):
+   the 4:1 copy into the 28-unit VBP diode, input and copy units 9/6 instead of 12/8 (VBI ~9 pF
+   instead of ~16 pF; the input copy's sigma ~0.32 % by area instead of ~0.24 %, not simulated
+   alone), a 4-unit VBI pre-charge through a low-Vt switch. tf_slice3 extracted (C only), other
+   blocks schematic, 2026-12-24: `signoff sim signoff/tatflash.toml trim -j 3` (30 runs, 10
+   samples at tt, ss_cold, ff_hot; trimmed) found all 120 thresholds in every run, ss_cold sample
+   8 included (dnl_trimmed 0.194 LSB there); dnl_trimmed 0.137 to 0.398 LSB in 28 runs, but 0.658
+   (tt) and 0.690 LSB (ss_cold) in sample 10, over the 0.5 LSB limit; inl_trimmed 0.125 to 0.455
+   LSB (met), trim_span 0.92 to 0.99 LSB (met), dnl_untrimmed 0.441 to 1.11 LSB (25 of 30 over
+   the 0.5 LSB stretch). In sample 10 slices 6, 7, 8, 10 and 13 end at code 0 (raw thresholds
+   3.1 to 5.5 uA below ideal at tt; slice 10 at 38.10 uA below slice 9 at 38.38 uA, slice 13 at
+   48.52 uA against 54 uA): single slices' draws, which no common tf_bias error can give. The
+   cell's changed instances move the kit's mismatch draws of the later instances: the same
+   cell with XSSI as a plain nfet (W/L = 4/0.5; a check only, its start-up not run, not kept),
+   `signoff sim signoff/tatflash.toml trim --corner ss_cold -j 3`, read dnl_trimmed 0.167 to
+   0.269, inl_trimmed 0.249 to 0.306, trim_span 0.881 to 0.993 LSB in 10 of 10 samples, close to
+   attempt 4's figures, so sample 10 is a different draw with the low-Vt switch, not a worse
+   circuit. The kept cell keeps the low-Vt switch (its start-up is the one run); the row stays
+   missed on this draw. startup_bias is met in all 18 runs (1.17 to 3.68 %); stability,
+   power and delay as in the tf_bias note.
