@@ -45,11 +45,13 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
 - **VBN diode:** 64 separate reference units in parallel at 2 uA under 64 unit cascodes, fed by
   128 uA (a 16x copy of IREF through the VBP diode: 112 units of 8/7 uA). A stacked 64-unit diode fed by IREF directly
   read +9 % (doc/notes/tf_bias-vbn-composite-diode.md).
-- **PMOS unit = IREF/7 = 8/7 uA** (doc/notes/tf_trim-reach.md): the VBP diode is 7 units, so the
+- **PMOS unit = IREF/7 = 8/7 uA** (doc/notes/tf_trim-reach.md): the VBP diode is 28 units at
+  4 x IREF (a 4:1 copy of the input devices; 7 units at 1 x IREF before doc/notes/tf_bias-vbp-28-units.md), so the
   trim step is 8/7 uA and the trim sink two ladder units; pedestal 7 units, boost 21 + 84, VBN feed
   112, VBC feed 7 units into two W=1 L=1 diodes, VCH feed 4 units into 5 diodes (so the figures
   below that name 1 uA units, 8 or 24 or 96 or 128 of them, are from the cells before this change).
-- **Bias current:** 128 (VBN diode) + 8 (VBP diode) + 16 (VCN, 14 units) + 8 (VCP generator, 4
+- **Bias current** (before the 28-unit VBP diode; it adds 24 uA in XPB and 6 x 1.3..1.9 uA in
+  XRP2, not summed here): 128 (VBN diode) + 8 (VBP diode) + 16 (VCN, 14 units) + 8 (VCP generator, 4
   ladder units) + 24 (VCP follower, 12 ladder units) + 8 (VBC) = 192 uA, plus 6 x 1.3..1.9 uA for the
   IREF input's regulator (its bias branch, the copy branch and XRP's two doubled copies) and the
   start-up's 2.7..4.4 uA (kit poly resistor into the sensing stack): tf_bias alone draws 202 uA at tt
@@ -67,9 +69,10 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
   from IREF and not from the chain: no self-biased loop, no start-up circuit. The copy side's
   cascodes (gate VRG, at XRFB's current density) hold the copy's drains within 0..30 mV of the pin.
   Loop node for a stability bench: VBI, the first node of XRFB in tf_bias. Since the start-up
-  change (doc/notes/tf_bias-power-up-dead-state.md): input and copy units 4 x 12/8 (VBI ~6.5 pF, so
-  the regulator can follow IREF's ramp), XRFB and both copies of the bias (XRP1, XRP2) two units
-  each (2 IB into VBI and back out of pbd); the pin's voltage is unchanged.
+  change (doc/notes/tf_bias-power-up-dead-state.md): XRFB and the bias copy into VBI (XRP1) two
+  units (2 IB into VBI). Since the 28-unit VBP diode (doc/notes/tf_bias-vbp-28-units.md): input
+  units 4 x 9/6 and a 4:1 copy of 16 x 9/6 (VBI ~9 pF), XRP2 8 units (it takes the copy's 4 x 2 IB
+  back out of pbd); the pin's voltage is unchanged.
 - **VCP generator: a level-shifted diode.** XVCP (8 x W/L = 1/11.5, gate VCP) has its drain on VCPD,
   where 4 cascoded ladder units sink 8 uA; a follower XVF (4/0.5) drives VCP from VCPD, biased by 12
   ladder units. XVCP carries the sinks' current by KCL although VCP sits ~0.01 V above VSSA at
@@ -86,7 +89,7 @@ Vsg ~1.22 V (tt) to 1.30 V (ss_cold, 1.62 V). This sets most of the choices belo
 | term | sigma | LSB | budget |
 |---|---|---|---|
 | VBN diode, 64 units vs the 33 units of slice 14 | 0.29 % | 0.05 | 0.05 |
-| IREF copy chain: input devices 4 x nfet 16/8 vs their copy (~0.2 %, estimated from the 4/16 data), VBP diode 7 units vs 112 copies (0.98 %; 8 vs 128 gave 0.92 %) | 1.0 % | 0.17 | not in the plan |
+| IREF copy chain (cells before the 28-unit VBP diode): input devices 4 x nfet 16/8 vs their copy (~0.2 %, estimated from the 4/16 data), VBP diode 7 units vs 112 copies (0.98 %; 8 vs 128 gave 0.92 %); with 28 units and a 4:1 copy of 9/6 units, about half the VBP term by area (estimate, not simulated) | 1.0 % | 0.17 | not in the plan |
 | head: NMOS diode (2 units) vs output (8 units) 1.65 %, PMOS diode (4 units) 0.62 % | 1.76 % | 0.29 | 0.10 |
 | splitter boost: 24 units into nd vs 96 units into no (2.5 % a unit), referred to a branch | ~0.14 uA | 0.035 | in the head's 0.10 |
 | IREF regulator: XRP1 vs XRP2 (2/8 um, ~1 % of 1.6 uA) | ~0.2 % | 0.03 | not in the plan |
