@@ -192,7 +192,7 @@ drains sit higher where VGP allows it (ff_hot: more gm at the top, faster far st
 over corners (VCH2 is referred to VSSA, VGP to VDDA), which would also shrink the systematic
 spread that the denser head made larger (slice 14 +0.52 uA at ss_cold to -0.78 uA at ff_hot).
 
-## What went into the converter: nothing yet (attempt 4 reverted)
+## What went into the converter: attempt 5's tf_bias part (attempts 3's head and 4 not kept)
 
 Attempt 3 was split when it met the drawn block. On main with the drawn slices 12 to 14
 extracted (tf_slice3), `signoff sim signoff/tatflash.toml delay --corner ss_cold --at temp=100`
@@ -238,3 +238,7 @@ and a re-planned branch and head (above) is the next step.
    circuit. The kept cell keeps the low-Vt switch (its start-up is the one run); the row stays
    missed on this draw. startup_bias is met in all 18 runs (1.17 to 3.68 %); stability,
    power and delay as in the tf_bias note.
+
+Kept: attempt 5 (cells/tf_bias.spice as merged into main after commit cd7ccb2). Still over the
+budget: the head's NMOS ratio and the branches' own devices, which set the single-slice draws
+that miss dnl_trimmed in one sample; a re-planned branch and head is the next step.
