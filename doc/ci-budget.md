@@ -4,49 +4,57 @@ The project holds the whole `.ci/run` (every configuration, every run completing
 fault's rerun included) to 200 CPU-minutes of user time (architecture.md, "CI"; design review
 R20), which also fits CI's 120-minute limit on a 2-core machine. Renewed whenever a bench changes.
 
-How the times below were measured: user CPU time of `signoff sim signoff/tatflash.toml BENCH
---corner C` (with `--at temp=T` where the row has temperatures, and `--samples 0`, nominal devices,
-where it has mismatch samples), read from `/usr/bin/time -v`, which counts ngspice and the bench
-scripts under it; peak memory is its maximum resident set. Cells of commit 9c22436 (units
-collapsed into one kit instance each), benches of this commit, 2026-12-24, on this machine
-(8 cores) while 1 to 10 ngspice runs of other work shared it (load average 1.5 to 6; the same
-bench at tt measured 347 s at load ~5 and, after a change worth about 10 s, 199 s at load ~1.5,
-so each figure carries that much noise). A mismatch sample costs about what the nominal run
-costs (the same sweeps and transients); that was not measured here. The whole `.ci/run` was not
-run for this document: the totals below are projections from these single runs.
+The whole run below is the budget's measure. The single-run tables further down were measured
+earlier (user CPU of `signoff sim signoff/tatflash.toml BENCH --corner C` from `/usr/bin/time -v`,
+cells of commit 9c22436, the machine shared by 1 to 10 other runs), and are kept for the history
+of the benches' changes; their totals were projections, not measurements.
 
-## The whole run of commit 1ab23f7 (2026-12-24, clean clone, 8 cores)
+## The whole run of commit 046185a (2026-12-25, clean clone, 8 cores)
 
-`.ci/run` on a clean clone of 1ab23f7 (this machine, nothing else running): the tatflash
-configuration ran every run to completion in 2308 s of wall time (1972 s of [[spec]] runs and
-335 s for the planted fault's rerun of staircase_typ); verdict SIGNOFF OPEN. Its CPU time was not
-read: the run was stopped in the tf_slice3 configuration, whose fault then rebuilt with `make
-corners` (the whole sign-off) instead of `make layout` (mended in 4f24669). The tf_slice3
-configuration alone, on a clean clone of 4f24669: 83 s wall, 421.6 s (7.0 min) user CPU
-(`/usr/bin/time`), SIGNOFF PASS.
+`/usr/bin/time -v bash .ci/run` on a clean clone of 046185a (this machine, nothing else running):
+224.4 CPU-minutes of user time (13 465 s) and 2.5 of system time, 37 min 46 s of wall time, 600 %
+of a core on average; `.ci/run`'s own `times` line read the same (224m25s user for its children).
+Largest resident set 1.66 GB (one staircase run). The tatflash configuration ran every run to
+completion (1782 s of [[spec]] runs, 336 s for the fault's rerun of staircase_typ); the tf_slice3
+configuration passed. Its verdict was SIGNOFF FAIL only because two pending rows, inl_trimmed and
+trim_span, had nothing failing under them (both met in all 30 runs); they were removed.
 
-Each run's wall time in that whole run (from its run folder's first and last file times; eight
-single-thread runs on eight cores, so about its CPU time, plus waits for memory):
+So the budget of 200 CPU-minutes is missed by 24 (12 %): pending ci_time. On a 2-core machine the
+same work would take about 112 minutes of wall time at this CPU time, inside CI's 120, and
+probably less CPU time (below).
 
-| bench | runs | sum of run times | longest run |
-|---|---|---|---|
-| trim | 30 | 80.0 min | 263 s |
-| delay | 9 | 57.3 min | 461 s |
-| startup | 18 | 39.5 min | 166 s |
-| tempco | 15 | 31.2 min | 170 s |
-| staircase | 3 | 19.9 min | 412 s |
-| stability | 3 | 6.5 min | 156 s |
-| power | 1 | 4.1 min | 248 s |
-| fault no_pedestal (staircase_typ at tt) | 1 | about 5.6 min (335 s stage) | |
-| tf_slice3 configuration | 9 delay runs, drc, lvs, pex, fault | 7.0 min user CPU | |
+Each run's wall time in that whole run (from its run folder's first and last file times; about
+its CPU time, eight single-thread runs on eight cores):
 
-Sum: about 251 run-minutes against the 200 CPU-minute budget, so the budget is very likely
-missed by about a quarter (pending ci_time); on a 2-core machine that would be about 125 minutes,
-over CI's 120. `.ci/run` now prints its own CPU time at the end (`times`), which the next whole run
-gives. The delay runs (9, up to 461 s each, with the drawn block's extraction) and the trim runs
-are the levers; the tables below are the earlier single-run measurements.
+| bench | runs | sum of run times | longest run | 1ab23f7 (before the merge) |
+|---|---|---|---|---|
+| trim | 30 | 81.6 min | 241 s (tt, sample 7) | 80.0 min |
+| delay | 9 | 39.1 min | 311 s (ff_hot, -10 C) | 57.3 min |
+| startup | 18 | 30.7 min | 127 s | 39.5 min |
+| tempco | 15 | 28.9 min | 149 s | 31.2 min |
+| staircase | 3 | 19.7 min | 399 s (ss_cold) | 19.9 min |
+| stability | 3 | 5.1 min | 112 s | 6.5 min |
+| power | 1 | 4.6 min | 276 s | 4.1 min |
+| fault no_pedestal (staircase_typ at tt) | 1 | 5.6 min (336 s stage) | | about 5.6 min |
+| tf_slice3 configuration | 9 delay runs, drc, lvs, pex, fault | about 7 min | | 7.0 min |
 
-## Runs
+What changed since 1ab23f7: the command benches include the listed cells with the drawn block's
+parallel fingers merged into one kit instance each (doc/notes/extraction-finger-merge.md; 871 kit
+instances in tf_core instead of 1234), and tf_bias's VBP diode is 28 units (attempt 5 of
+doc/notes/threshold-mismatch-budget.md). Single runs at tt before and after the merge (`signoff
+sim ... --corner tt`, nominal devices, four to six runs side by side, user CPU from
+`/usr/bin/time`): trim 239.8 -> 146.7 s, delay (27 C) 384.2 -> 270.8 s, stability 158.8 -> 106.1 s,
+startup (27 C) 152.6 -> 93.9 s, tempco 144.8 -> 73.2 s; peak memory 1.26..1.58 GB -> 0.89..1.21 GB.
+In the whole run the delay and start-up runs fell by about a third, but the trim and tempco runs
+barely moved: with eight runs side by side a trim run took 241 s where it took 147 s with four to
+six, so the shared memory traffic, not the device count alone, sets their cost there; and a trim
+run still falls back to gmin stepping 16 to 30 times (doc/notes/ci-sweep-fallbacks.md: neither the
+DC iteration limit, source stepping nor an operating point before each sweep removed them).
+
+Next levers, not tried: fewer runs side by side (`signoff run -j`), whose effect on CPU time can
+only be read from a whole run; the cause of the fall-backs at a sweep's second and third points.
+
+## Runs (single-run measurements before the merge, kept for reference)
 
 | bench (rows) | runs in the whole sign-off | measured at tt | measured at its slowest corner | peak memory | projected (runs x larger time) |
 |---|---|---|---|---|---|
@@ -93,16 +101,11 @@ run, so eight runs side by side take about 11 GB.
 
 ## Open
 
-- 28 CPU-minutes over. Measured but not taken: a 0.5 ns cap in the delay transient (tt: 283 s
-  against 347 s at the same load, but per-slice delays moved by up to 0.19 ns and t0 by up to
-  0.23 ns, too much for a figure with a 10 ns limit and a 7 ns stretch). Next levers, not tried:
-  the two or three fall-backs to gmin stepping at the start of every DC sweep (about 3 s each,
-  about half of a trim run: 22 in the 9 sweeps of the trim run at tt); the parse of tf_core with
-  the kit's models, 15 to 28 s of every command-bench run (76 runs: 20 to 35 CPU-minutes).
-- Fall-backs, measured again (doc/notes/ci-sweep-fallbacks.md): trim at tt, cells of 50c2d88,
-  104 s user CPU at load ~2; parse 8.5 s of it (scratch driver, not the 15 to 28 s above), one
-  fall-back at the first point of every sweep (every `dc` starts from the junction guesses) and
-  two more at the second and third points of 7 of the 10 sweeps (after a change of many trim
-  pins; cause open, about 28 s a trim run). Not changed yet; this table is not yet renewed.
-- These are single runs on a shared machine: the whole `.ci/run`, eight runs at a time, may cost
-  more user time per run than measured here (memory bandwidth), and is to be timed by the lead.
+- 24 CPU-minutes over (224.4 against 200; pending ci_time). Measured but not taken: a 0.5 ns cap
+  in the delay transient (tt: 283 s against 347 s at the same load, but per-slice delays moved by
+  up to 0.19 ns and t0 by up to 0.23 ns, too much for a figure with a 10 ns limit and a 7 ns
+  stretch); `.option itl2`, `noopiter`, source stepping, an `op` before each sweep (none removed
+  the sweeps' fall-backs, doc/notes/ci-sweep-fallbacks.md).
+- Next: the fall-backs at a sweep's second and third points (cause open, 16 to 30 a trim run);
+  fewer runs side by side; the model's 15 runs (milestone 3) will add transistor sweeps of their
+  own, so the budget needs more than the 24 minutes found here.

@@ -58,3 +58,8 @@ after a change of three trim pins, machine shared by 8 runs, ngspice's `rusage`)
 stepping in place of gmin stepping), 38.0 s with noopiter and itl2=20. None was taken: the
 machine's noise is as large as the gains. What did cut the cost was the instance count
 (doc/notes/extraction-finger-merge.md).
+
+An operating point before a sweep (2026-12-25, scratch, the trim deck of commit 605839d with the
+fingers merged, tt): three trim pins changed, then `alter vsw dc=0`, `op`, and the sweep from
+index 0: the `op` fell back once and the sweep still fell back three times, as without it
+(ngspice's messages in the two logs). Not taken.
