@@ -76,10 +76,11 @@ prints. CI (`.ci/run`) installs what it uses, builds everything, runs `make test
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of commit 1ab23f7 (2026-12-24, 8 cores): every run of
-the tatflash configuration completed, verdict SIGNOFF OPEN (all that failed is on
-signoff/pending). Figures are from ngspice on the schematic, with slices 12 to 14 simulated from
-the extraction of their layout (C only); the trim pins at code 4 (untrimmed) unless the row says
+From the whole `.ci/run` on a clean clone of commit 046185a (2026-12-25, 8 cores, 224 CPU-minutes):
+every run of the tatflash configuration completed; every row that failed is on signoff/pending
+(that run also flagged two pending rows, inl_trimmed and trim_span, as met everywhere: they were
+removed). Figures are from ngspice on the schematic, with slices 12 to 14 simulated from the
+extraction of their layout (C only); the trim pins at code 4 (untrimmed) unless the row says
 trimmed. Mismatch: 10 fixed-seed samples a corner for the trim rows, 5 for tempco, 3 for start-up.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, passives high), ff_hot (ff, 1.98 V,
 100 C, passives low); rows with temperatures run each corner at -10, 27 and 100 C (or -10 and 100).
@@ -87,45 +88,48 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, passives high), ff_hot (f
 | figure | limit | result (worst, where) | trimmed? |
 |---|---|---|---|
 | staircase.codes_ok | = 32 | 32 of 32 at tt, ss_cold and ff_hot | code 4 |
-| delay.t_dec_ns | <= 10 ns (stretch 7) | 9.51 ns (ss_cold, 100 C, slice 14's far step, extracted); 5.91 to 9.51 over the 9 runs; stretch missed in 5 | code 4 |
-| delay.q_max_uans (own row) | <= 6 uA ns | 2.74 uA ns (ss_cold, 27 C) | code 4 |
+| delay.t_dec_ns | <= 10 ns (stretch 7) | 9.52 ns (ss_cold, 100 C, slice 14's far step 0 -> T'+2 uA, extracted); 5.91 to 9.52 over the 9 runs; stretch missed in 5 | code 4 |
+| delay.q_max_uans (own row) | <= 6 uA ns | 2.80 uA ns (ss_cold, 27 C) | code 4 |
 | delay.th_dev_lsb (own row) | <= 0.3 LSB | 0.222 LSB (ff_hot, -10 C) | code 4 |
-| trim.dnl_lsb / trim.inl_lsb | <= 0.5 LSB | missed: no value in ss_cold sample 8 (slice 14 beyond the trim reach); DNL 0.530 LSB at ss_cold sample 1; INL at most 0.325 LSB in the 29 runs with a value | trimmed |
-| trim.span_lsb | >= 0.8 LSB | 0.863 LSB in the 29 runs with a value | trim reach |
-| trim.dnl_raw_lsb | stretch <= 0.5 | missed, up to 1.26 LSB | untrimmed |
-| tempco.inl_cold_lsb / inl_hot_lsb | <= 0.75 LSB | 0.450 / 0.412 LSB (15 runs) | trimmed at 27 C |
-| startup.bias_err_pct | <= 5 % | 4.73 % (18 runs) | code 4 |
-| startup.wrong_outputs | = 0 | missed: 4 in sample 1 at -10 C (slice 0's untrimmed threshold below 0 uA in that draw; no second DC state) | code 4 |
-| stability.pm_deg | >= 45 deg | 57.96 deg (IREF regulator, ss_cold); comparators 59.7 deg or more, VCP generator 69.5 or more | code 4 |
-| power.total_mw | <= 5 mW | 3.08 mW at tt, IIN = 30 uA | code 4 |
+| trim.dnl_lsb | <= 0.5 LSB | missed in sample 10 at tt (0.658) and ss_cold (0.690 LSB): five slices beyond the trim reach in that draw; 0.137 to 0.398 LSB in the other 28 runs | trimmed |
+| trim.inl_lsb | <= 0.5 LSB | 0.455 LSB (ss_cold, sample 10); met in all 30 runs | trimmed |
+| trim.span_lsb | >= 0.8 LSB | 0.92 LSB (ss_cold, sample 10); met in all 30 runs | trim reach |
+| trim.dnl_raw_lsb | stretch <= 0.5 | missed, 0.44 to 1.11 LSB | untrimmed |
+| tempco.inl_cold_lsb / inl_hot_lsb | <= 0.75 LSB | 0.342 / 0.387 LSB (15 runs) | trimmed at 27 C |
+| startup.bias_err_pct | <= 5 % | 3.68 % (ss_cold, 100 C; 18 runs) | code 4 |
+| startup.wrong_outputs | = 0 | missed: 4 in sample 3 at every corner and temperature (slice 0's untrimmed threshold at about 0 uA in that draw, below 0 at code 4; no start-up state) | code 4 |
+| stability.pm_deg | >= 45 deg | 60.80 deg (slice 14's comparator, ss_cold); IREF regulator 67.7 deg or more, VCP generator 70.9 or more | code 4 |
+| power.total_mw | <= 5 mW | 3.14 mW at tt, IIN = 30 uA | code 4 |
 | planted fault no_pedestal | fails staircase_typ | caught | |
 | model, logic bench, reset test, flow | | not built yet (pending) | |
 
 The drawn block alone (signoff/tf_slice3.toml: drc, lvs, pex, decision delay of slices 12 to 14
-with their real neighbours; clean clone of 4f24669, SIGNOFF PASS, 83 s): area 29,091 um2, X
-carries 59 to 63 fF of wiring. Decision delay, nominal devices, code 4, in ns, extracted /
-schematic (`signoff sim signoff/tf_slice3.toml delay --schematic`, same commit's cells):
+with their real neighbours; SIGNOFF PASS in the same whole run): area 29,091 um2, X carries 59 to
+63 fF of wiring. Decision delay, nominal devices, code 4, in ns, extracted (whole run of 046185a) /
+schematic (`signoff sim signoff/tf_slice3.toml delay --schematic` on the cells of 4f24669, whose
+tf_bias had the 7-unit VBP diode; not rerun):
 
 | corner | -10 C | 27 C | 100 C |
 |---|---|---|---|
-| tt | 6.27 / 3.80 | 6.56 / 4.02 | 8.19 / 5.22 |
-| ss_cold | 7.26 / 4.50 | 7.50 / 4.66 | 9.05 / 5.86 |
-| ff_hot | 5.78 / 3.52 | 6.08 / 3.73 | 7.72 / 4.89 |
+| tt | 6.29 / 3.80 | 6.59 / 4.02 | 8.24 / 5.22 |
+| ss_cold | 7.29 / 4.50 | 7.53 / 4.66 | 9.10 / 5.86 |
+| ff_hot | 5.79 / 3.52 | 6.11 / 3.73 | 7.76 / 4.89 |
 
 Drawing adds 2.5 to 3.2 ns, mostly the comparators' inner nodes (doc/notes/layout-x-wiring.md);
-the 12 undrawn slices carry no estimate for those nodes yet, so their schematic delays are
-optimistic (pending cmp_inner_wire_loads).
+the 12 undrawn slices carry no estimate for those nodes (an estimate inside tf_cmp fails the drawn
+block's LVS, which refuses ideal elements), so their schematic delays are optimistic (pending
+cmp_inner_wire_loads).
 
 ![layout of tf_slice3](doc/layout-tf_slice3.png)
 
 ## Known limits of this version
 
 - Threshold mismatch is over its budget (doc/notes/threshold-mismatch-budget.md): untrimmed, slice
-  14 has about 2 uA (0.5 LSB) of sigma, and in 1 or 2 of 30 samples a slice lies beyond the trim
+  14 has about 2 uA (0.5 LSB) of sigma, and in 1 of 10 samples some slices lie beyond the trim
   reach. The head and the branches need re-planning (a larger branch slows VGP).
 - tf_cmp departs from the specified class-AB complementary comparator (doc/design-comparator.md).
 - In the drawn block the reference mirror devices are interdigitated, their cascodes are not.
-- The whole sign-off's CPU time is not measured yet (doc/ci-budget.md).
+- The whole sign-off takes 224 CPU-minutes, over the project's 200 (doc/ci-budget.md).
 - The logic's kit cell SPICE has no junction areas. tf_bias's regulated IREF input takes its own
   bias (about 1.5 uA) from a kit poly resistor, not from IREF (doc/design-mirrors.md).
 
