@@ -129,7 +129,7 @@ cmp_inner_wire_loads).
   reach. The head and the branches need re-planning (a larger branch slows VGP).
 - tf_cmp departs from the specified class-AB complementary comparator (doc/design-comparator.md).
 - In the drawn block the reference mirror devices are interdigitated, their cascodes are not.
-- The whole sign-off takes 224 CPU-minutes, over the project's 200 (doc/ci-budget.md).
+- The whole sign-off takes 224 to 232 CPU-minutes (two whole runs), over the project's 200 (doc/ci-budget.md).
 - The logic's kit cell SPICE has no junction areas. tf_bias's regulated IREF input takes its own
   bias (about 1.5 uA) from a kit poly resistor, not from IREF (doc/design-mirrors.md).
 

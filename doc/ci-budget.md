@@ -19,7 +19,12 @@ completion (1782 s of [[spec]] runs, 336 s for the fault's rerun of staircase_ty
 configuration passed. Its verdict was SIGNOFF FAIL only because two pending rows, inl_trimmed and
 trim_span, had nothing failing under them (both met in all 30 runs); they were removed.
 
-So the budget of 200 CPU-minutes is missed by 24 (12 %): pending ci_time. On a 2-core machine the
+The same benches and cells again, `.ci/run` on a clean clone of a460375 (only signoff/pending
+changed): 231.6 CPU-minutes of user time and 2.4 of system, 39 min 09 s of wall time, exit 0
+(tatflash SIGNOFF OPEN, tf_slice3 SIGNOFF PASS). So one whole run's user time varies by about 3 %
+on this machine with the same work.
+
+So the budget of 200 CPU-minutes is missed by 24 to 32 (12 to 16 %): pending ci_time. On a 2-core machine the
 same work would take about 112 minutes of wall time at this CPU time, inside CI's 120, and
 probably less CPU time (below).
 
@@ -101,7 +106,7 @@ run, so eight runs side by side take about 11 GB.
 
 ## Open
 
-- 24 CPU-minutes over (224.4 against 200; pending ci_time). Measured but not taken: a 0.5 ns cap
+- 24 to 32 CPU-minutes over (224.4 and 231.6 against 200; pending ci_time). Measured but not taken: a 0.5 ns cap
   in the delay transient (tt: 283 s against 347 s at the same load, but per-slice delays moved by
   up to 0.19 ns and t0 by up to 0.23 ns, too much for a figure with a 10 ns limit and a 7 ns
   stretch); `.option itl2`, `noopiter`, source stepping, an `op` before each sweep (none removed
