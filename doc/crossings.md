@@ -167,3 +167,28 @@ Run cost (user CPU, `/usr/bin/time`, two runs at a time with other work on the m
 So at the five crossing corners every binding row of these benches and of the start-up bench is
 met on this version, except startup in mismatch sample 1 at -10 C (the same draw as in CI). The
 7 ns stretch is missed at four of them.
+
+## Start-up and stability on the 28-unit VBP diode (cells of commit a460375, 2026-12-25)
+
+tf_bias changed after the runs above (its VBP diode is 28 units fed by a 4:1 IREF copy, and its
+start-up circuit was resized: doc/notes/tf_bias-vbp-28-units.md), so the two benches that it
+bears on most were rerun at each crossing corner on the cells of a460375 (slices 12 to 14
+extracted, the rest schematic; the command benches merge the extraction's parallel fingers,
+doc/notes/extraction-finger-merge.md), all runs side by side:
+
+    signoff sim crossings/tatflash-crossings.toml startup --corner C --at temp=T --samples 2 -j 2 --out build/cross2/startup_C
+    signoff sim crossings/tatflash-crossings.toml stability --corner C -j 1 --out build/cross2/stability_C
+
+| corner | temp | startup_bias, samples 1 / 2 | wrong_outputs | pm_deg (worst loop) | cmp0 | cmp14 | iref at IIN 0 / 60 uA | vcp |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold_lowv | -10 C | 3.76 / 3.31 % | 0 / 0 | 64.07 (cmp14) | 71.94 | 64.07 | 69.80 / 69.77 | 79.38 |
+| ff_hot_lowv | 100 C | 3.48 / 2.20 % | 0 / 0 | 69.32 (iref) | 78.25 | 84.12 | 69.35 / 69.32 | 75.71 |
+| ss_hot_highv | 100 C | 3.17 / 2.24 % | 0 / 0 | 69.91 (iref) | 71.08 | 79.97 | 69.93 / 69.91 | 75.49 |
+| ff_rc_high | 100 C | 3.35 / 2.30 % | 0 / 0 | 71.24 (iref) | 75.91 | 106.64 | 71.26 / 71.24 | 75.14 |
+| ss_rc_low | -10 C | 3.50 / 1.68 % | 0 / 0 | 63.70 (cmp14) | 70.92 | 63.70 | 67.83 / 67.84 | 89.32 |
+
+startup_bias is met with at least 1.2 % to spare at every crossing corner (it had 0.07 % at
+ff_cold_lowv on the 7-unit diode), startup reads no wrong output in samples 1 and 2 (the draw that
+misses in CI is sample 3), and every loop keeps 63.7 deg or more; the IREF regulator, the worst
+loop before, now keeps 67.8 deg or more. Delay and staircase were not rerun on this tf_bias (VBP
+is a static node; in CI the worst delay moved from 9.51 to 9.52 ns).
