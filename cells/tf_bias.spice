@@ -1,7 +1,7 @@
 * tf_bias: bias generator of tatflash. Ports: VDDA VSSA IREF VBN VBP VCN VCP VBC.
 * Every mirrored current comes from IREF (8 uA into pin IREF). Other currents, none of which sets
 * an output current: the input regulator's own bias (kit poly resistor from VDDA, 1.3..1.9 uA, and
-* its two copies of 2 x that), the VCP follower's bias (12 ladder units) and the start-up
+* its copies of 2 x that into VBI and 8 x that out of pbd), the VCP follower's bias (12 ladder units) and the start-up
 * pull-up (kit poly resistor from VDDA, 2.7 (ss, 100 C) .. 4.4 uA (ff, -10 C) into the sensing stack; tf_bias alone, DC).
 * Chain: IREF -> regulated NMOS input (VBI) -> NMOS copy 4:1 -> PMOS diode VBP (28 units at 4 IREF,
 * so that each PMOS unit on VBP carries Iu = IREF/7 = 8/7 uA: the trim DAC's step, doc/notes/tf_trim-reach.md)

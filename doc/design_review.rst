@@ -217,10 +217,12 @@ Review table
        instead of 2,241; doc/notes/unit-collapse.md); 0.24 uA steps between the 0.08 uA windows;
        a shorter staircase
      - doc/ci-budget.md; the whole .ci/run timed (it prints its CPU time)
-     - 866 instances in the schematic, 871 with the drawn block's extraction once the command
-       benches merge its parallel fingers (doc/notes/extraction-finger-merge.md); the whole
-       .ci/run of 046185a ran every run to completion in 37 min 46 s on 8 cores, 224.4 CPU-
-       minutes of user time: over the budget by 24 (pending ci_time)
+     - 866 instances when the units were collapsed (870 in today's schematic); 1234 with the
+       drawn block's extraction, 871 once the command benches merge its parallel fingers
+       (doc/notes/extraction-finger-merge.md); the whole .ci/run ran every run to completion in
+       37 min 46 s on 8 cores with 224.4 CPU-minutes of user time (046185a) and in 39 min 09 s
+       with 231.6 (a460375, the same benches and cells): over the budget by 24 to 32 (pending
+       ci_time)
 
 Cases held against the plan
 ---------------------------

@@ -14,7 +14,7 @@ of the benches' changes; their totals were projections, not measurements.
 `/usr/bin/time -v bash .ci/run` on a clean clone of 046185a (this machine, nothing else running):
 224.4 CPU-minutes of user time (13 465 s) and 2.5 of system time, 37 min 46 s of wall time, 600 %
 of a core on average; `.ci/run`'s own `times` line read the same (224m25s user for its children).
-Largest resident set 1.66 GB (one staircase run). The tatflash configuration ran every run to
+Largest resident set of any one process 1.66 GB (`/usr/bin/time`; a staircase run alone measured 1.66 GB in the crossings runs). The tatflash configuration ran every run to
 completion (1782 s of [[spec]] runs, 336 s for the fault's rerun of staircase_typ); the tf_slice3
 configuration passed. Its verdict was SIGNOFF FAIL only because two pending rows, inl_trimmed and
 trim_span, had nothing failing under them (both met in all 30 runs); they were removed.
@@ -50,8 +50,9 @@ doc/notes/threshold-mismatch-budget.md). Single runs at tt before and after the 
 sim ... --corner tt`, nominal devices, four to six runs side by side, user CPU from
 `/usr/bin/time`): trim 239.8 -> 146.7 s, delay (27 C) 384.2 -> 270.8 s, stability 158.8 -> 106.1 s,
 startup (27 C) 152.6 -> 93.9 s, tempco 144.8 -> 73.2 s; peak memory 1.26..1.58 GB -> 0.89..1.21 GB.
-In the whole run the delay and start-up runs fell by about a third, but the trim and tempco runs
-barely moved: with eight runs side by side a trim run took 241 s where it took 147 s with four to
+In the whole runs the delay runs fell by about a third (57 -> 39 and 40 run-minutes in the runs
+of 046185a and a460375), the start-up runs by a quarter or less (40 -> 31 and 38), and the trim and
+tempco runs barely moved (80 -> 82 and 75; 31 -> 29 and 31): with eight runs side by side a trim run took 241 s where it took 147 s with four to
 six, so the shared memory traffic, not the device count alone, sets their cost there; and a trim
 run still falls back to gmin stepping 16 to 30 times (doc/notes/ci-sweep-fallbacks.md: neither the
 DC iteration limit, source stepping nor an operating point before each sweep removed them).
