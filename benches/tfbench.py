@@ -12,8 +12,8 @@ kit's model cards into every transistor instance, and its expansion grows faster
 instance count, so a bench includes the listed cells with their parallel fingers merged into one
 kit instance each (merged_cells, tools/spice_parallel.py: 871 kit instances in tf_core instead
 of 1234; parse 12 s instead of 31 s in the trim deck); each DC analysis starts with a fresh
-operating point, which falls back to gmin stepping (a few seconds), while a sweep point costs
-about 12 ms. So a bench parses its deck once and drives one ngspice process (Session) through
+operating point, and falls back to a fresh one at its next point too (DC_OPTIONS: a second or
+two each, by source stepping), while a sweep point costs about 12 ms. So a bench parses its deck once and drives one ngspice process (Session) through
 all its analyses, sets the trim codes by `alter`, and finds thresholds by windowed sweeps: coarse
 steps between the slices' thresholds, 0.08 uA steps in a window about each (tfmeas.sweep).
 
@@ -117,6 +117,17 @@ LEAD_UA = 0.0       # doc/notes/ci-sweep-cost.md): a point costs about 12 ms and
                     # sweep), 0.24 uA steps only at a sweep's first point (8 to 14 s)
 END_UA = 0.4        # a fine window at both ends of every sweep: a sweep that began with coarse
                     # steps fell back to gmin stepping at its second and third points as well
+                    # (seen before the cause was known: every `dc` does, whatever its steps;
+                    # kept, as the figures were made with it)
+# Each `dc` starts with a fresh operating point, and its next two points fall back to a fresh
+# operating point as well (doc/notes/ci-sweep-fallbacks.md), most likely because the state
+# vectors that ngspice recycles there still hold the previous analysis. With maxord=1 there is one
+# such point instead of two (measured); DC has no integration order, so the sweep
+# is unchanged, and the transient and AC runs get the default (2) back. gminsteps=0 finds those
+# operating points by source stepping alone, about half the cost of dynamic gmin stepping on
+# tf_core. ngspice's defaults are gminsteps=1 (dynamic gmin stepping) and maxord=2.
+DC_OPTIONS = "gminsteps=0 maxord=1"
+DEFAULT_OPTIONS = "gminsteps=1 maxord=2"
 SWEEP_FROM_UA = -6.0
 SWEEP_TO_UA = 66.0
 WINDOWS = 18        # window sources in the fixture (one a slice, the two ends, one spare)
@@ -391,7 +402,9 @@ class Core:
         dc = f"dc vsw {plan.size - 1} 0 -1" if down else f"dc vsw 0 {plan.size - 1} 1"
         if temp is not None:
             dc += f" temp {temp:g} {temp:g} 1"
-        cmds += [dc, f"wrdata {out} vim#branch {v_vectors()}", "destroy all"]
+        # DC_OPTIONS for the sweep only, the defaults back for the transient and AC runs
+        cmds += [f"option {DC_OPTIONS}", dc, f"option {DEFAULT_OPTIONS}",
+                 f"wrdata {out} vim#branch {v_vectors()}", "destroy all"]
         self.cmd(cmds)
         data = io.read_columns(os.path.join(self.e["SIGNOFF_DIR"], out), 2 * (SLICES + 1))
         if down:

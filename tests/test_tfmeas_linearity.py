@@ -90,16 +90,26 @@ def test_choose_codes_shape_fails():
 def test_span_lsb_known_both_sides():
     tu = IDEAL.copy()
     tc = trim_table(tu)                     # reach +-3.5 uA = 0.875 LSB everywhere
-    assert span_lsb(tc, tu) == pytest.approx(0.875)
-    tc2 = tc.copy()
-    tc2[0, 6] = tu[6] + 2.0                 # code 0 reaches only +2 uA on slice 6
-    assert span_lsb(tc2, tu) == pytest.approx(0.5)
-    tc3 = tc.copy()
-    tc3[7, 9] = tu[9] - 1.0                 # code 7 reaches only -1 uA on slice 9
-    assert span_lsb(tc3, tu) == pytest.approx(0.25)
+    assert span_lsb(tc[0], tc[7], tu) == pytest.approx(0.875)
+    t0 = tc[0].copy()
+    t0[6] = tu[6] + 2.0                     # code 0 reaches only +2 uA on slice 6
+    assert span_lsb(t0, tc[7], tu) == pytest.approx(0.5)
+    t7 = tc[7].copy()
+    t7[9] = tu[9] - 1.0                     # code 7 reaches only -1 uA on slice 9
+    assert span_lsb(tc[0], t7, tu) == pytest.approx(0.25)
 
 
 def test_span_lsb_reversed_trim_is_negative():
     tu = IDEAL.copy()
-    tc = trim_table(tu)[::-1]               # a trim of the wrong sign gives no reach
-    assert span_lsb(tc, tu) == pytest.approx(-0.875)
+    tc = trim_table(tu)                     # a trim of the wrong sign gives no reach
+    assert span_lsb(tc[7], tc[0], tu) == pytest.approx(-0.875)
+
+
+def test_span_lsb_bad_input_fails():
+    tc = trim_table(IDEAL)
+    with pytest.raises(MeasureError, match="expected 15"):
+        span_lsb(tc[0][:14], tc[7], IDEAL)
+    bad = tc[7].copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        span_lsb(tc[0], bad, IDEAL)

@@ -60,12 +60,13 @@ def choose_codes(tc, lsb=4.0):
     return codes
 
 
-def span_lsb(tc, tu, lsb=4.0):
+def span_lsb(t0, t7, tu, lsb=4.0):
     """Smallest trim reach about the untrimmed thresholds, in LSB:
-    min over slices of min(tc[0][k] - tu[k], tu[k] - tc[7][k]) / lsb."""
-    tc, lsb = _codes_table(tc), _lsb(lsb)
-    tu = _thresholds(tu, "tu")
-    return float(np.min(np.minimum(tc[0] - tu, tu - tc[NCODES - 1])) / lsb)
+    min over slices of min(t0[k] - tu[k], tu[k] - t7[k]) / lsb, with t0 and t7 the thresholds at
+    codes 0 and 7 (uA)."""
+    t0, t7 = _thresholds(t0, "t0"), _thresholds(t7, "t7")
+    tu, lsb = _thresholds(tu, "tu"), _lsb(lsb)
+    return float(np.min(np.minimum(t0 - tu, tu - t7)) / lsb)
 
 
 def search_step(codes, bit, still_low):

@@ -1,4 +1,4 @@
-# Threshold sweeps: where the fall-backs to gmin stepping come from (open)
+# Threshold sweeps: where the fall-backs to gmin stepping come from
 
 Seen: a trim run at tt (`signoff sim signoff/tatflash.toml trim --corner tt --samples 0`, nominal
 devices, cells of commit 50c2d88, 2026-12-24, load average about 2) made 24 fall-backs to
@@ -63,3 +63,50 @@ An operating point before a sweep (2026-12-25, scratch, the trim deck of commit 
 fingers merged, tt): three trim pins changed, then `alter vsw dc=0`, `op`, and the sweep from
 index 0: the `op` fell back once and the sweep still fell back three times, as without it
 (ngspice's messages in the two logs). Not taken.
+
+## The cause of the second- and third-point fall-backs, and the fix (2026-12-25)
+
+Scratch decks (the trim deck of a tt run of the whole run of a460375, one ngspice batch process
+each, user CPU from `/usr/bin/time`), sweeps of a few points with the sweep source off, so that
+the circuit is the same at every point: a `dc` of 1 point made 1 fall-back, of 2 points 2, of 3,
+4 or 6 points 3. So Newton fails at the second and third points even from the exact solution of
+the same circuit, and the trim pins have nothing to do with it. The same with a plain current
+source swept in place of the B-source, without KLU, with the two 1 nH supply inductors replaced
+by resistors, with `.option rshunt` of 1e7, 1e9 or 1e12 Ohm, and with itl2 = 200 or 2000.
+
+What changed the count was the integration order: with `.option maxord=1` a `dc` of 4 points
+made 2 fall-backs, not 3. A DC sweep rotates ngspice's state vectors at every point
+(dctrcurv.c), maxord + 2 of them, and after the first point copies that point's states into
+only one of them; so the second and third points most likely start from state vectors that
+still hold points of the previous analysis (or nothing, after the parse), and their Newton
+fails. With maxord=1 one vector fewer is recycled. (Which device reads the stale vector was not
+traced.) DC has no integration order, so the sweep's solution is
+the same: two sweeps of 61 points (three trim pins changed between them) agreed with the
+default's within 1.6 nV and 0.1 uV.
+
+Each fall-back then runs CKTop from scratch (dynamic gmin stepping zeroes every node voltage
+and state, cktop.c). Source stepping (`gminsteps=0`) found the same points in less time on this
+deck. The same two sweeps, five variants side by side (user CPU including the 12 s parse):
+
+| options | fall-backs | user CPU |
+|---|---|---|
+| defaults (gminsteps=1: dynamic gmin stepping; maxord=2) | 6 | 37.2 s |
+| maxord=1 | 4 | 31.9 s |
+| gminsteps=0 | 6 (source stepping) | 28.8 s |
+| gminsteps=0 maxord=1 | 4 (source stepping) | 20.0 s |
+
+Taken: benches/tfbench.py sends `option gminsteps=0 maxord=1` before each DC sweep and
+`option gminsteps=1 maxord=2` (ngspice's defaults) after it, so that the transient and AC
+analyses of the same session are as before; the `option` command changes the loaded circuit
+(checked: 2 source-stepping fall-backs a sweep, then 3 dynamic ones in a sweep after the
+restore). A sweep that source stepping cannot start aborts, and the bench fails on it.
+
+Effect (`signoff sim signoff/tatflash.toml BENCH --corner tt`, its 10 or 5 mismatch samples, the
+committed benches in one worktree and the changed ones in another, run side by side on the
+8 cores, user CPU of the whole command):
+
+| bench | as committed | with the sweep options | figures |
+|---|---|---|---|
+| trim (10 runs) | 2711.9 s | 1614.8 s | thresholds within 0.0006 uA, every printed figure within 0.0001 |
+| tempco (5 runs) | 907.6 s | 552.3 s | identical (one sigma's fourth digit) |
+| stability (1 run) | 186.6 s | 162.9 s | identical |
