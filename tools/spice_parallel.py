@@ -133,25 +133,25 @@ def merge_parallel(text):
     instances after)."""
     lines = logical_lines(text)
     out, before, after = [], 0, 0
-    scope = None            # index in `out` where the open subcircuit's body starts
+    inside = False          # within a .subckt ... .ends
     groups = {}             # key -> [fets], first line number and slot in `out`
     for num, line in lines:
         words = line.split()
         head = words[0].lower() if words else ""
         if head == ".subckt":
-            if scope is not None:
+            if inside:
                 raise SpiceParallelError(f"line {num}: .subckt inside an open subcircuit")
-            scope, groups = len(out), {}
+            inside, groups = True, {}
             out.append(line)
             continue
         if head == ".ends":
-            if scope is None:
+            if not inside:
                 raise SpiceParallelError(f"line {num}: .ends without .subckt")
             for fets, first, slot in groups.values():
                 out[slot] = fets[0][4] if len(fets) == 1 else merged_line(
                     [f[:4] for f in fets], first)
                 after += 1
-            scope, groups = None, {}
+            inside, groups = False, {}
             out.append(line)
             continue
         fet = read_fet(num, line)
@@ -159,7 +159,7 @@ def merge_parallel(text):
             out.append(line)
             continue
         before += 1
-        if scope is None:           # a top-level transistor: kept as it is
+        if not inside:              # a top-level transistor: kept as it is
             out.append(line)
             after += 1
             continue
@@ -169,7 +169,7 @@ def merge_parallel(text):
         else:
             groups[key] = ([fet + (line,)], num, len(out))
             out.append(None)
-    if scope is not None:
+    if inside:
         raise SpiceParallelError("a subcircuit is not closed (.ends missing)")
     return "\n".join(out) + "\n", before, after
 
