@@ -28,7 +28,7 @@ Review table
        VDDA VSSA VDDD VSSD
      - the netlists in cells/; benches/power.sp reads VDDA and VDDD apart
      - done; power bench prints analog_mw and logic_mw (whole .ci/run on a clean clone of
-       046185a, 2026-12-25 (schematic; slices 12 to 14 extracted): power met)
+       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted): power met)
    * - R2 Plain mirrors copy at unequal drain voltages
      - PMOS branch at Vsd 0.81 V against its diode's 1.1 V at ss_cold, ladder at X against 0.45
        to 0.7 V: about 0.6 LSB systematic at the top slice
@@ -39,7 +39,7 @@ Review table
        devices)
      - built; threshold_code4 (nominal devices, code 4) 0.075 to 0.222 LSB in all 9 delay runs
        (limit 0.3); untrimmed INL up to 1.44 LSB with mismatch (trim bench, 30 runs), which is
-       R9's, not the mirrors' (whole .ci/run on a clean clone of 046185a, 2026-12-25 (schematic;
+       R9's, not the mirrors' (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic;
        slices 12 to 14 extracted))
    * - R3 Latency stated as one clock
      - capture n, resolve n+1, output n+2: a bench aligned at n+1 reads the previous level (2 of
@@ -48,7 +48,7 @@ Review table
      - latency two clocks everywhere; V(-1) = 1, V(15) = 0 in the bubble logic
      - staircase rows; logic bench cases for codes 1 and 15 (tests/logic)
      - staircase 32 of 32 at tt, ss_cold and ff_hot; logic bench 56 of 56 (whole .ci/run on a
-       clean clone of 046185a, 2026-12-25 (schematic; slices 12 to 14 extracted))
+       clean clone of 900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R4 Decision delay about the ideal threshold
      - at code 4 one direction gets 0.7 uA of overdrive instead of 2 uA; a slice 1.5 uA off
        never crosses
@@ -58,7 +58,7 @@ Review table
      - delay bench (decision_delay, every corner, -10/27/100 C)
      - decision_delay met at every corner and temperature: 5.91 to 9.52 ns, worst at ss_cold,
        100 C (slice 14's far step, drawn block extracted); 7 ns stretch missed in 5 of 9 runs
-       (whole .ci/run on a clean clone of 046185a, 2026-12-25 (schematic; slices 12 to 14
+       (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12 to 14
        extracted))
    * - R5 Recovery from a far input never measured
      - a 60 -> 0 uA column step drives X toward a rail; neither the 2 uA steps nor the staircase
@@ -68,19 +68,20 @@ Review table
        bias replica clamps (tf_cmp)
      - delay bench far steps at slices 0, 7, 14 (every drawn slice once drawn)
      - the far steps set the worst delay in the runs read (9.52 ns at ss_cold, 100 C, within 10
-       ns); the model's recovery term is not built (whole .ci/run on a clean clone of 046185a,
+       ns); the model's recovery term is not built (whole .ci/run on a clean clone of 900aaeb,
        2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R6 Trim sweep could not find the end slices' thresholds
      - slice 0 at codes 6 and 7 trips below 0 uA, slice 14 at code 0 above 60 uA; a failed .meas
        keeps its old value
      - high
-     - sweep -6 to 66 uA; the bench fails unless all 120 thresholds are found; 'else code 0' in
-       the code rule
+     - sweep -6 to 66 uA; the bench fails unless every threshold it sweeps for is found (codes
+       0, 7, 4 and 3 on all 15 slices, then the search's trial codes); 'else code 0' in the code
+       rule
      - trim bench's found count; tfmeas tests on garbled and missing sweeps
-     - 120 of 120 found in all 30 runs (since the 28-unit VBP diode; before it, ss_cold sample 8
-       failed with slice 14's threshold at code 0 above 66 uA, and the bench refused the run
-       rather than report a value) (whole .ci/run on a clean clone of 046185a, 2026-12-25
-       (schematic; slices 12 to 14 extracted))
+     - every threshold found in all 30 runs, 78 to 88 a run (since the 28-unit VBP diode; before
+       it, ss_cold sample 8 failed with slice 14's threshold at code 0 above 66 uA, and the
+       bench refused the run rather than report a value) (whole .ci/run on a clean clone of
+       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R7 Calibration restart with stale codes
      - a held CAL_START restarts every cycle; trial bits on an old code end 0.75 to 1 LSB wrong;
        TRIM_WE during a run corrupts it
@@ -106,8 +107,8 @@ Review table
        ratio 1.25 uA, branch 0.98 uA, VBP diode 0.69 uA, PMOS diode 0.45 uA (40 seeds,
        doc/notes/threshold-mismatch-budget.md); five attempts recorded, the fifth (a 28-unit VBP
        diode fed by a 4:1 IREF copy, tf_bias's start-up resized) kept; inl_trimmed and trim_span
-       met in all 30 runs, dnl_trimmed missed in sample 10 at tt and ss_cold (0.658, 0.690 LSB;
-       pending) (whole .ci/run on a clean clone of 046185a, 2026-12-25 (schematic; slices 12 to
+       met in all 30 runs, dnl_trimmed missed in sample 10 at tt and ss_cold (0.658, 0.688 LSB;
+       pending) (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12 to
        14 extracted))
    * - R10 SNDR had no budget
      - a 7.5 LSB-peak sine is 25.3 dB ideal; trim residual, ramp delay spread and skew cost
@@ -115,8 +116,8 @@ Review table
      - medium
      - static <= 0.3 dB, dynamic <= 0.9 dB: q <= 6 uA ns, delay spread <= 1 ns rms
      - delay bench t0, q and spread (own row delay_charge); the model's SNDR
-     - q 2.08 to 2.74 uA ns (limit 6), delay spread 0.57 to 0.75 ns rms (budget 1 ns) in the 9
-       delay runs (whole .ci/run on a clean clone of 046185a, 2026-12-25 (schematic; slices 12
+     - q 2.08 to 2.80 uA ns (limit 6), delay spread 0.57 to 0.75 ns rms (budget 1 ns) in the 9
+       delay runs (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12
        to 14 extracted)); the model's SNDR is not built
    * - R11 CI time counted 69 of 110 runs
      - staircase and power with logic, stability, the drawn block and the fault reruns were
@@ -124,9 +125,8 @@ Review table
      - medium
      - only acting logic in transistor decks; one sweep a code; every run timed
      - doc/ci-budget.md
-     - doc/ci-budget.md: the whole run took 224.4 CPU-minutes (whole .ci/run on a clean clone of
-       046185a, 2026-12-25 (schematic; slices 12 to 14 extracted)), over the 200-minute budget
-       (pending ci_time)
+     - doc/ci-budget.md: the whole run took 160.0 CPU-minutes (whole .ci/run on a clean clone of
+       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted)), inside the 200-minute budget
    * - R12 Pedestal fault aimed at the wrong row
      - without the pedestal the delay about the own threshold is no slower; it would fail only
        through a failed measurement
@@ -134,14 +134,14 @@ Review table
      - aimed at staircase_typ, a single tt run
      - [[fault]] no_pedestal (tests/faults/no_pedestal.patch)
      - caught: staircase_typ fails with the patch applied (whole .ci/run on a clean clone of
-       046185a, 2026-12-25 (schematic; slices 12 to 14 extracted), faults 1 of 1, 335 s)
+       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted), faults 1 of 1, 330 s)
    * - R13 Staircase at code 4 has little margin
      - levels 2 uA from the thresholds; code 4's +0.5 uA and the systematic error leave 0.7 uA
      - medium
      - \|error + 0.125\| <= 0.3 LSB at code 4 (own row threshold_code4), decided within 20 ns
      - delay bench th_dev_lsb; staircase rows
      - threshold_code4 0.075 to 0.222 LSB (limit 0.3) in all 9 delay runs; staircase 32 of 32 at
-       every corner (whole .ci/run on a clean clone of 046185a, 2026-12-25 (schematic; slices 12
+       every corner (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12
        to 14 extracted))
    * - R14 The comparator starves at ss, 1.62 V, -10 C
      - Vtn + \|Vtp\| about VDDA: stage 1 idled at 1.3 uA instead of 12 uA; decision delay 11.09 ns
@@ -155,7 +155,7 @@ Review table
      - decision_delay met at every corner and temperature (worst 9.52 ns at ss_cold, 100 C,
        slices 12 to 14 extracted; the drawn block alone 9.10 ns extracted, 5.86 ns schematic on
        the cells of 4f24669); comparator phase margin 60.8 deg or more at the three corners
-       (whole .ci/run on a clean clone of 046185a, 2026-12-25 (schematic; slices 12 to 14
+       (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12 to 14
        extracted))
    * - R15 The comparator's second DC state
      - XMFB's gate followed X + 1.2 V: with X at 0 V it took the whole pull-up; slices 3 to 14
@@ -168,7 +168,7 @@ Review table
      - startup: no second DC state in 18 runs (X from either rail at IIN = 0 and 60 uA); the row
        misses in sample 3 at every corner and temperature (4 wrong outputs: slice 0's threshold
        at code 4 below 0 uA in that draw, R9; pending) (whole .ci/run on a clean clone of
-       046185a, 2026-12-25 (schematic; slices 12 to 14 extracted))
+       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R16 Trim reach set by the branch gain
      - reach 3.5 Iu/G_k = 0.864 LSB nominal; 0.797 LSB measured at tt sample 8
      - high
@@ -176,7 +176,7 @@ Review table
        (doc/notes/tf_trim-reach.md)
      - trim_span at every corner, 10 samples
      - trim_span 0.92 to 0.99 LSB in all 30 runs (limit 0.8) (whole .ci/run on a clean clone of
-       046185a, 2026-12-25 (schematic; slices 12 to 14 extracted))
+       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R17 No headroom under VGP at ss, 1.62 V, top of range
      - VGP about 0.30 V for the head's output cascode and mirror device: the branch read -0.61
        uA at 60 uA
@@ -186,7 +186,7 @@ Review table
      - untrimmed thresholds per corner; trimmed rows; scratch DC runs of the head
      - headroom mean - 3 sigma 57.6 mV at ss, 1.62 V, 66 uA; branch error at 60 uA within 0.6 uA
        at every corner (scratch DC runs, doc/notes/tf_split-head-headroom.md); trimmed INL 0.125
-       to 0.455 LSB in all 30 runs (whole .ci/run on a clean clone of 046185a, 2026-12-25
+       to 0.455 LSB in all 30 runs (whole .ci/run on a clean clone of 900aaeb, 2026-12-25
        (schematic; slices 12 to 14 extracted))
    * - R18 The bias block has a self-biased loop
      - VCP sets the cascodes that feed the VBN diode, VBN sets VCP's sinks; its escape rested on
@@ -199,30 +199,34 @@ Review table
      - startup_bias (power-up after 1 us and 100 us ramps, 3 samples, every corner, -10 and 100
        C)
      - startup_bias met in all 18 runs, worst 3.68 % (limit 5) (whole .ci/run on a clean clone
-       of 046185a, 2026-12-25 (schematic; slices 12 to 14 extracted)); VCP generator's loop 70.9
+       of 900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted)); VCP generator's loop 70.9
        deg or more and the IREF regulator 67.7 deg or more at the three corners (whole .ci/run
-       on a clean clone of 046185a, 2026-12-25 (schematic; slices 12 to 14 extracted))
+       on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R19 A threshold that crosses and falls back is accepted
      - the finder returned -5.96 uA for slices 2 to 14 at ff, -10 C, each bracketed
      - medium
      - a threshold is a single crossing in the sweep's direction, or the measurement fails
        naming the slice
      - tests/test_tfmeas_thresholds.py (rise-fall-rise in both directions)
-     - done: the tests pass in CI (whole .ci/run on a clean clone of 046185a, 2026-12-25
-       (schematic; slices 12 to 14 extracted): 102 pytest cases)
+     - done: the tests pass in CI (whole .ci/run on a clean clone of 900aaeb, 2026-12-25
+       (schematic; slices 12 to 14 extracted): 103 pytest cases)
    * - R20 CI past its budget
      - 99 minutes on 8 cores, 466 CPU-minutes, 10 runs failing early
      - high
      - units that add at all four terminals as one kit instance with m = mult = N (866 instances
        instead of 2,241; doc/notes/unit-collapse.md); 0.24 uA steps between the 0.08 uA windows;
-       a shorter staircase
+       a shorter staircase; the drawn block's parallel fingers merged in the command benches; DC
+       sweeps under gminsteps=0 maxord=1; the trim bench's sweeps cut to the codes its search
+       visits
      - doc/ci-budget.md; the whole .ci/run timed (it prints its CPU time)
      - 866 instances when the units were collapsed (870 in today's schematic); 1234 with the
        drawn block's extraction, 871 once the command benches merge its parallel fingers
-       (doc/notes/extraction-finger-merge.md); the whole .ci/run ran every run to completion in
-       37 min 46 s on 8 cores with 224.4 CPU-minutes of user time (046185a) and in 39 min 09 s
-       with 231.6 (a460375, the same benches and cells): over the budget by 24 to 32 (pending
-       ci_time)
+       (doc/notes/extraction-finger-merge.md); two whole .ci/runs took 224.4 and 231.6 CPU-
+       minutes (046185a, a460375); with every DC sweep run under the ngspice options gminsteps=0
+       maxord=1 (doc/notes/ci-sweep-fallbacks.md) and the trim bench sweeping only the codes its
+       search visits, the whole .ci/run ran every run to completion in 29 min 28 s on 8 cores
+       with 160.0 CPU-minutes of user time (whole .ci/run on a clean clone of 900aaeb,
+       2026-12-25 (schematic; slices 12 to 14 extracted)): inside the budget by 40
 
 Cases held against the plan
 ---------------------------

@@ -51,8 +51,9 @@ The top level is `tatflash` in cells/tatflash.spice. Its pins:
 
 CODE for the input present at capture edge n is valid after edge n+2 (two clocks of latency).
 To trim: for each slice, find the largest code whose threshold is at or above its ideal
-(k + 0.5) LSB (else code 0), as benches/trim.py does; a sequencer that does this at start-up is
-planned, not built.
+(k + 0.5) LSB (else code 0): a 3-bit search from code 0 that keeps a bit while the comparator
+still reads 0 with IIN at the ideal threshold, as benches/trim.py does; a sequencer that does
+this at start-up is planned, not built.
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice, Yosys with read_slang,
 Icarus Verilog, the sky130A kit under PDK_ROOT, and the `signoff` command; Python packages from
@@ -76,10 +77,8 @@ prints. CI (`.ci/run`) installs what it uses, builds everything, runs `make test
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of commit 046185a (2026-12-25, 8 cores, 224 CPU-minutes):
-every run of the tatflash configuration completed; every row that failed is on signoff/pending
-(that run also flagged two pending rows, inl_trimmed and trim_span, as met everywhere: they were
-removed). Figures are from ngspice on the schematic, with slices 12 to 14 simulated from the
+From the whole `.ci/run` on a clean clone of commit 900aaeb (2026-12-25, 8 cores, 160 CPU-minutes):
+every run of the tatflash configuration completed; every row that failed is on signoff/pending. Figures are from ngspice on the schematic, with slices 12 to 14 simulated from the
 extraction of their layout (C only); the trim pins at code 4 (untrimmed) unless the row says
 trimmed. Mismatch: 10 fixed-seed samples a corner for the trim rows, 5 for tempco, 3 for start-up.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, passives high), ff_hot (ff, 1.98 V,
@@ -91,7 +90,7 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, passives high), ff_hot (f
 | delay.t_dec_ns | <= 10 ns (stretch 7) | 9.52 ns (ss_cold, 100 C, slice 14's far step 0 -> T'+2 uA, extracted); 5.91 to 9.52 over the 9 runs; stretch missed in 5 | code 4 |
 | delay.q_max_uans (own row) | <= 6 uA ns | 2.80 uA ns (ss_cold, 27 C) | code 4 |
 | delay.th_dev_lsb (own row) | <= 0.3 LSB | 0.222 LSB (ff_hot, -10 C) | code 4 |
-| trim.dnl_lsb | <= 0.5 LSB | missed in sample 10 at tt (0.658) and ss_cold (0.690 LSB): five slices beyond the trim reach in that draw; 0.137 to 0.398 LSB in the other 28 runs | trimmed |
+| trim.dnl_lsb | <= 0.5 LSB | missed in sample 10 at tt (0.658) and ss_cold (0.688 LSB): five slices beyond the trim reach in that draw; 0.137 to 0.398 LSB in the other 28 runs | trimmed |
 | trim.inl_lsb | <= 0.5 LSB | 0.455 LSB (ss_cold, sample 10); met in all 30 runs | trimmed |
 | trim.span_lsb | >= 0.8 LSB | 0.92 LSB (ss_cold, sample 10); met in all 30 runs | trim reach |
 | trim.dnl_raw_lsb | stretch <= 0.5 | missed, 0.44 to 1.11 LSB | untrimmed |
@@ -105,7 +104,7 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, passives high), ff_hot (f
 
 The drawn block alone (signoff/tf_slice3.toml: drc, lvs, pex, decision delay of slices 12 to 14
 with their real neighbours; SIGNOFF PASS in the same whole run): area 29,091 um2, X carries 59 to
-63 fF of wiring. Decision delay, nominal devices, code 4, in ns, extracted (whole run of 046185a) /
+63 fF of wiring. Decision delay, nominal devices, code 4, in ns, extracted (whole run of 900aaeb) /
 schematic (`signoff sim signoff/tf_slice3.toml delay --schematic` on the cells of 4f24669, whose
 tf_bias had the 7-unit VBP diode; not rerun):
 
@@ -129,7 +128,8 @@ cmp_inner_wire_loads).
   reach. The head and the branches need re-planning (a larger branch slows VGP).
 - tf_cmp departs from the specified class-AB complementary comparator (doc/design-comparator.md).
 - In the drawn block the reference mirror devices are interdigitated, their cascodes are not.
-- The whole sign-off takes 224 to 232 CPU-minutes (two whole runs), over the project's 200 (doc/ci-budget.md).
+- CI time: the whole sign-off uses 160 of its 200 CPU-minutes (whole run of 900aaeb); the model
+  bench of the next milestone must fit in the 40 left (doc/ci-budget.md).
 - The logic's kit cell SPICE has no junction areas. tf_bias's regulated IREF input takes its own
   bias (about 1.5 uA) from a kit poly resistor, not from IREF (doc/design-mirrors.md).
 

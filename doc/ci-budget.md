@@ -4,12 +4,73 @@ The project holds the whole `.ci/run` (every configuration, every run completing
 fault's rerun included) to 200 CPU-minutes of user time (architecture.md, "CI"; design review
 R20), which also fits CI's 120-minute limit on a 2-core machine. Renewed whenever a bench changes.
 
-The whole run below is the budget's measure. The single-run tables further down were measured
+The latest whole run below is the budget's measure. The single-run tables further down were measured
 earlier (user CPU of `signoff sim signoff/tatflash.toml BENCH --corner C` from `/usr/bin/time -v`,
 cells of commit 9c22436, the machine shared by 1 to 10 other runs), and are kept for the history
 of the benches' changes; their totals were projections, not measurements.
 
-## The whole run of commit 046185a (2026-12-25, clean clone, 8 cores)
+## The whole run of commit 900aaeb (2026-12-25, clean clone, 8 cores)
+
+`/usr/bin/time -v bash .ci/run` on a clean clone of 900aaeb (this machine, nothing else running
+but a script that read each ngspice process's peak memory from /proc every 3 s): **160.0
+CPU-minutes of user time** (9601.5 s) and 1.9 of system time, 29 min 28 s of wall time, 549 % of
+a core on average; `.ci/run`'s own `times` line read the same (160m01s user for its children).
+Exit 0: tatflash SIGNOFF OPEN (every failing row on signoff/pending), tf_slice3 SIGNOFF PASS.
+Every run completed. So the budget of 200 CPU-minutes is met with 40 to spare; on a 2-core
+machine the same work would take about 80 minutes of wall time, inside CI's 120.
+
+What changed from the run of 046185a below (benches only; cells and the drawn block unchanged):
+each DC sweep runs with the ngspice options `gminsteps=0 maxord=1`, which take one of the three
+fall-backs to a fresh operating point off every sweep and make the other two by source stepping,
+about half the cost (doc/notes/ci-sweep-fallbacks.md: the second and third points of every `dc`
+fell back, whatever its steps); and the trim bench sweeps codes 0, 7, 4 and 3 and then only the
+trial codes of the sequencer's search (8 sweeps a run, was 10). Every figure of the run equals
+that of 046185a except the trim bench's trimmed ones: dnl_trimmed moved by up to 0.029 LSB and
+inl_trimmed by up to 0.018 LSB (ss_cold sample 1, the same codes; the final sweep's windows now
+sit about thresholds read in other sweeps, and a threshold read twice on the same circuit differs
+by up to 0.019 LSB, the bench's rerun_gap_lsb), trim_span and dnl_untrimmed by 0.0001 LSB, and
+inl_cold_no_recal by 0.0004 LSB. The chosen codes are the same in all 30 trim runs.
+
+Each run's wall time (its run folder's first to last file time; about its CPU time, eight
+single-thread runs on eight cores) in seconds, samples in order, and the largest peak resident
+set (VmHWM) of the runs on that line:
+
+| bench | corner (temperature) | run times, s | peak memory, GB |
+|---|---|---|---|
+| trim | tt | 85, 86, 83, 86, 80, 93, 82, 99, 90, 93 | 0.89 |
+| trim | ss_cold | 76, 77, 88, 76, 70, 87, 77, 96, 103, 81 | 0.89 |
+| trim | ff_hot | 81, 79, 72, 90, 98, 73, 67, 62, 68, 86 | 0.89 |
+| delay | tt (-10, 27, 100 C) | 226, 202, 202 | 1.21 |
+| delay | ss_cold (-10, 27, 100 C) | 236, 217, 204 | 1.20 |
+| delay | ff_hot (-10, 27, 100 C) | 248, 227, 209 | 1.21 |
+| startup | tt -10 C | 108, 123, 96 | 1.20 |
+| startup | tt 100 C | 69, 76, 75 | 1.20 |
+| startup | ss_cold -10 C | 84, 115, 86 | 1.20 |
+| startup | ss_cold 100 C | 68, 92, 76 | 1.20 |
+| startup | ff_hot -10 C | 107, 95, 95 | 1.20 |
+| startup | ff_hot 100 C | 84, 67, 83 | 1.20 |
+| tempco | tt | 62, 59, 78, 59, 49 | 0.89 |
+| tempco | ss_cold | 51, 48, 55, 57, 52 | 0.89 |
+| tempco | ff_hot | 57, 63, 61, 61, 53 | 0.89 |
+| staircase | tt, ss_cold, ff_hot | 354, 376, 378 | 1.66 |
+| stability | tt, ss_cold, ff_hot | 95, 106, 95 | 1.21 |
+| power | tt | 292 | 1.66 |
+| fault no_pedestal (staircase_typ at tt) | tt | 330 (the stage) | not read |
+| tf_slice3: delay of the drawn block | tt (-10, 27, 100 C) | 88, 96, 64 | 0.53 |
+| tf_slice3: delay of the drawn block | ss_cold (-10, 27, 100 C) | 97, 83, 77 | 0.53 |
+| tf_slice3: delay of the drawn block | ff_hot (-10, 27, 100 C) | 100, 92, 63 | 0.53 |
+
+Sums in run-minutes, with the run of 046185a beside them: trim 41.4 (81.6), delay 32.8 (39.1),
+startup 26.7 (30.7), tempco 14.4 (28.9), staircase 18.5 (19.7), stability 4.9 (5.1), power 4.9
+(4.6), the fault's rerun 5.5 (5.6), tf_slice3's nine delay runs 12.7 (12.8 in the run of
+a460375, read from its run folders afterwards; the table below gives 'about 7' for 046185a, an
+estimate that was not read from the runs). The largest resident set of any process was 1.66 GB
+(`/usr/bin/time`), a staircase or the power run; three staircase runs and five others side by
+side take about 11 GB of the machine's 24.
+
+The budget left for the model's runs (milestone 3): 40 CPU-minutes at this run's rate.
+
+## The whole runs of commits 046185a and a460375 (2026-12-25, before the sweep options)
 
 `/usr/bin/time -v bash .ci/run` on a clean clone of 046185a (this machine, nothing else running):
 224.4 CPU-minutes of user time (13 465 s) and 2.5 of system time, 37 min 46 s of wall time, 600 %
@@ -24,9 +85,7 @@ changed): 231.6 CPU-minutes of user time and 2.4 of system, 39 min 09 s of wall 
 (tatflash SIGNOFF OPEN, tf_slice3 SIGNOFF PASS). So one whole run's user time varies by about 3 %
 on this machine with the same work.
 
-So the budget of 200 CPU-minutes is missed by 24 to 32 (12 to 16 %): pending ci_time. On a 2-core machine the
-same work would take about 112 minutes of wall time at this CPU time, inside CI's 120, and
-probably less CPU time (below).
+So those two runs missed the budget of 200 CPU-minutes by 24 to 32 (12 to 16 %).
 
 Each run's wall time in that whole run (from its run folder's first and last file times; about
 its CPU time, eight single-thread runs on eight cores):
@@ -57,8 +116,8 @@ six, so the shared memory traffic, not the device count alone, sets their cost t
 run still falls back to gmin stepping 16 to 30 times (doc/notes/ci-sweep-fallbacks.md: neither the
 DC iteration limit, source stepping nor an operating point before each sweep removed them).
 
-Next levers, not tried: fewer runs side by side (`signoff run -j`), whose effect on CPU time can
-only be read from a whole run; the cause of the fall-backs at a sweep's second and third points.
+Next levers then: fewer runs side by side (`signoff run -j`, still untried), and the cause of
+the fall-backs at a sweep's second and third points (found and answered in 900aaeb, above).
 
 ## Runs (single-run measurements before the merge, kept for reference)
 
@@ -107,11 +166,11 @@ run, so eight runs side by side take about 11 GB.
 
 ## Open
 
-- 24 to 32 CPU-minutes over (224.4 and 231.6 against 200; pending ci_time). Measured but not taken: a 0.5 ns cap
-  in the delay transient (tt: 283 s against 347 s at the same load, but per-slice delays moved by
-  up to 0.19 ns and t0 by up to 0.23 ns, too much for a figure with a 10 ns limit and a 7 ns
-  stretch); `.option itl2`, `noopiter`, source stepping, an `op` before each sweep (none removed
-  the sweeps' fall-backs, doc/notes/ci-sweep-fallbacks.md).
-- Next: the fall-backs at a sweep's second and third points (cause open, 16 to 30 a trim run);
-  fewer runs side by side; the model's 15 runs (milestone 3) will add transistor sweeps of their
-  own, so the budget needs more than the 24 minutes found here.
+- Nothing over the budget (160.0 CPU-minutes in the run of 900aaeb). Not taken, and still
+  untried: fewer runs side by side (`signoff run -j`), which might lower the CPU time of each run
+  further. The model bench of milestone 3 adds transistor sweeps of its own; the 40 minutes left
+  are its budget.
+- Measured but not taken: a 0.5 ns cap in the delay transient (tt: 283 s against 347 s at the
+  same load, but per-slice delays moved by up to 0.19 ns and t0 by up to 0.23 ns, too much for a
+  figure with a 10 ns limit and a 7 ns stretch); `.option itl2` and `noopiter` alone, an `op`
+  before each sweep (doc/notes/ci-sweep-fallbacks.md).
