@@ -16,7 +16,11 @@ but a script that read each ngspice process's peak memory from /proc every 3 s):
 CPU-minutes of user time** (9601.5 s) and 1.9 of system time, 29 min 28 s of wall time, 549 % of
 a core on average; `.ci/run`'s own `times` line read the same (160m01s user for its children).
 Exit 0: tatflash SIGNOFF OPEN (every failing row on signoff/pending), tf_slice3 SIGNOFF PASS.
-Every run completed. So the budget of 200 CPU-minutes is met with 40 to spare; on a 2-core
+Every run completed. The same benches again on a clean clone of 3de4307 (changed since 900aaeb:
+spice_parallel's subcircuit marker, a flag now, and text), the same way but without the memory
+script: 155.4 CPU-minutes of user time (9323.0 s) and 2.1 of system, 28 min 37 s of wall time,
+exit 0 with the same two verdicts, and every figure in both configurations' values.csv identical
+to 900aaeb's. So the budget of 200 CPU-minutes is met with 40 to 45 to spare; on a 2-core
 machine the same work would take about 80 minutes of wall time, inside CI's 120.
 
 What changed from the run of 046185a below (benches only; cells and the drawn block unchanged):
