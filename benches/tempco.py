@@ -39,10 +39,10 @@ SEARCH_UA = 0.2     # step of the search sweeps: the ideal thresholds, 4 uA apar
 def search_codes(core, temp):
     """The sequencer's 3-bit search at temp: returns the 15 codes."""
     lo, hi = 0.5 * LSB, (N - 0.5) * LSB
-    codes = [0] * N
     vth = core.e["vdd"] / 2
-    for bit in (4, 2, 1):
-        core.set_codes([c | bit for c in codes])
+
+    def still_low_at(trial):
+        core.set_codes(trial)
         iin, v = core.sweep([], temp, lo=lo, hi=hi, coarse=SEARCH_UA)
         low = []
         for k in range(N):
@@ -50,8 +50,9 @@ def search_codes(core, temp):
             if at.size != 1:
                 raise tfbench.BenchError(f"search sweep has no point at {(k + 0.5) * LSB} uA")
             low.append(bool(v[at[0], k] < vth))   # IIN at the ideal still below T_k(trial)
-        codes = linearity.search_step(codes, bit, low)
-    return codes
+        return low
+
+    return linearity.search(still_low_at)
 
 
 def main():

@@ -12,8 +12,8 @@ kit's model cards into every transistor instance, and its expansion grows faster
 instance count, so a bench includes the listed cells with their parallel fingers merged into one
 kit instance each (merged_cells, tools/spice_parallel.py: 871 kit instances in tf_core instead
 of 1234; parse 12 s instead of 31 s in the trim deck); each DC analysis starts with a fresh
-operating point, and falls back to a fresh one at its next point too (DC_OPTIONS: a second or
-two each, by source stepping), while a sweep point costs about 12 ms. So a bench parses its
+operating point, and often falls back to a fresh one at its next point too (DC_OPTIONS: a
+second or two each, by source stepping), while a sweep point costs about 12 ms. So a bench parses its
 deck once and drives one ngspice process (Session) through all its analyses, sets the trim codes
 by `alter`, and finds thresholds by windowed sweeps: coarse steps between the slices'
 thresholds, 0.08 uA steps in a window about each (tfmeas.sweep).
@@ -120,13 +120,15 @@ END_UA = 0.4        # a fine window at both ends of every sweep: a sweep that be
                     # steps fell back to gmin stepping at its second and third points as well
                     # (seen before the cause was known: every `dc` does, whatever its steps;
                     # kept, as the figures were made with it)
-# Each `dc` starts with a fresh operating point, and its next two points fall back to a fresh
-# operating point as well (doc/notes/ci-sweep-fallbacks.md), most likely because the state
-# vectors that ngspice recycles there still hold the previous analysis. With maxord=1 there is
-# one such point instead of two (measured); DC has no integration order, so the sweep is
-# unchanged, and the transient and AC runs get the default (2) back. gminsteps=0 finds those
-# operating points by source stepping alone, about half the cost of dynamic gmin stepping on
-# tf_core. ngspice's defaults are gminsteps=1 (dynamic gmin stepping) and maxord=2.
+# Each `dc` starts with a fresh operating point, and up to its next two points fall back to a
+# fresh operating point as well (doc/notes/ci-sweep-fallbacks.md: 1.1 to 3 fall-backs a sweep in
+# the whole run's trim runs), most likely because the state vectors that ngspice recycles there
+# still hold the previous analysis. With maxord=1 at most one such point follows (measured); DC
+# has no integration order, so the sweep is unchanged, and the transient and AC runs get the
+# default (2) back. gminsteps=0 finds those operating points by source stepping alone, in one
+# third to two thirds of the time of dynamic gmin stepping on the trim deck (scratch runs, same
+# note). These restore values are ngspice's defaults (gminsteps=1: dynamic gmin stepping;
+# maxord=2); no bench deck sets either option.
 DC_OPTIONS = "gminsteps=0 maxord=1"
 DEFAULT_OPTIONS = "gminsteps=1 maxord=2"
 SWEEP_FROM_UA = -6.0

@@ -67,13 +67,13 @@ def main():
 
         t4 = measure([4] * N, [line(k, 4) for k in range(N)])
         t3 = measure([3] * N, [line(k, 3) for k in range(N)])
-        codes = [0] * N
-        for bit in (4, 2, 1):
-            trial = [c | bit for c in codes]
+
+        def still_low_at(trial):
             if any(trial[k] not in known[k] for k in range(N)):
                 measure(trial, [known[k].get(trial[k], line(k, trial[k])) for k in range(N)])
-            low = [bool(known[k][trial[k]] >= (k + 0.5) * LSB) for k in range(N)]
-            codes = linearity.search_step(codes, bit, low)
+            return [bool(known[k][trial[k]] >= (k + 0.5) * LSB) for k in range(N)]
+
+        codes = linearity.search(still_low_at)
         before = [known[k][codes[k]] for k in range(N)]
         tt = core.thresholds(codes, predicted=before, window=0.25)
     finally:

@@ -113,3 +113,16 @@ def test_span_lsb_bad_input_fails():
     bad[3] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         span_lsb(tc[0], bad, IDEAL)
+
+
+@pytest.mark.parametrize("short", [(2, 11), (11, 2)])
+def test_span_lsb_picks_the_smaller_reach_in_either_order(short):
+    tu = IDEAL.copy()
+    tc = trim_table(tu)
+    t0 = tc[0].copy()
+    t0[short[0]] = tu[short[0]] + 1.0       # 0.25 LSB on the code-0 side of one slice
+    t7 = tc[7].copy()
+    t7[short[1]] = tu[short[1]] - 2.0       # 0.5 LSB on the code-7 side of another
+    assert span_lsb(t0, t7, tu) == pytest.approx(0.25)
+    t0[short[0]] = tu[short[0]] + 3.0       # now 0.75 and 0.5: the code-7 side sets it
+    assert span_lsb(t0, t7, tu) == pytest.approx(0.5)

@@ -91,3 +91,16 @@ def search_step(codes, bit, still_low):
             raise MeasureError(f"still_low must be True or False, got {low!r}")
         out.append(int(c | bit) if low else int(c))
     return out
+
+
+def search(still_low_at):
+    """The calibration sequencer's whole 3-bit search from code 0, for all 15 slices at once:
+    for bit 4, then 2, then 1, the trial codes (codes | bit) go to still_low_at, which returns
+    for each slice whether its comparator still read 0 at its trial code with IIN at its ideal
+    threshold (T_k(trial) >= ideal); search_step keeps or drops the bit. Returns the 15 codes.
+    How a bench answers still_low_at (a sweep read at the ideal thresholds, or thresholds it has
+    found) is its own."""
+    codes = [0] * NSLICES
+    for bit in (4, 2, 1):
+        codes = search_step(codes, bit, still_low_at([c | bit for c in codes]))
+    return codes

@@ -24,16 +24,18 @@ to 900aaeb's. So the budget of 200 CPU-minutes is met with 40 to 45 to spare; on
 machine the same work would take about 80 minutes of wall time, inside CI's 120.
 
 What changed from the run of 046185a below (benches only; cells and the drawn block unchanged):
-each DC sweep runs with the ngspice options `gminsteps=0 maxord=1`, which take one of the three
-fall-backs to a fresh operating point off every sweep and make the other two by source stepping,
-about half the cost (doc/notes/ci-sweep-fallbacks.md: the second and third points of every `dc`
-fell back, whatever its steps); and the trim bench sweeps codes 0, 7, 4 and 3 and then only the
-trial codes of the sequencer's search (8 sweeps a run, was 10). Every figure of the run equals
-that of 046185a except the trim bench's trimmed ones: dnl_trimmed moved by up to 0.029 LSB and
+each DC sweep runs with the ngspice options `gminsteps=0 maxord=1`, which leave at most two
+fall-backs to a fresh operating point a sweep instead of three, and make them by source stepping,
+which took a third to two thirds of dynamic gmin stepping's time on the trim deck
+(doc/notes/ci-sweep-fallbacks.md; the trim runs made 11 to 30 fall-backs in 10 sweeps in the run
+of a460375, 8 to 16 in 8 sweeps here); and the trim bench sweeps codes 0, 7, 4 and 3 and then
+only the trial codes of the sequencer's search (8 sweeps a run, was 10). Every figure in
+values.csv equals that of 046185a except these: dnl_trimmed moved by up to 0.029 LSB and
 inl_trimmed by up to 0.018 LSB (ss_cold sample 1, the same codes; the final sweep's windows now
 sit about thresholds read in other sweeps, and a threshold read twice on the same circuit differs
 by up to 0.019 LSB, the bench's rerun_gap_lsb), trim_span and dnl_untrimmed by 0.0001 LSB, and
-inl_cold_no_recal by 0.0004 LSB. The chosen codes are the same in all 30 trim runs.
+the tempco bench's inl_cold_no_recal by 0.0004 LSB. The chosen codes are the same in all 30 trim
+runs.
 
 Each run's wall time (its run folder's first to last file time; about its CPU time, eight
 single-thread runs on eight cores) in seconds, samples in order, and the largest peak resident

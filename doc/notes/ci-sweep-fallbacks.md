@@ -70,7 +70,9 @@ Scratch decks (the trim deck of a tt run of the whole run of a460375, one ngspic
 each, user CPU from `/usr/bin/time`), sweeps of a few points with the sweep source off, so that
 the circuit is the same at every point: a `dc` of 1 point made 1 fall-back, of 2 points 2, of 3,
 4 or 6 points 3. So Newton fails at the second and third points even from the exact solution of
-the same circuit, and the trim pins have nothing to do with it. The same with a plain current
+the same circuit, and the trim pins have nothing to do with it. (It is not every sweep: the 30
+trim runs of the whole run of a460375 made 11 to 30 fall-backs in their 10 sweeps, 1.1 to 3 a
+sweep; the earlier probes above, on older cells, saw one in some sweeps.) The same with a plain current
 source swept in place of the B-source, without KLU, with the two 1 nH supply inductors replaced
 by resistors, with `.option rshunt` of 1e7, 1e9 or 1e12 Ohm, and with itl2 = 200 or 2000.
 
@@ -86,7 +88,9 @@ default's within 1.6 nV and 0.1 uV.
 
 Each fall-back then runs CKTop from scratch (dynamic gmin stepping zeroes every node voltage
 and state, cktop.c). Source stepping (`gminsteps=0`) found the same points in less time on this
-deck. The same two sweeps, five variants side by side (user CPU including the 12 s parse):
+deck. The same two sweeps under several options, in two batches of four and five runs side by
+side (user CPU including the 12 s parse; the first two rows below from one batch, the last two
+from the other, so the rows compare within a batch better than across):
 
 | options | fall-backs | user CPU |
 |---|---|---|
@@ -94,6 +98,10 @@ deck. The same two sweeps, five variants side by side (user CPU including the 12
 | maxord=1 | 4 | 31.9 s |
 | gminsteps=0 | 6 (source stepping) | 28.8 s |
 | gminsteps=0 maxord=1 | 4 (source stepping) | 20.0 s |
+
+Also run, not taken: spice3 gmin stepping in a few steps (gminsteps = 2, 3 or 4), which failed
+at every fall-back and went on to source stepping: gminsteps=2 35.5 s and gminsteps=4 35.9 s
+(first batch); with maxord=1, gminsteps=3 22.0 s (first batch) and gminsteps=2 26.5 s (second).
 
 Taken: benches/tfbench.py sends `option gminsteps=0 maxord=1` before each DC sweep and
 `option gminsteps=1 maxord=2` (ngspice's defaults) after it, so that the transient and AC
@@ -110,3 +118,7 @@ committed benches in one worktree and the changed ones in another, run side by s
 | trim (10 runs) | 2711.9 s | 1614.8 s | thresholds within 0.0006 uA, every printed figure within 0.0001 |
 | tempco (5 runs) | 907.6 s | 552.3 s | identical (one sigma's fourth digit) |
 | stability (1 run) | 186.6 s | 162.9 s | identical |
+| delay (3 runs) | 952.8 s | 933.3 s | identical (its one sweep is a small part of a run) |
+
+In the whole run of 900aaeb the trim runs made 8 to 16 fall-backs (all by source stepping) in
+their 8 sweeps, at most 2 a sweep.
