@@ -209,7 +209,8 @@ Review table
        naming the slice
      - tests/test_tfmeas_thresholds.py (rise-fall-rise in both directions)
      - done: the tests pass in CI (whole .ci/run on a clean clone of 900aaeb, 2026-12-25
-       (schematic; slices 12 to 14 extracted): 103 pytest cases)
+       (schematic; slices 12 to 14 extracted): 103 pytest cases; whole .ci/run on a clean clone
+       of c63e5bf, 2026-12-25: 107)
    * - R20 CI past its budget
      - 99 minutes on 8 cores, 466 CPU-minutes, 10 runs failing early
      - high

@@ -20,8 +20,12 @@ Every run completed. The same benches again on a clean clone of 3de4307 (changed
 spice_parallel's subcircuit marker, a flag now, and text), the same way but without the memory
 script: 155.4 CPU-minutes of user time (9323.0 s) and 2.1 of system, 28 min 37 s of wall time,
 exit 0 with the same two verdicts, and every figure in both configurations' values.csv identical
-to 900aaeb's. So the budget of 200 CPU-minutes is met with 40 to 45 to spare; on a 2-core
-machine the same work would take about 80 minutes of wall time, inside CI's 120.
+to 900aaeb's. And on a clean clone of c63e5bf (the search loop shared by the trim and tempco
+benches, the same sweeps in the same order, and text), the same way: 143.6 CPU-minutes of user
+time (8617.7 s) and 1.8 of system, 26 min 53 s of wall time, exit 0 with the same two verdicts,
+every figure identical again. So one whole run's user time moved between 144 and 160 CPU-minutes
+with the same work, and the budget of 200 is met with 40 to 56 to spare; on a 2-core machine the
+same work would take about 72 to 80 minutes of wall time, inside CI's 120.
 
 What changed from the run of 046185a below (benches only; cells and the drawn block unchanged):
 each DC sweep runs with the ngspice options `gminsteps=0 maxord=1`, which leave at most two
@@ -72,9 +76,11 @@ startup 26.7 (30.7), tempco 14.4 (28.9), staircase 18.5 (19.7), stability 4.9 (5
 a460375, read from its run folders afterwards; the table below gives 'about 7' for 046185a, an
 estimate that was not read from the runs). The largest resident set of any process was 1.66 GB
 (`/usr/bin/time`), a staircase or the power run; three staircase runs and five others side by
-side take about 11 GB of the machine's 24.
+side would take about 11 GB of the machine's 24 (3 x 1.66 + 5 x 1.21 GB, summed from the peaks
+above, not measured together).
 
-The budget left for the model's runs (milestone 3): 40 CPU-minutes at this run's rate.
+The budget left for the model's runs (milestone 3): 40 CPU-minutes at the slowest of these
+three runs' rates.
 
 ## The whole runs of commits 046185a and a460375 (2026-12-25, before the sweep options)
 
