@@ -10,15 +10,22 @@
 #   make check   the same as make corners
 #   make crossings  each block's shortest bench once at the five crossing corners of
 #                crossings/tatflash-crossings.toml (outside CI; results go in doc/crossings.md)
-# PDK_ROOT must point at the kits (default /opt/pdk).
+#   make flow    the logic (FLOW_TOP, default tf_logic; or tf_convert) through the stock
+#                OpenROAD flow into build/flow/FLOW_TOP, timed at its slow and fast corners
+#                (flow/run_flow.sh; the sign-off's bench `flow` runs the same script)
+# PDK_ROOT must point at the kits (default /opt/pdk), FLOW_HOME at the flow (default
+# /opt/orfs/flow).
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+FLOW_TOP ?= tf_logic
 PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_PORTS := VDDD VSSD CLK RST_N V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2 V1 V0 CODE3 CODE2 CODE1 CODE0
 
-.PHONY: all typ test logic tables slices layout corners check crossings clean
+.PHONY: all typ test logic tables slices layout corners check crossings flow clean
 
 all: logic
 
@@ -58,6 +65,9 @@ corners: logic layout
 	  echo "== signoff run $$cfg"; signoff run $$cfg || st=1; done; exit $$st
 
 check: corners
+
+flow:
+	flow/run_flow.sh $(FLOW_TOP)
 
 # corner:temperature pairs of crossings/tatflash-crossings.toml
 CROSSINGS := ff_cold_lowv:-10 ff_hot_lowv:100 ss_hot_highv:100 ff_rc_high:100 ss_rc_low:-10
