@@ -34,6 +34,7 @@ Figures printed (1 LSB = 4 uA):
                  code in the earlier sweeps (the same circuit and sample swept twice)
   sweeps, sweep_points   DC sweeps run and their points in all
   th_raw_ua_K, code_K   untrimmed threshold and chosen code of slice K
+  th_ua_K        trimmed threshold of slice K (the final sweep's, at code_K)
 """
 import os
 import sys
@@ -91,6 +92,7 @@ def main():
     print(f"sweep_points = {core.points}")
     for k in range(N):
         print(f"th_raw_ua_{k} = {tu[k]:.4f}")
+        print(f"th_ua_{k} = {tt[k]:.4f}")
         print(f"code_{k} = {codes[k]}")
 
 
