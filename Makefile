@@ -10,6 +10,9 @@
 #   make check   the same as make corners
 #   make crossings  each block's shortest bench once at the five crossing corners of
 #                crossings/tatflash-crossings.toml (outside CI; results go in doc/crossings.md)
+#   make datasheet-plots  the datasheet's PNGs in doc/ (tools/plot_datasheet.py) from the
+#                whole sign-off's outputs in DATASHEET_FROM (default build/signoff/tatflash,
+#                left by make corners), titled with DATASHEET_RUN; not run in CI
 #   make flow    the logic (FLOW_TOP, default tf_logic; or tf_convert) through the stock
 #                OpenROAD flow into build/flow/FLOW_TOP, timed at its slow and fast corners
 #                (flow/run_flow.sh; the sign-off's bench `flow` runs the same script)
@@ -25,7 +28,7 @@ PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_PORTS := VDDD VSSD CLK RST_N V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2 V1 V0 CODE3 CODE2 CODE1 CODE0
 
-.PHONY: all typ test logic tables slices layout corners check crossings flow clean
+.PHONY: all typ test logic tables slices layout corners check crossings flow datasheet-plots clean
 
 all: logic
 
@@ -68,6 +71,12 @@ check: corners
 
 flow:
 	flow/run_flow.sh $(FLOW_TOP)
+
+DATASHEET_FROM ?= build/signoff/tatflash
+DATASHEET_RUN ?= whole run of $(shell git rev-parse --short HEAD)
+datasheet-plots: layout
+	$(PYTHON) tools/plot_datasheet.py --run "$(DATASHEET_RUN)" \
+	  $(foreach d,$(DATASHEET_FROM),--from $(d)) --gds build/layout/tf_slice3.gds --out doc
 
 # corner:temperature pairs of crossings/tatflash-crossings.toml
 CROSSINGS := ff_cold_lowv:-10 ff_hot_lowv:100 ss_hot_highv:100 ff_rc_high:100 ss_rc_low:-10

@@ -69,3 +69,21 @@ def test_fit_rms_of_a_known_residual():
 def test_fit_bad_input_fails(od, d):
     with pytest.raises(MeasureError):
         fit_t0_q(od, d)
+
+
+def test_law_known_answer_and_sign():
+    from tfmeas.delay import law
+    # t0 = 1 ns, q = 4 uA ns: 3 ns at 2 uA, 1.5 ns at 8 uA, the same for either sign
+    assert np.allclose(law([2.0, -2.0, 8.0], 1.0, 4.0), [3.0, 3.0, 1.5])
+    # q/|I| grows as the overdrive falls: 0.5 uA gives 9 ns, not 3 (a factor 2 either way shows)
+    assert law(0.5, 1.0, 4.0)[0] == pytest.approx(9.0)
+
+
+def test_law_refuses_zero_overdrive_negative_q_and_garbage():
+    from tfmeas.delay import law
+    with pytest.raises(MeasureError, match="zero overdrive"):
+        law([1.0, 0.0], 1.0, 4.0)
+    with pytest.raises(MeasureError, match="negative"):
+        law([1.0], 1.0, -4.0)
+    with pytest.raises(MeasureError, match="not a number"):
+        law([1.0], "x", 4.0)

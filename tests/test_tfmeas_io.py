@@ -50,3 +50,27 @@ def test_header_line_refused(tmp_path):
 def test_nan_refused(tmp_path):
     with pytest.raises(MeasureError, match="NaN"):
         read_columns(write(tmp_path, "0 1\n1 nan\n"), 2)
+
+
+def test_read_figures_known_log(tmp_path):
+    from tfmeas.io import read_figures
+    p = write(tmp_path, "ngspice 12 -> echo done\nfound = 79\n"
+                        "th_raw_ua_0 = 2.4000\ncode_0 = 3\nnote: a message\nq_up_7 = -1.5e-1\n")
+    f = read_figures(p)
+    assert f == {"found": 79.0, "th_raw_ua_0": 2.4, "code_0": 3.0, "q_up_7": -0.15}
+
+
+def test_read_figures_bad_input(tmp_path):
+    from tfmeas.io import read_figures
+    with pytest.raises(MeasureError, match="not found"):
+        read_figures(str(tmp_path / "none.log"))
+    with pytest.raises(MeasureError, match="no figure"):
+        read_figures(write(tmp_path, "only words here\n"))
+    with pytest.raises(MeasureError, match=":2: garbled"):
+        read_figures(write(tmp_path, "a = 1\nb = 2 uA\n"))
+    with pytest.raises(MeasureError, match=":1: garbled"):
+        read_figures(write(tmp_path, "b = nan\n"))
+    with pytest.raises(MeasureError, match="printed twice"):
+        read_figures(write(tmp_path, "a = 1\na = 2\n"))
+    # the same value twice is one figure
+    assert read_figures(write(tmp_path, "a = 1\na = 1.0\n")) == {"a": 1.0}

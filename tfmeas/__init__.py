@@ -5,13 +5,15 @@ clear message on a missing, garbled, NaN, non-monotonic or too-short input; none
 default in place of a measurement.
 
     tfmeas.io.read_columns          ngspice wrdata file -> array
+    tfmeas.io.read_figures          a bench's printed "name = number" figures -> dict
     tfmeas.thresholds.find_thresholds   15 thresholds from a DC sweep of IIN, up or down, each
                                     a single crossing or a failure (bracketed_thresholds: with
                                     the sweep points around each)
     tfmeas.sweep                    plans of the windowed (non-uniform) threshold sweeps
     tfmeas.linearity                inl, dnl, worst, choose_codes, search_step, span_lsb
     tfmeas.staircase                codes_at, count_ok
-    tfmeas.delay                    crossing, fit_t0_q
+    tfmeas.delay                    crossing, fit_t0_q, law (t0 + q/|I_od|)
+    tfmeas.transfer                 flash_codes: CODE for a DC input, from the 15 thresholds
 """
 
 
@@ -22,4 +24,4 @@ class MeasureError(Exception):
 NSLICES = 15   # comparators in the 4-bit flash
 NCODES = 8     # trim codes per comparator (3 bits)
 
-from . import io, thresholds, linearity, staircase, delay, sweep  # noqa: E402,F401
+from . import io, thresholds, linearity, staircase, delay, sweep, transfer  # noqa: E402,F401

@@ -54,3 +54,19 @@ def fit_t0_q(overdrive_ua, delay_ns):
     (t0, q), *_ = np.linalg.lstsq(A, d, rcond=None)
     rms = float(np.sqrt(np.mean((d - (t0 + q * x)) ** 2)))
     return float(t0), float(q), rms
+
+
+def law(overdrive_ua, t0_ns, q_uans):
+    """Delay of the model's law for a step: t0 + q/|overdrive| (ns), for each overdrive (uA).
+
+    Fails on a zero overdrive (the law is infinite there), a negative q or a garbled input.
+    """
+    if overdrive_ua is None:
+        raise MeasureError("overdrive_ua: missing")
+    od = array(np.atleast_1d(overdrive_ua), "overdrive_ua", 1)
+    t0, q = number(t0_ns, "t0_ns"), number(q_uans, "q_uans")
+    if q < 0:
+        raise MeasureError(f"q must not be negative, got {q}")
+    if np.any(od == 0):
+        raise MeasureError("zero overdrive: the delay model t0 + q/|I_od| is infinite there")
+    return t0 + q / np.abs(od)

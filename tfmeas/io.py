@@ -1,6 +1,8 @@
-"""Reading ngspice output."""
+"""Reading ngspice output and the figures that a bench prints."""
 
+import math
 import os
+import re
 
 import numpy as np
 
@@ -37,3 +39,37 @@ def read_columns(path, ncols):
     if not rows:
         raise MeasureError(f"read_columns: no data in {path}")
     return np.array(rows, dtype=float)
+
+
+_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def read_figures(path):
+    """The figures that a bench printed, as {name: float}, from its log (a run's command.log).
+
+    A figure is a line "name = number"; other lines (ngspice's echo, messages) are skipped, but a
+    line that starts "name = " and does not end in one finite number is garbled and fails, and so
+    does a name printed twice with different values, a missing file or a log with no figure.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"read_figures: file not found: {path}")
+    out = {}
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            line = line.strip()
+            if not re.match(r"^[A-Za-z_][A-Za-z0-9_]* = ", line):
+                continue
+            m = _FIGURE.match(line)
+            try:
+                value = float(m.group(2)) if m else None
+            except ValueError:
+                value = None
+            if value is None or not math.isfinite(value):
+                raise MeasureError(f"{path}:{n}: garbled figure: {line[:60]!r}")
+            name = m.group(1)
+            if name in out and out[name] != value:
+                raise MeasureError(f"{path}:{n}: {name} printed twice ({out[name]} and {value})")
+            out[name] = value
+    if not out:
+        raise MeasureError(f"read_figures: no figure in {path}")
+    return out

@@ -3,6 +3,7 @@
 docs: wells, diffusion, poly, resistor bodies, met1, met2 and met3, with the row names.
 
 Usage: python3 tools/plot_layout.py build/layout/tf_slice3.gds doc/layout-tf_slice3.png
+(tools/plot_datasheet.py calls plot() with a caption that names the run.)
 """
 import sys
 
@@ -27,7 +28,12 @@ LAYERS = [((64, 20), ("#f2e6c9", 1.0, "nwell")),
 def main(argv):
     if len(argv) != 3:
         sys.exit("usage: plot_layout.py IN.gds OUT.png")
-    lib = gdstk.read_gds(argv[1])
+    plot(argv[1], argv[2])
+
+
+def plot(gds, png, caption=None):
+    """Draws the top cell of gds into png; caption, if given, is a second title line."""
+    lib = gdstk.read_gds(gds)
     top = lib.top_level()[0]
     polys = {}
     for p in top.polygons:
@@ -49,11 +55,13 @@ def main(argv):
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
-    ax.set_title(f"{top.name}: tatflash slices 12, 13, 14 ({x1 - x0:.0f} x {y1 - y0:.0f} um), "
-                 "generated from the GDS of layout/tf_slice3.py")
+    title = (f"{top.name}: tatflash slices 12, 13, 14 ({x1 - x0:.0f} x {y1 - y0:.0f} um), "
+             "generated from the GDS of layout/tf_slice3.py")
+    ax.set_title(title + ("\n" + caption if caption else ""))
     ax.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=8)
     fig.tight_layout()
-    fig.savefig(argv[2])
+    fig.savefig(png)
+    plt.close(fig)
 
 
 if __name__ == "__main__":
