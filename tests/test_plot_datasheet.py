@@ -84,3 +84,30 @@ def test_garbled_log_fails(tmp_path):
 def test_folder_that_is_no_run_fails(tmp_path):
     with pytest.raises(SystemExit, match="no spec/ folder"):
         pd.main(["--run", "x", "--from", str(tmp_path), "--out", str(tmp_path / "doc")])
+
+
+def test_model_spectrum_from_its_code_record(tmp_path, capsys):
+    # an ideal quantiser of the model bench's sine: 4096 codes, the tone in bin 409
+    n = np.arange(4096)
+    x = 30 + 30 * np.sin(2 * np.pi * 409 * n / 4096)
+    codes = (x[:, None] > IDEAL[None, :]).sum(axis=1)
+    runs = tmp_path / "runs"
+    d = run_folder(runs, "model", "tt_sample_1", ["agree_lsb = 0.05", "sndr_db = 25.1"])
+    (d / "codes_409.txt").write_text("\n".join(str(c) for c in codes) + "\n")
+    out = tmp_path / "doc"
+    try:
+        import tfmeas.spectrum  # noqa: F401
+        have = True
+    except ImportError:
+        have = False
+    pd.main(["--run", "x", "--from", str(runs), "--out", str(out)])
+    text = capsys.readouterr().out
+    if have:
+        assert (out / "spectrum-model.png").stat().st_size > 2000
+    else:
+        assert "(d) left out: tfmeas.spectrum is not in this tree" in text
+    # a record with the tone in another bin is refused, not plotted
+    if have:
+        (d / "codes_409.txt").write_text("\n".join(str(c) for c in n % 7) + "\n")
+        with pytest.raises(SystemExit, match="not the signal's"):
+            pd.main(["--run", "x", "--from", str(runs), "--out", str(out)])
