@@ -56,6 +56,14 @@ openroad -exit -no_init -no_splash -threads "$cores" "$root/flow/sta_final.tcl" 
     exit 1
 }
 
+for name in setup_slack_ns hold_slack_ns violations cells area_um2; do
+    n=$(grep -cE "^$name = -?[0-9]+(\.[0-9]+)?$" final.log || true)
+    [[ $n == 1 ]] || { echo "run_flow.sh: figure $name found $n times in $work/final.log" >&2; exit 1; }
+done
+for name in flow_user_s flow_sys_s flow_wall_s; do
+    grep -qE "^$name = [0-9.]+$" time.log || { echo "run_flow.sh: no $name in time.log" >&2; exit 1; }
+done
+
 echo "flow of $top in $work"
 echo "num_cores = $cores"
 grep -E '^[a-z0-9_]+ = ' final.log
