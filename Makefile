@@ -1,8 +1,10 @@
 # tatflash: build and run.
-#   make typ     the main job: the whole converter (transistors + tf_convert as kit cells)
+#   make typ     the main job: the whole converter (transistors + tf_logic as kit cells)
 #                converting the 32-level staircase at typical; prints the 32 codes
-#   make test    unit tests (measurement code, logic bench in Icarus, generated files up to date)
-#   make logic   synthesise tf_convert (Yosys, sky130_fd_sc_hd) and write its transistor netlist
+#   make test    unit tests (measurement code, the logic's Icarus self-check on its RTL and on its
+#                synthesised netlist)
+#   make logic   synthesise tf_logic (tf_convert + tf_cal; Yosys, sky130_fd_sc_hd) and write its
+#                transistor netlist
 #   make layout  draw the three slices 12-14 (layout/tf_slice3.py, gdstk) into build/layout/
 #   make corners corners and mismatch: the whole sign-off, signoff run on every configuration in
 #                signoff/ (every corner, mismatch samples, the drawn block extracted)
@@ -16,22 +18,26 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-LOGIC_PORTS := VDDD VSSD CLK RST_N V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2 V1 V0 CODE3 CODE2 CODE1 CODE0
+LOGIC_PORTS := VDDD VSSD CLK RST_N V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2 V1 V0 CAL_START TRIM_WE \
+  TRIM_ADDR3 TRIM_ADDR2 TRIM_ADDR1 TRIM_ADDR0 TRIM_WDATA2 TRIM_WDATA1 TRIM_WDATA0 \
+  CODE3 CODE2 CODE1 CODE0 CAL_BUSY CAL_IDX3 CAL_IDX2 CAL_IDX1 CAL_IDX0 \
+  $(foreach k,$(shell seq 44 -1 0),T$(k))
+RTL := rtl/tf_convert.sv rtl/tf_cal.sv rtl/tf_logic.sv
 
 .PHONY: all typ test logic tables slices layout corners check crossings clean
 
 all: logic
 
-logic: build/logic/tf_convert.spice
+logic: build/logic/tf_logic.spice
 
-build/logic/tf_convert.v: rtl/tf_convert.sv tools/synth_logic.ys
+build/logic/tf_logic.v: $(RTL) tools/synth_logic.ys tools/enable_flops.v
 	mkdir -p build/logic
 	test -f $(LIB) || { echo "missing Liberty: $(LIB)"; exit 1; }
 	ln -sfn $(LIB) build/logic/sc_hd_tt.lib
 	yosys -q -l build/logic/synth.log -s tools/synth_logic.ys
 
-build/logic/tf_convert.spice: build/logic/tf_convert.v tools/netlist_to_spice.py
-	$(PYTHON) tools/netlist_to_spice.py build/logic/tf_convert.v $@ --ports "$(LOGIC_PORTS)"
+build/logic/tf_logic.spice: build/logic/tf_logic.v tools/netlist_to_spice.py
+	$(PYTHON) tools/netlist_to_spice.py build/logic/tf_logic.v $@ --ports "$(LOGIC_PORTS)"
 
 layout: build/layout/tf_slice3.gds
 
@@ -52,6 +58,7 @@ typ: logic layout
 test: logic
 	$(PYTHON) -m pytest -q tests
 	bash tests/logic/run.sh build/logic
+	bash tests/logic/run_gl.sh build/logic
 
 corners: logic layout
 	@st=0; for cfg in signoff/*.toml; do case $$cfg in *.limits.toml) continue ;; esac; \

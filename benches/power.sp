@@ -1,4 +1,4 @@
-* tatflash power bench: the whole converter (analog core as transistors, tf_convert as kit
+* tatflash power bench: the whole converter (analog core as transistors, tf_logic as kit
 * transistor cells) converting a mid-scale input at 40 MS/s.
 *
 * Figures printed:
@@ -6,8 +6,9 @@
 *               800 ns, from a transient (never an operating point), IIN = 30 uA, in mW
 *   analog_mw   the VDDA share of it; logic_mw the VDDD share
 * Conditions: the fixture of benches/tatflash_fixture.inc (supplies through 1 Ohm and 1 nH, IREF,
-* CLK 40 MHz, reset in the first 20 ns, trim code 4); IIN steps from 0 to 30 uA at 51 ns with a
-* 1 ns edge, from an ideal source with 200 fF || 10 MOhm.
+* CLK 40 MHz, reset in the first 20 ns, trim registers at their reset code 4, no calibration
+* running); IIN steps from 0 to 30 uA at 51 ns with a 1 ns edge, from an ideal source with
+* 200 fF || 10 MOhm.
 
 .include tatflash_fixture.inc
 

@@ -1,4 +1,4 @@
-* tatflash staircase bench: the whole converter, analog core as transistors and tf_convert as
+* tatflash staircase bench: the whole converter, analog core as transistors and tf_logic as
 * kit transistor cells, converting a 16-level staircase up and down at 40 MS/s.
 *
 * Figure printed (by the post script benches/staircase_post.py from the CODE waveforms):
@@ -6,15 +6,17 @@
 *             IIN = 0, 4, ..., 60 uA then 60, 56, ..., 0 uA, one level per conversion; level i
 *             is captured at clock edge 1+i (37.5 + 25 i ns, the first edge after reset) and its
 *             CODE is read half a clock after edge 3+i (100 + 25 i ns), two clocks after its
-*             capture (latency two clocks). Trim codes 4 (100) on every slice.
+*             capture (latency two clocks). Trim codes 4 (100) on every slice: tf_logic's trim
+*             registers at their reset value (no calibration runs; CAL_START and the trim
+*             port held at 0).
 *
 * Conditions: IIN from an ideal source with 1 ns edges, in parallel with 200 fF and 10 MOhm;
 * IREF 8 uA with 10 MOhm || 0.5 pF; every supply pin through 1 Ohm and 1 nH from {vdd} or 0;
-* CLK 40 MHz, 200 ps edges, through 100 Ohm; RST_N and the trim pins through 100 Ohm; CODE
-* outputs loaded with 10 fF. RST_N is held low for the first 20 ns (reset in every transient).
-* Levels change 1 ns after a capture edge (clock edges at 12.5 + 25 n ns); level 0 from t = 0
-* (the transient's operating point at IIN = 0). The transient ends at the last read, 875 ns:
-* reset, 32 conversions and the two clocks of latency.
+* CLK 40 MHz, 200 ps edges, through 100 Ohm; RST_N and the other logic inputs through 100 Ohm;
+* every logic output (CODE, CAL_BUSY, CAL_IDX, T) loaded with 10 fF. RST_N is held low for the
+* first 20 ns (reset in every transient). Levels change 1 ns after a capture edge (clock edges
+* at 12.5 + 25 n ns); level 0 from t = 0 (the transient's operating point at IIN = 0). The
+* transient ends at the last read, 875 ns: reset, 32 conversions and the two clocks of latency.
 
 .include tatflash_fixture.inc
 

@@ -12,6 +12,8 @@
 //
 // CODE for the input present at capture edge n is valid after edge n+2.
 // RST_N is asynchronous and active low: it clears every register, so CODE = 0 after reset.
+// RES is the resolve register itself: the trim sequencer (tf_cal) reads the comparator under
+// calibration there, through the same two flip-flops as a conversion.
 //
 // Encoder: the highest set X wins (CODE = N + 1 for the highest N with X(N) = 1, 0 when no X is
 // set). Reasons:
@@ -29,7 +31,8 @@ module tf_convert (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic [14:0] V,
-    output logic [3:0]  CODE
+    output logic [3:0]  CODE,
+    output logic [14:0] RES     // resolve register (V captured at the edge before the last)
 );
 
     logic [14:0] cap_q;   // capture register (edge n)
@@ -46,6 +49,8 @@ module tf_convert (
             res_q <= cap_q;
         end
     end
+
+    assign RES = res_q;
 
     // X(N) = V(N) & V(N-1) & !V(N+1), with V(-1) = 1 and V(15) = 0.
     assign x = res_q & {res_q[13:0], 1'b1} & ~{1'b0, res_q[14:1]};

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Turn Yosys's cell-level Verilog netlist into a transistor-level SPICE subcircuit.
 
-    python3 tools/netlist_to_spice.py build/logic/tf_convert.v build/logic/tf_convert.spice \
-        [--cells FILE] [--ports "VDDD VSSD CLK RST_N V14 ... CODE0"]
+    python3 tools/netlist_to_spice.py build/logic/tf_logic.v build/logic/tf_logic.spice \
+        [--cells FILE] [--ports "VDDD VSSD CLK RST_N V14 ... T1 T0"]
 
 Input: the netlist that `write_verilog -noattr` writes after mapping to sky130_fd_sc_hd (one
 flat module, named pin connections). Output: one .subckt named after the module, ports
@@ -192,6 +192,18 @@ def kit_cells(text):
     return cells
 
 
+def wrap(head, words, width=100):
+    """SPICE lines of head and words, continued with '+' lines of at most width characters."""
+    lines, cur = [], head
+    for w in words:
+        if len(cur) + 1 + len(w) > width:
+            lines.append(cur)
+            cur = "+"
+        cur += " " + w
+    lines.append(cur)
+    return lines
+
+
 def convert(vtext, ktext, vpath, kpath, expect_ports=None):
     name, ports, instances, assigns = parse_verilog(vtext)
     widths = wire_widths(vtext)
@@ -285,8 +297,7 @@ def convert(vtext, ktext, vpath, kpath, expect_ports=None):
         f"*   {kpath} (kit standard-cell SPICE).",
         f"* {len(instances)} cells, {ntran} transistors. VPWR/VPB on VDDD, VGND/VNB on VSSD.",
         "",
-        ".subckt " + name + " " + " ".join(port_list),
-    ]
+    ] + wrap(".subckt " + name, port_list)
     body = out + [f".ends {name}", "", "* Kit cells used, copied from the kit's standard-cell SPICE."]
     for c in sorted(used):
         body += ["", kit[c][1]]
