@@ -17,6 +17,8 @@ set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
 set has_cal [expr {[llength [get_ports -quiet CAL_BUSY]] > 0}]
+# tf_convert alone brings out its resolve register RES, which tf_cal reads inside tf_logic.
+set has_res [expr {[llength [get_ports -quiet RES*]] > 0}]
 
 # --- Inputs ----------------------------------------------------------------------------------
 # V[14:0], the comparator outputs, arrive from the analog core. IIN changes 1 ns after a
@@ -46,10 +48,14 @@ set_input_transition 0.2 $ctl_in
 # --- Outputs ---------------------------------------------------------------------------------
 # CODE[3:0], CAL_BUSY and CAL_IDX[3:0] leave the block for the accelerator's logic (and the
 # bench), registered there on the same CLK: 5 ns for the routing and that register's setup;
-# min 0 (its hold). Load 10 fF, the benches' CODE load.
+# min 0 (its hold). Load 10 fF, the benches' CODE load. RES of tf_convert alone is taken the
+# same way (tf_cal's registers on the same CLK).
 set dig_out [get_ports {CODE[*]}]
 if {$has_cal} {
     set dig_out [concat $dig_out [get_ports {CAL_BUSY CAL_IDX[*]}]]
+}
+if {$has_res} {
+    set dig_out [concat $dig_out [get_ports {RES[*]}]]
 }
 set_output_delay -clock CLK -max 5.0 $dig_out
 set_output_delay -clock CLK -min 0.0 $dig_out

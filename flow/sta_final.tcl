@@ -36,8 +36,11 @@ read_sdc $::env(TF_ROOT)/flow/constraint.sdc
 set_propagated_clock [all_clocks]
 read_spef $res/6_final.spef
 
-# Every register and port path constrained: nothing unclocked or unconstrained.
-check_setup -verbose -unconstrained_endpoints -no_clock -loops -generated_clocks
+# Every register and port path constrained: nothing unclocked, unconstrained or looped (check_setup
+# returns 0 when it finds any).
+if {![check_setup -verbose -unconstrained_endpoints -no_clock -loops -generated_clocks]} {
+    error "sta_final.tcl: check_setup found unclocked or unconstrained paths (above)"
+}
 
 proc slack_ns {corner min_max} {
     set s [worst_slack -corner $corner $min_max]
