@@ -29,11 +29,29 @@ Any failed step, a missing 6_final.odb or 6_final.spef, a corner with no timed p
 
 ## Figures
 
-| top | run | setup slack | hold slack | violations | cells | area | flow CPU (user + sys) | wall |
-|---|---|---|---|---|---|---|---|---|
-| tf_convert | `signoff sim signoff/tatflash.toml flow --corner tt` on 40f0b31 (1 thread) | 12.736 ns (slow) | 0.142 ns (fast) | 0 | 107 | 1,523 um2 (die 3,077 um2) | 55.1 + 8.7 s | 63 s |
+Each run is one flow from the RTL; the slacks are the worst of the two corners, with the
+corner in brackets; CPU time is the flow's (the make and its children, from /usr/bin/time).
 
-In that run the worst setup path of tf_convert is a comparator input V into its capture register
-at the slow corner (12.7 ns, set by the 11.5 ns input delay; the reset's recovery check has
-18.5 ns). The worst hold path is the capture register into the resolve register at the fast
-corner (0.14 ns; the flow repairs hold to its 0.1 ns margin).
+| top | run | setup slack | hold slack | violations | cells | area (die) | flow CPU, user + sys | wall |
+|---|---|---|---|---|---|---|---|---|
+| tf_logic | `signoff sim signoff/tatflash.toml flow --corner tt` on 5bcf68f, 1 thread | 9.326 ns (slow) | 0.132 ns (slow) | 0 | 500 | 5,682 um2 (11,555 um2) | 157.9 + 10.5 s | 168 s |
+| tf_convert | `NUM_CORES=1 make flow FLOW_TOP=tf_convert` on 5bcf68f | 12.750 ns (slow) | 0.144 ns (fast) | 0 | 121 | 1,665 um2 (3,077 um2) | 59.1 + 8.5 s | 73 s |
+| tf_convert, before its RES port | `signoff sim signoff/tatflash.toml flow --corner tt` on 40f0b31, 1 thread | 12.736 ns (slow) | 0.142 ns (fast) | 0 | 107 | 1,523 um2 (3,077 um2) | 55.1 + 8.7 s | 63 s |
+
+tf_logic, in the run of 5bcf68f: the worst setup path is a trim register into its port T[44] at
+the slow corner (the 12.5 ns output delay leaves 9.3 ns); the worst hold path is CAL_START into
+the register that samples it (start_q) at the slow corner (0.13 ns, after the flow's hold buffers),
+and at the fast corner the capture register into the resolve register (0.15 ns). The reset's
+recovery and removal checks have 17.9 ns and 0.31 ns or more. Of the flow's 158 CPU-seconds on
+one thread, detailed routing took 83 s (violations 132, 56, 57, 2, 0 over five iterations) and
+global routing 38 s (36 s of it pin access).
+
+tf_convert: the worst setup path is a comparator input V into its capture register at the slow
+corner (12.7 ns, set by the 11.5 ns input delay; the reset's recovery check has 18.5 ns); the
+worst hold path is the capture register into the resolve register at the fast corner.
+
+How the counts were checked, once, by hand on the routed tf_convert of 40f0b31 (scratch runs,
+not part of the bench): an instance moved by 1.84 um after routing made drt::check_drc report
+7 violations, which the script's count of "violation type" lines gives; a net's wire removed
+made the unrouted count 1 (design_is_routed agreed); the SDC read without its derate lines moved
+the hold slack from 0.142 to 0.161 ns, so the derate is in the figures.
