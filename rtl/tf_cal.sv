@@ -7,9 +7,10 @@
 //
 // Start: CAL_START is registered (start_q[0]) and registered again (start_q[1]); a calibration
 // starts at the clock edge after start_q[0] rises (start = start_q[0] & !start_q[1]), which is
-// the second edge at which CAL_START is seen high. A level held high starts nothing more; a new
-// rising edge during a run restarts it from slice 0. A CAL_START held high through reset starts
-// one calibration after reset (the registered value rises from its reset value 0).
+// the second edge after CAL_START rises (one clock high is enough). A level held high starts
+// nothing more; a new rising edge during a run restarts it from slice 0. A CAL_START held high
+// through reset starts one calibration after reset (the registered value rises from its reset
+// value 0).
 //
 // Search, for k = 0..14, 29 cycles a slice. Edge S is the edge that starts slice k (the start
 // edge for k = 0, the last edge of slice k-1 otherwise):
