@@ -2,9 +2,9 @@
 """tatflash start-up bench (command bench, one run a corner, temperature and mismatch sample).
 
 Circuit: tf_core as transistors with every block listed in the configuration, trim code 4 on
-every slice (the code after reset), each comparator output loaded by its 10 fF of wire and the D
-pin of its capture flip-flop (kit sky130_fd_sc_hd__dfrtp_1, clock low, reset off, supplied from
-the bench's supply). Bench conditions of the other command benches (tfbench.fixture): supplies
+every slice (the code after reset), each comparator output loaded by its 10 fF of wire and the
+load of its capture flip-flop's D pin (a kit sky130_fd_sc_hd__inv_1, whose gates exceed the
+flip-flop's D-pin pair: tfbench.D_LOAD_CELL), supplied from the bench's supply. Bench conditions of the other command benches (tfbench.fixture): supplies
 through 1 Ohm and 1 nH, IREF with 10 MOhm || 0.5 pF, IIN with 200 fF || 10 MOhm, trim pins through
 100 Ohm, here tied to the supply or ground so that they rise with it.
 

@@ -24,8 +24,8 @@ The fixture around tf_core has the bench conditions of the plain decks' fixture
 IIN comes from two ideal sources in parallel: the DC sweep source (sweep_source) and Ipwl, the
 pwl source with 1 ns edges of the transients (and the fixed IIN of the AC runs); each is zero
 while the other acts. Each comparator output carries its 10 fF of wiring to the logic and, in
-transient decks, the D pin of its capture flip-flop (sky130_fd_sc_hd__dfrtp_1, clock held low,
-reset off).
+transient decks, the load of its capture flip-flop's D pin, drawn as a kit inverter
+(sky130_fd_sc_hd__inv_1, output open; D_LOAD_CELL below).
 """
 import os
 import queue
@@ -83,8 +83,17 @@ def env():
     return e
 
 
+# The capture flip-flop's D pin (kit sky130_fd_sc_hd__dfrtp_1) is the gates of one nfet and one
+# pfet, each 0.42/0.15 um, and nothing else; the kit's inv_1 has gates of 0.65/0.15 (n) and
+# 1.0/0.15 (p) um, about twice that gate area, so it loads the comparator at least as much as the
+# flip-flop does, with 2 transistors in place of the flip-flop's 28. Each transistor instance
+# costs a run its share of ngspice's subcircuit expansion, which grows faster than the instance
+# count (doc/notes/bench-flop-load.md: the 15 flip-flops took about half of a delay run).
+D_LOAD_CELL = "sky130_fd_sc_hd__inv_1"
+
+
 def kit_cell(name):
-    """The text of one kit standard cell's subcircuit (for the capture flip-flop load), read by
+    """The text of one kit standard cell's subcircuit (for the capture flip-flop's D-pin load), read by
     the same reader that builds the logic's netlist (tools/netlist_to_spice.py)."""
     if not os.path.isfile(KIT_CELLS):
         raise BenchError(f"kit cell netlist missing: {KIT_CELLS}")
@@ -211,9 +220,10 @@ def fixture(e, codes, flop_load, temp=None, netlist=None, ramp=False):
     for k in range(SLICES):
         lines.append(f"Cw{k} V{k} {g} 10f")
         if flop_load:
-            lines.append(f"Xff{k} {g} V{k} vsup {g} {g} vsup vsup Q{k} sky130_fd_sc_hd__dfrtp_1")
+            # inv_1 pins: A VGND VNB VPB VPWR Y; Y is left open
+            lines.append(f"Xdl{k} V{k} {g} {g} vsup vsup dl{k} {D_LOAD_CELL}")
     if flop_load:
-        lines.append(kit_cell("sky130_fd_sc_hd__dfrtp_1"))
+        lines.append(kit_cell(D_LOAD_CELL))
     return lines
 
 
