@@ -32,22 +32,33 @@ LOGIC_PORTS := VDDD VSSD CLK RST_N V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2 V
   TRIM_ADDR3 TRIM_ADDR2 TRIM_ADDR1 TRIM_ADDR0 TRIM_WDATA2 TRIM_WDATA1 TRIM_WDATA0 \
   CODE3 CODE2 CODE1 CODE0 CAL_BUSY CAL_IDX3 CAL_IDX2 CAL_IDX1 CAL_IDX0 \
   $(foreach k,$(shell seq 44 -1 0),T$(k))
+CONVERT_PORTS := VDDD VSSD CLK RST_N V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2 V1 V0 \
+  CODE3 CODE2 CODE1 CODE0 $(foreach k,$(shell seq 14 -1 0),RES$(k))
 RTL := rtl/tf_convert.sv rtl/tf_cal.sv rtl/tf_logic.sv
 
 .PHONY: all typ test logic tables slices layout corners check crossings flow datasheet-plots clean
 
 all: logic
 
-logic: build/logic/tf_logic.spice
+logic: build/logic/tf_logic.spice build/logic/tf_convert.spice
 
-build/logic/tf_logic.v: $(RTL) tools/synth_logic.ys tools/enable_flops.v
+build/logic/sc_hd_tt.lib:
 	mkdir -p build/logic
 	test -f $(LIB) || { echo "missing Liberty: $(LIB)"; exit 1; }
-	ln -sfn $(LIB) build/logic/sc_hd_tt.lib
+	ln -sfn $(LIB) $@
+
+build/logic/tf_logic.v: $(RTL) tools/synth_logic.ys tools/synth_map.ys tools/enable_flops.v build/logic/sc_hd_tt.lib
 	yosys -q -l build/logic/synth.log -s tools/synth_logic.ys
 
 build/logic/tf_logic.spice: build/logic/tf_logic.v tools/netlist_to_spice.py
 	$(PYTHON) tools/netlist_to_spice.py build/logic/tf_logic.v $@ --ports "$(LOGIC_PORTS)"
+
+# tf_convert alone: the logic that acts in the staircase deck (benches/tf_logic_convert_only.inc)
+build/logic/tf_convert.v: rtl/tf_convert.sv tools/synth_convert.ys tools/synth_map.ys tools/enable_flops.v build/logic/sc_hd_tt.lib
+	yosys -q -l build/logic/synth_convert.log -s tools/synth_convert.ys
+
+build/logic/tf_convert.spice: build/logic/tf_convert.v tools/netlist_to_spice.py
+	$(PYTHON) tools/netlist_to_spice.py build/logic/tf_convert.v $@ --ports "$(CONVERT_PORTS)"
 
 layout: build/layout/tf_slice3.gds
 

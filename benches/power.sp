@@ -11,6 +11,8 @@
 * 200 fF || 10 MOhm.
 
 .include tatflash_fixture.inc
+* tf_logic whole: every register of the product is clocked and burns its share
+.include ../build/logic/tf_logic.spice
 
 Iin 0 IIN pwl(0 0 51n 0 52n 30u)
 

@@ -1,14 +1,16 @@
-* tatflash staircase bench: the whole converter, analog core as transistors and tf_logic as
-* kit transistor cells, converting a 16-level staircase up and down at 40 MS/s.
+* tatflash staircase bench: the whole converter (the tatflash top), analog core as transistors
+* and the logic that acts in the run as kit transistor cells, converting a 16-level staircase up
+* and down at 40 MS/s.
 *
 * Figure printed (by the post script benches/staircase_post.py from the CODE waveforms):
 *   codes_ok  number of the 32 conversions whose CODE equals the level index. The levels are
 *             IIN = 0, 4, ..., 60 uA then 60, 56, ..., 0 uA, one level per conversion; level i
 *             is captured at clock edge 1+i (37.5 + 25 i ns, the first edge after reset) and its
 *             CODE is read half a clock after edge 3+i (100 + 25 i ns), two clocks after its
-*             capture (latency two clocks). Trim codes 4 (100) on every slice: tf_logic's trim
-*             registers at their reset value (no calibration runs; CAL_START and the trim
-*             port held at 0).
+*             capture (latency two clocks). Trim codes 4 (100) on every slice: the trim registers
+*             at their reset value (no calibration runs; CAL_START and the trim port held at
+*             0), so tf_convert is the logic that acts, as transistors, and the trim codes are
+*             ties in tf_logic's place (benches/tf_logic_convert_only.inc).
 *
 * Conditions: IIN from an ideal source with 1 ns edges, in parallel with 200 fF and 10 MOhm;
 * IREF 8 uA with 10 MOhm || 0.5 pF; every supply pin through 1 Ohm and 1 nH from {vdd} or 0;
@@ -19,6 +21,9 @@
 * transient ends at the last read, 875 ns: reset, 32 conversions and the two clocks of latency.
 
 .include tatflash_fixture.inc
+* the logic that acts here: tf_convert, with the trim registers at their reset code 4
+.include tf_logic_convert_only.inc
+.include ../build/logic/tf_convert.spice
 
 * column current into IIN: the staircase, 1 ns edges, 1 ns after each capture edge
 Iin 0 IIN pwl(

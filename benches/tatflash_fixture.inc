@@ -1,5 +1,5 @@
 * benches/tatflash_fixture.inc: the bench around the whole converter (tatflash top with
-* tf_logic as kit transistor cells), shared by the staircase and power decks. Everything but
+* its logic as kit transistor cells), shared by the staircase and power decks. Everything but
 * the column current IIN, which each deck drives itself (with 200 fF || 10 MOhm on IIN).
 * Supplies: ideal {vdd} and 0, then 1 Ohm and 1 nH into each of VDDA, VSSA, VDDD, VSSD.
 * IREF 8 uA || 10 MOhm || 0.5 pF. CLK 40 MHz, 200 ps edges, 100 Ohm; first rising edge at 12.5 ns.
@@ -11,7 +11,8 @@
 .include ../cells/tf_slices.spice
 .include ../cells/tf_core.spice
 .include ../cells/tatflash.spice
-.include ../build/logic/tf_logic.spice
+* the logic netlist under the top (tf_logic) is included by each deck: the power deck carries
+* tf_logic whole, the staircase deck the logic that acts in it (benches/tf_logic_convert_only.inc)
 
 * supplies: ideal sources, then 1 Ohm and 1 nH into each pin
 Vsup vsup 0 {vdd}

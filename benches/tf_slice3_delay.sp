@@ -23,8 +23,8 @@
 * Bench conditions (architecture.md, "Benches and figures"): supplies through 1 Ohm and 1 nH; IREF
 * 8 uA || 10 MOhm || 0.5 pF; IIN from an ideal source with 1 ns edges, || 200 fF || 10 MOhm; trim
 * code 4 (100) on the three slices, each pin through 100 Ohm; each comparator output loaded by 10 fF
-* of wire and the D pin of its capture flip-flop (kit sky130_fd_sc_hd__dfrtp_1, clock low, reset
-* off). The neighbours carry what tf_core gives them: its estimated wire loads on VGP and the bias
+* of wire and the load of its capture flip-flop's D pin, a kit sky130_fd_sc_hd__inv_1 with its output
+* open (gates about twice the flip-flop's D-pin pair; doc/notes/bench-flop-load.md). The neighbours carry what tf_core gives them: its estimated wire loads on VGP and the bias
 * lines, its kit MIM decoupling, and the gate load of the other 12 branches on VGP (tf_branch's devices, drains
 * on VSSA: the cascode holds the mirror device's drain, so the load on VGP is the core's). The bias
 * lines do not carry the other 12 slices' trim DACs and reference units (static loads behind the
@@ -91,13 +91,13 @@ Rt38 vsup T38 100
 Rt37 0 T37 100
 Rt36 0 T36 100
 
-* outputs: 10 fF of wire and the capture flip-flop's D pin (clock low, reset off)
+* outputs: 10 fF of wire and the capture flip-flop's D-pin load (kit inv_1: A VGND VNB VPB VPWR Y)
 Cw12 V12 0 10f
 Cw13 V13 0 10f
 Cw14 V14 0 10f
-Xff12 0 V12 vsup 0 0 vsup vsup Q12 sky130_fd_sc_hd__dfrtp_1
-Xff13 0 V13 vsup 0 0 vsup vsup Q13 sky130_fd_sc_hd__dfrtp_1
-Xff14 0 V14 vsup 0 0 vsup vsup Q14 sky130_fd_sc_hd__dfrtp_1
+Xdl12 V12 0 0 vsup vsup dl12 sky130_fd_sc_hd__inv_1
+Xdl13 V13 0 0 vsup vsup dl13 sky130_fd_sc_hd__inv_1
+Xdl14 V14 0 0 vsup vsup dl14 sky130_fd_sc_hd__inv_1
 
 * IIN: the sweep source (zero in the transient) and the step source (zero in the sweep), in
 * parallel with the bitline's 200 fF || 10 MOhm. The thresholds th12..th14 (A) are set from the
