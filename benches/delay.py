@@ -10,8 +10,9 @@ Both parts below run in one ngspice session on one deck: the same circuit and sa
    (k + 0.5) LSB - 0.5 uA, 0.24 uA between; each threshold bracketed by points 0.08 uA apart
    and interpolated, a crossing outside its window swept again in a window about it, and a
    slice whose output crosses VDD/2 more than once fails the bench.
-2. One transient in which IIN (ideal source, 1 ns edges, 200 fF || 10 MOhm) visits, for every
-   slice in turn, the levels T'-2, T'+2, T'-2, T'+0.8, T'+2, T'-0.8, T'-2, T'+8, T'+2, T'-8 uA:
+2. One transient (the schedule, the pwl source and the delay reading are benches/tfsteps.py's,
+   shared with the model bench) in which IIN (ideal source, 1 ns edges, 200 fF || 10 MOhm)
+   visits, for every slice in turn, the levels T'-2, T'+2, T'-2, T'+0.8, T'+2, T'-0.8, T'-2, T'+8, T'+2, T'-8 uA:
    measured steps (a crossing of T') hold 20 ns, the moves between them that cross nothing
    (T'+0.8 -> T'+2, T'-0.8 -> T'-2, T'+8 -> T'+2) 8 ns, and the first level of a slice, which
    the previous slice's last step reaches, 12 ns; then, for slices 0, 7 and 14, the far levels
@@ -32,72 +33,20 @@ Figures printed:
   the least-squares fit of delay = t0 + q/|I_od| to the steps ending 0.8, 2 and 8 uA past T'_K from
   2 uA before it; err_D_K the fit's rms error; far_D_K the far-step delay (slices 0, 7, 14).
 """
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import tfbench  # noqa: E402
-from tfmeas import delay, io  # noqa: E402
+import tfsteps  # noqa: E402
+from tfmeas import io  # noqa: E402
 
 HOLD_NS = 20.0      # a measured step (and a far level)
 MOVE_NS = 8.0       # a move that crosses no threshold
 START_NS = 12.0     # a slice's first level, after the previous slice's last step
-EDGE_NS = 1.0
 STEP_MAX_NS = 0.25
 FAR_SLICES = (0, 7, 14)
-PWL_MAX = 900       # numbers in the alter of the pwl source (ngspice refused 1600)
-
-
-def schedule(th):
-    """Levels as (IIN in uA, hold in ns) and, for the measured steps, (level index, slice,
-    direction, overdrive, kind)."""
-    levels, steps = [], []
-
-    def add(value, hold):
-        levels.append((value, hold))
-        return len(levels) - 1
-
-    for k, t in enumerate(th):
-        add(t - 2, START_NS)
-        steps.append((add(t + 2, HOLD_NS), k, "up", 2.0, "near"))
-        steps.append((add(t - 2, HOLD_NS), k, "dn", 2.0, "near"))
-        steps.append((add(t + 0.8, HOLD_NS), k, "up", 0.8, "fit"))
-        add(t + 2, MOVE_NS)
-        steps.append((add(t - 0.8, HOLD_NS), k, "dn", 0.8, "fit"))
-        add(t - 2, MOVE_NS)
-        steps.append((add(t + 8, HOLD_NS), k, "up", 8.0, "fit"))
-        add(t + 2, MOVE_NS)
-        steps.append((add(t - 8, HOLD_NS), k, "dn", 8.0, "fit"))
-    for k in FAR_SLICES:
-        add(0.0, HOLD_NS)
-        steps.append((add(th[k] + 2, HOLD_NS), k, "up", 2.0, "far"))
-        add(60.0, HOLD_NS)
-        steps.append((add(th[k] - 2, HOLD_NS), k, "dn", 2.0, "far"))
-    return levels, steps
-
-
-def starts(levels):
-    """Start time (ns) of every level, and the end of the last."""
-    t, out = 0.0, []
-    for _, hold in levels:
-        out.append(t)
-        t += hold
-    return out, t
-
-
-def pwl_numbers(levels):
-    """The pwl source's (time, current) numbers: each level from its start, reached by a 1 ns
-    edge that starts there."""
-    t0, _ = starts(levels)
-    nums = ["0", f"{levels[0][0] * 1e-6:.6e}"]
-    for i in range(1, len(levels)):
-        nums += [f"{t0[i] * 1e-9:.6e}", f"{levels[i - 1][0] * 1e-6:.6e}",
-                 f"{(t0[i] + EDGE_NS) * 1e-9:.6e}", f"{levels[i][0] * 1e-6:.6e}"]
-    if len(nums) > PWL_MAX:
-        raise tfbench.BenchError(f"pwl of {len(nums)} numbers, more than {PWL_MAX}")
-    return nums
 
 
 def main():
@@ -107,11 +56,11 @@ def main():
     try:
         # 1. own thresholds, by DC sweep of the same circuit and sample
         th = core.thresholds(code4, predicted=tfbench.code4_thresholds(), window=0.8)
-        levels, steps = schedule(th)
-        t0, stop_ns = starts(levels)
+        levels, steps = tfsteps.schedule(th, HOLD_NS, MOVE_NS, START_NS, FAR_SLICES)
+        t0, stop_ns = tfsteps.starts(levels)
         # 2. the steps: the sweep source off, the pwl source on
         core.cmd(["alter ven dc=0", "alter ipwl dc=0",
-                  "alter @ipwl[pwl] = [ " + " ".join(pwl_numbers(levels)) + " ]",
+                  "alter @ipwl[pwl] = [ " + " ".join(tfsteps.pwl_numbers(levels)) + " ]",
                   f"tran 0.05n {stop_ns:.1f}n 0 {STEP_MAX_NS}n",
                   f"wrdata steps.txt {tfbench.v_vectors()}",
                   "destroy all"])
@@ -121,28 +70,12 @@ def main():
     t_ns = data[:, 0] * 1e9
     if t_ns[-1] < stop_ns - 1:
         raise tfbench.BenchError(f"transient ended at {t_ns[-1]:.1f} ns, not {stop_ns:.1f} ns")
-    vth = e["vdd"] / 2
-    got = {}
-    for idx, k, d, od, kind in steps:
-        t_mid = t0[idx] + EDGE_NS / 2
-        t_x = delay.crossing(t_ns, data[:, 2 * k + 1], vth, t_mid, d == "up")
-        end = t0[idx] + levels[idx][1]
-        if t_x > end:
-            raise tfbench.BenchError(f"slice {k} {kind} {d} step of {od} uA: V[{k}] did not "
-                                     f"cross VDD/2 within its {levels[idx][1]:g} ns")
-        got[(k, d, od, kind)] = t_x - t_mid
+    got = tfsteps.delays(t_ns, data, levels, steps, e["vdd"] / 2)
     two = [v for (k, d, od, kind), v in got.items() if od == 2.0]
-    near = [v for (k, d, od, kind), v in got.items() if kind == "near"]
-    mean = sum(near) / len(near)
-    spread = math.sqrt(sum((v - mean) ** 2 for v in near) / len(near))
-    qs, errs, fits = [], [], {}
-    for k in range(tfbench.SLICES):
-        for d in ("up", "dn"):
-            od = [0.8, 2.0, 8.0]
-            dl = [got[(k, d, 0.8, "fit")], got[(k, d, 2.0, "near")], got[(k, d, 8.0, "fit")]]
-            fits[(k, d)] = delay.fit_t0_q(od, dl)
-            qs.append(fits[(k, d)][1])
-            errs.append(fits[(k, d)][2])
+    spread = tfsteps.spread(got)
+    fits = tfsteps.fits(got, tfbench.SLICES)
+    qs = [f[1] for f in fits.values()]
+    errs = [f[2] for f in fits.values()]
     dev = max(abs(th[k] / tfbench.LSB_UA - (k + 0.5) + 0.125) for k in range(tfbench.SLICES))
     print(f"t_dec_ns = {max(two):.4f}")
     print(f"t_spread_ns = {spread:.4f}")
