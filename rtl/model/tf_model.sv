@@ -34,27 +34,29 @@
 // of the noise, Q is brought up to date (|I_od| * the time since the last change) and the time at
 // which Q reaches q is scheduled analytically, (q - Q) / |I_od| ahead; a change before then
 // replaces that schedule. Times are kept to the 1 ps of the timescale. I_od = 0 exactly schedules
-// nothing until the next change. The trim DAC's switching glitch is not modelled (it settles
-// within a clock with the comparator holding X).
+// nothing until the next change. A slice that is not deciding and whose threshold lies further
+// from IIN than the largest noise draw skips a change of IIN that leaves it on its side (nothing
+// of the law depends on it). The trim DAC's switching glitch is not modelled (it settles within
+// a clock with the comparator holding X).
 //
 // Recovery (design review R5): after a far excursion the comparator is slower than the law says.
-// E = |I_od| just before the sign change that starts a decision (the excursion that the
-// comparator leaves). The delay bench's near steps start at E = E_NEAR (2 uA before the
-// threshold); its far steps start from IIN = 0 uA (up) and 60 uA (down) at trim code 4, that is
-// at E_far = T_k(4) - 0 uA (up) and 60 uA - T_k(4) (down). trec is the far step's delay less the
-// law's t0 + q / 2 uA. The added term is
+// E = |IIN - T_k(c)| just before the sign change that starts a decision (the excursion that the
+// comparator leaves; noise left out). The delay bench's near steps start at E = E_NEAR (2 uA
+// before the threshold); its far steps start from IIN = 0 uA (up) and 60 uA (down) at trim code
+// 4, that is at E_far = T_k(4) - 0 uA (up) and 60 uA - T_k(4) (down). trec is the far step's
+// delay less the law's t0 + q / 2 uA. The added term is
 //
 //     t_rec = trec * min(1, max(0, (E - E_NEAR) / (E_far - E_NEAR)))
 //
 // a straight line between the near and the far step (zero when E_far <= E_NEAR: then no far
 // excursion exists in 0..60 uA in that direction). A slowly moving input (a sine) reaches each
-// sign change with a small |I_od| and takes no recovery term. The total delay t0 + t_rec is
-// kept >= 0.
+// sign change with a small E and takes no recovery term. The total delay t0 + t_rec is kept >= 0.
 //
-// Noise: devices are silent in transient. n_k is a Gaussian current of rms noise_ua (an estimate:
-// the comparator's output noise from an ngspice .noise run divided by its low-frequency
-// transimpedance, benches/model.py), drawn independently for each slice every NOISE_NS and held
-// between draws, from the seed +tf_model_seed=N (default 1). noise_ua = 0 draws nothing.
+// Noise: devices are silent in transient. n_k is a Gaussian current of rms noise_ua (an estimate
+// from an ngspice .noise run, benches/model.py), held for NOISE_NS: draw m of slice k holds from
+// m * NOISE_NS to (m + 1) * NOISE_NS, and is a function of the seed (+tf_model_seed=N, default 1),
+// k and m alone (a hash, below), independent between slices and draws. noise_ua = 0 draws
+// nothing.
 //
 // Start: V[k] is unknown until the file is read and while slice k's trim code is unknown; it
 // takes at once the value that IIN gives at time 0, or when the code becomes known (reset), and
@@ -99,12 +101,44 @@ module tf_model (
     real trec_up [N];
     real trec_dn [N];
 
-    real    n_ua [N];      // input noise current of each slice now, uA
     bit     loaded = 1'b0;
-    event   ev_loaded, ev_noise;
-    integer seed = 1;
+    event   ev_loaded;
+    longint unsigned seed = 1;
+    real    n_max_ua = 0.0;      // the largest noise that a draw can give: G_MAX * noise_ua
 
     initial V = 'x;
+
+    // IIN now and just before its last change, for every slice alike
+    real iin_now = 0.0, iin_before = 0.0;
+    always @(IIN) begin
+        iin_before = iin_now;
+        iin_now = IIN;
+    end
+
+    // ------------------------------------------------------------------ noise --------------
+    // Draw m of slice k: a Gaussian of rms noise_ua from two uniforms (u1, u2), the two halves of
+    // a 64-bit hash of (seed, k, m) (the splitmix64 finaliser), by Box-Muller:
+    //     n = noise_ua * sqrt(-2 ln u1) * cos(2 pi u2),  u = (32-bit half + 0.5) / 2^32
+    // A draw is a function of (seed, k, m) alone, whichever slice asks and when. Since
+    // u1 >= 0.5 / 2^32, |n| <= G_MAX * noise_ua: a slice whose |IIN - T_k| is larger cannot change
+    // side by noise, and draws nothing until it is nearer or deciding (exact, and fast).
+    localparam real G_MAX = 6.762;       // sqrt(-2 ln(0.5 / 2^32)) = 6.7615
+
+    function automatic longint unsigned mix64(input longint unsigned z);
+        z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+        z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+        return z ^ (z >> 31);
+    endfunction
+
+    function automatic real noise_draw(input int k, input longint m);
+        longint unsigned x;
+        real u1, u2;
+        x = mix64(seed * 64'h9E3779B97F4A7C15 + longint'(k + 1) * 64'hD1B54A32D192ED03
+                  + m * 64'h8CB92BA72F3D8DD7);
+        u1 = (real'(x[63:32]) + 0.5) / 4294967296.0;
+        u2 = (real'(x[31:0]) + 0.5) / 4294967296.0;
+        return noise_ua * $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    endfunction
 
     // ------------------------------------------------------------------ the law, per slice --
     function automatic real threshold(input int k, input real c);
@@ -122,20 +156,66 @@ module tf_model (
     endfunction
 
     for (genvar k = 0; k < N; k++) begin : g_cmp
-        real    od;          // I_od now, uA
-        bit     above;       // side of the threshold that IIN + noise is on (1: above)
-        bit     v_final;     // V[k] after every decision taken so far
-        bit     deciding;    // a decision toward `above` is being integrated
-        real    acc;         // Q: integral of |I_od| dt since the last sign change, at t_acc (uA ns)
-        real    t_acc;       // ns
-        real    e_left;      // |I_od| just before the last sign change, uA
-        real    t_out;       // time of the latest scheduled change of V[k], ns
-        bit     known = 1'b0;
-        integer tag = 0;     // number of the latest scheduled decision; an older one is stale
+        bit     known = 1'b0;  // slice k's trim code is known and V[k] has its start value
+        real    skip_lo = -1.0e30, skip_hi = 1.0e30;  // IIN in [skip_lo, skip_hi]: nothing to do
+        real    thr;           // T_k(c) now, uA
+        real    n_now = 0.0;   // noise draw in effect (number m_now), uA
+        longint m_now = -1;
+        bit     above;         // side of the threshold that IIN + noise is on (1: above)
+        bit     v_final;       // V[k] after every decision taken so far
+        bit     deciding;      // a decision toward `above` is being integrated
+        real    od;            // I_od since t_acc (kept while deciding), uA
+        real    acc;           // Q at t_acc: integral of |I_od| dt since the last sign change (uA ns)
+        real    t_acc;         // ns
+        real    e_left;        // |IIN - T_k| just before the last sign change, uA
+        real    t_out;         // time of the latest scheduled change of V[k], ns
+        integer tag = 0;       // number of the latest scheduled decision; an older one is stale
         integer alarm = 0;
+        longint tick = -1;     // noise draw due next (its number), -1: none scheduled
+        longint tick_at = 0;
+
+        // the noise draw in effect now
+        task refresh_noise;
+            longint m;
+            if (noise_ua == 0.0) return;
+            m = longint'($floor($realtime / NOISE_NS));
+            if (m != m_now) begin
+                m_now = m;
+                n_now = noise_draw(k, m);
+            end
+        endtask
+
+        // while deciding or within reach of the noise, draw at every NOISE_NS boundary
+        task watch_noise;
+            real d;
+            if (noise_ua == 0.0 || tick >= 0) return;
+            if (!deciding && (IIN - thr > n_max_ua || thr - IIN > n_max_ua)) return;
+            tick = longint'($floor($realtime / NOISE_NS)) + 1;
+            d = real'(tick) * NOISE_NS - $realtime;
+            tick_at <= #(d) tick;
+        endtask
+
+        // the range of IIN that changes nothing: on its side, beyond the noise's reach, and not
+        // deciding (none at time 0, when every change of IIN sets the start value again; all
+        // of it while the trim code is unknown)
+        task set_skip;
+            if (!known) begin
+                skip_lo = -1.0e30;
+                skip_hi = 1.0e30;
+            end else if (deciding || $realtime == 0.0) begin
+                skip_lo = 1.0e30;
+                skip_hi = -1.0e30;
+            end else if (above) begin
+                skip_lo = thr + n_max_ua;
+                skip_hi = 1.0e30;
+            end else begin
+                skip_lo = -1.0e30;
+                skip_hi = thr - n_max_ua;
+            end
+        endtask
 
         // the decision is taken at tc (ns): V[k] follows t0 + t_rec later
-        task automatic decide(input real tc);
+        task decide(input real tc);
             real d, t;
             deciding = 1'b0;
             v_final = above;
@@ -148,100 +228,123 @@ module tf_model (
             V[k] <= #(t - $realtime) above;
         endtask
 
-        // schedule the time at which Q reaches q, if a decision is being integrated
-        task automatic schedule;
-            real q, rem, dt;
-            tag = tag + 1;
-            if (!deciding) return;
-            q = above ? q_up[k] : q_dn[k];
-            rem = q - acc;
-            if (rem <= 0.0) begin
-                decide($realtime);
-                return;
-            end
-            if (od == 0.0) return;
-            dt = rem / (od < 0.0 ? -od : od);
-            if (dt > NEVER_NS) return;
-            alarm <= #(dt) tag;
-        endtask
-
-        // a change of IIN, of the trim code or of the noise
-        task automatic evaluate;
-            logic [2:0] c;
-            real now, new_od, a, q;
-            if (!loaded) return;
-            c = T[3*k+2 -: 3];
+        // I_od changes to od_new now; e_before = |IIN - T_k| just before
+        task change(input real od_new, input real e_before);
+            real now, a, q, rem, dt;
             now = $realtime;
-            if ($isunknown(c)) begin
-                known = 1'b0;
-                tag = tag + 1;
-                V[k] <= 1'bx;
+            if (!deciding && ((od_new > 0.0) == above || od_new == 0.0)) begin
+                // no decision under way and no sign change: nothing of the law moves
+                od = od_new;
+                watch_noise();
+                set_skip();
                 return;
             end
-            new_od = IIN + n_ua[k] - threshold(k, real'(c));
-            if (!known || now == 0.0) begin
-                // start: V[k] takes the value that IIN gives, at once
-                known = 1'b1;
-                od = new_od;
-                above = new_od > 0.0;
-                v_final = above;
-                deciding = 1'b0;
-                acc = 0.0;
-                t_acc = now;
-                e_left = 0.0;
-                t_out = now;
-                tag = tag + 1;
-                V[k] <= above;
-                return;
-            end
-            // bring Q up to now; a decision due at this very time but not yet run is taken here
-            a = (od < 0.0 ? -od : od);
             if (deciding) begin
+                // bring Q up to now; a decision due at this very time but not yet run is taken here
+                a = (od < 0.0) ? -od : od;
                 q = above ? q_up[k] : q_dn[k];
-                if (acc + a * (now - t_acc) >= q)
-                    decide(t_acc + (q - acc) / a);
+                if (acc + a * (now - t_acc) >= q) decide(t_acc + (q - acc) / a);
+                else acc = acc + a * (now - t_acc);
             end
-            acc = acc + a * (now - t_acc);
             t_acc = now;
-            if ((new_od > 0.0 && !above) || (new_od < 0.0 && above)) begin
+            if ((od_new > 0.0 && !above) || (od_new < 0.0 && above)) begin
                 // sign change: Q starts again; a decision is needed if V[k] is to move
-                e_left = a;
+                e_left = e_before;
                 above = !above;
                 acc = 0.0;
                 deciding = (above != v_final);
             end
-            od = new_od;
-            schedule();
+            od = od_new;
+            // the time at which Q reaches q, if a decision is being integrated
+            tag = tag + 1;
+            if (deciding) begin
+                q = above ? q_up[k] : q_dn[k];
+                rem = q - acc;
+                a = (od < 0.0) ? -od : od;
+                if (rem <= 0.0) decide(now);
+                else if (a > 0.0 && rem / a <= NEVER_NS) alarm <= #(rem / a) tag;
+            end
+            watch_noise();
+            set_skip();
         endtask
 
-        always @(IIN or T[3*k+2 -: 3] or ev_loaded or ev_noise) evaluate();
+        // start: V[k] takes at once the value that IIN gives
+        task start;
+            refresh_noise();
+            known = 1'b1;
+            if ($realtime == 0.0) begin
+                iin_now = IIN;       // (an IIN set by a declaration may bring no event)
+                iin_before = IIN;
+            end
+            above = IIN + n_now - thr > 0.0;
+            v_final = above;
+            deciding = 1'b0;
+            acc = 0.0;
+            t_acc = $realtime;
+            e_left = 0.0;
+            t_out = $realtime;
+            tag = tag + 1;
+            V[k] <= above;
+            watch_noise();
+            set_skip();
+        endtask
 
+        // a change of the trim code (and the start, once the file is read)
+        always @(T[3*k+2 -: 3] or ev_loaded) begin
+            if (loaded) begin
+                if ($isunknown(T[3*k+2 -: 3])) begin
+                    known = 1'b0;
+                    tag = tag + 1;
+                    V[k] <= 1'bx;
+                    set_skip();
+                end else begin
+                    real thr_before;
+                    thr_before = thr;
+                    thr = threshold(k, real'(T[3*k+2 -: 3]));
+                    if (!known || $realtime == 0.0) start();
+                    else begin
+                        refresh_noise();
+                        change(IIN + n_now - thr,
+                               (IIN > thr_before) ? IIN - thr_before : thr_before - IIN);
+                    end
+                end
+            end
+        end
+
+        // a change of IIN: nothing to do unless a decision is being integrated or IIN + noise
+        // may have crossed the threshold. The value of IIN just before: iin_now if the block
+        // above has not run yet for this change, else iin_before.
+        always @(IIN) begin
+            if (IIN < skip_lo || IIN > skip_hi) begin
+                real iin_b;
+                iin_b = (iin_now != IIN) ? iin_now : iin_before;
+                if ($realtime == 0.0) start();
+                else begin
+                    refresh_noise();
+                    change(IIN + n_now - thr, (iin_b > thr) ? iin_b - thr : thr - iin_b);
+                end
+            end
+        end
+
+        // a new noise draw
+        always @(tick_at) begin
+            if (known && tick_at == tick) begin
+                tick = -1;
+                refresh_noise();
+                change(IIN + n_now - thr, (IIN > thr) ? IIN - thr : thr - IIN);
+            end
+        end
+
+        // Q has reached q
         always @(alarm) begin
-            if (alarm == tag && deciding) begin
+            if (known && alarm == tag && deciding) begin
                 acc = above ? q_up[k] : q_dn[k];
                 t_acc = $realtime;
                 decide($realtime);
+                set_skip();
             end
         end
     end
-
-    // ------------------------------------------------------------------ noise --------------
-    function automatic real uniform01;
-        integer r;
-        r = $random(seed);
-        return ($unsigned(r) + 0.5) / 4294967296.0;
-    endfunction
-
-    function automatic real gauss;
-        real u1, u2;
-        u1 = uniform01();
-        u2 = uniform01();
-        return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979 * u2);
-    endfunction
-
-    task automatic draw_noise;
-        for (int k = 0; k < N; k++) n_ua[k] = noise_ua * gauss();
-    endtask
 
     // ------------------------------------------------------------------ parameter file -----
     string tok [0:15];
@@ -396,19 +499,13 @@ module tf_model (
     endtask
 
     initial begin
-        if (!$value$plusargs("tf_model_seed=%d", seed)) seed = 1;
-        for (int k = 0; k < N; k++) n_ua[k] = 0.0;
+        integer sd;
+        if (!$value$plusargs("tf_model_seed=%d", sd)) sd = 1;
+        seed = longint'(sd);
         read_params();
-        if (noise_ua > 0.0) draw_noise();
+        n_max_ua = G_MAX * noise_ua;
         loaded = 1'b1;
         -> ev_loaded;
-        if (noise_ua > 0.0) begin
-            forever begin
-                #(NOISE_NS);
-                draw_noise();
-                -> ev_noise;
-            end
-        end
     end
 
 endmodule
