@@ -8,6 +8,11 @@
 #                signoff/ (every corner, mismatch samples, the drawn block extracted)
 #   make tables  gm/ID tables of nfet_01v8 and pfet_01v8 (build/tables, from ngspice sweeps)
 #   make check   the same as make corners
+#   make model   the real-number model's bench at typical (signoff sim ... model --corner tt):
+#                parameters from transistor runs, calibration with the logic's RTL in Icarus,
+#                agreement with the transistors and SNDR; prints its figures
+#   make model-step  the model's SNDR again with IIN updated at half the bench's step, on the
+#                parameters of the last `make model` (design review R8)
 #   make crossings  each block's shortest bench once at the five crossing corners of
 #                crossings/tatflash-crossings.toml (outside CI; results go in doc/crossings.md)
 # PDK_ROOT must point at the kits (default /opt/pdk).
@@ -18,7 +23,7 @@ PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_PORTS := VDDD VSSD CLK RST_N V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2 V1 V0 CODE3 CODE2 CODE1 CODE0
 
-.PHONY: all typ test logic tables slices layout corners check crossings clean
+.PHONY: all typ test logic tables slices layout corners check crossings clean model model-step
 
 all: logic
 
@@ -48,6 +53,15 @@ slices:
 typ: logic layout
 	signoff sim signoff/tatflash.toml staircase --corner tt
 	@grep -h '^codes' build/signoff/tatflash.sim.staircase/spec/staircase/tt/post.log
+
+MODEL_RUN := build/signoff/tatflash.sim.model/spec/model/tt
+
+model: layout
+	signoff sim signoff/tatflash.toml model --corner tt
+	@grep -hE '^(agree_lsb|sndr_db|sfdr_db|enob|sndr_nyq_db|sfdr_nyq_db|sndr_static_db|inl_model_lsb|dnl_model_lsb|noise_ua|q_max_uans|t0_max_ns|trec_max_ns) =' $(MODEL_RUN)/command.log
+
+model-step:
+	$(PYTHON) benches/model.py --step-check $(MODEL_RUN)
 
 test: logic
 	$(PYTHON) -m pytest -q tests

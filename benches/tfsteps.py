@@ -7,7 +7,8 @@ For every slice k in turn, with T' its own threshold, IIN visits
 measured steps (a crossing of T') hold `hold` ns, the moves between them that cross nothing
 (T'+0.8 -> T'+2, T'-0.8 -> T'-2, T'+8 -> T'+2) `move` ns, and the first level of a slice, which
 the previous slice's last step reaches, `start` ns; then, for each slice in `far`, the far levels
-0, T'+2, 60, T'-2 uA (`far_hold` ns at 0 and 60, `hold` at the measured levels). Every measured
+0, T'+2, 60, T'-2 uA (`far_hold` ns at 0 and 60, `hold` at the measured levels; a bench may
+leave out a direction's pair). Every measured
 step starts 2 uA from T' on its own side. Each level is reached by a 1 ns edge that starts at
 the level's start time. A step's delay is the time from its midpoint to V[k] crossing VDD/2 in
 the step's direction, before the next level begins; a missing crossing fails the bench.
@@ -18,19 +19,27 @@ import tfbench
 from tfmeas import delay
 
 EDGE_NS = 1.0
+E_NEAR_UA = 2.0     # every measured step starts this far from T' on its own side
 FAR_LO_UA = 0.0
 FAR_HI_UA = 60.0
 PWL_MAX = 900       # numbers in the alter of the pwl source (ngspice refused 1600)
 FIT_UA = (0.8, 2.0, 8.0)
 
 
-def schedule(th, hold, move, start, far, far_hold=None):
+def schedule(th, hold, move, start, far, far_hold=None, far_skip=(), lo=None, hi=None):
     """Levels as (IIN in uA, hold in ns) and, for the measured steps, (level index, slice,
-    direction, overdrive, kind); kind is "near" (the 2 uA steps), "fit" (0.8 and 8 uA) or "far"."""
+    direction, overdrive, kind); kind is "near" (the 2 uA steps), "fit" (0.8 and 8 uA) or "far".
+    far_skip: (slice, direction) pairs whose far step is left out (and its far level).
+    lo, hi: levels beyond them are set to them (the step's own overdrive is then smaller than
+    its name: overdrives() gives it)."""
     far_hold = hold if far_hold is None else far_hold
     levels, steps = [], []
 
     def add(value, ns):
+        if lo is not None:
+            value = max(value, lo)
+        if hi is not None:
+            value = min(value, hi)
         levels.append((value, ns))
         return len(levels) - 1
 
@@ -46,10 +55,12 @@ def schedule(th, hold, move, start, far, far_hold=None):
         add(t + 2, move)
         steps.append((add(t - 8, hold), k, "dn", 8.0, "fit"))
     for k in far:
-        add(FAR_LO_UA, far_hold)
-        steps.append((add(th[k] + 2, hold), k, "up", 2.0, "far"))
-        add(FAR_HI_UA, far_hold)
-        steps.append((add(th[k] - 2, hold), k, "dn", 2.0, "far"))
+        if (k, "up") not in far_skip:
+            add(FAR_LO_UA, far_hold)
+            steps.append((add(th[k] + 2, hold), k, "up", 2.0, "far"))
+        if (k, "dn") not in far_skip:
+            add(FAR_HI_UA, far_hold)
+            steps.append((add(th[k] - 2, hold), k, "dn", 2.0, "far"))
     return levels, steps
 
 
@@ -92,14 +103,21 @@ def delays(t_ns, data, levels, steps, vth):
     return got
 
 
-def fits(got, slices):
+def overdrives(th, levels, steps):
+    """Each measured step's own overdrive |level - T'| (uA), keyed as delays() keys its delay."""
+    return {(k, d, od, kind): abs(levels[idx][0] - th[k]) for idx, k, d, od, kind in steps}
+
+
+def fits(got, slices, od=None):
     """Per slice and direction, (t0 ns, q uA ns, rms error ns) of delay = t0 + q/|I_od| fitted to
-    the steps ending 0.8, 2 and 8 uA past the threshold (tfmeas.delay.fit_t0_q)."""
+    the steps ending 0.8, 2 and 8 uA past the threshold (tfmeas.delay.fit_t0_q); od: their own
+    overdrives (overdrives()) where a level was limited, else the steps' names."""
     out = {}
     for k in range(slices):
         for d in ("up", "dn"):
-            dl = [got[(k, d, 0.8, "fit")], got[(k, d, 2.0, "near")], got[(k, d, 8.0, "fit")]]
-            out[(k, d)] = delay.fit_t0_q(list(FIT_UA), dl)
+            keys = [(k, d, 0.8, "fit"), (k, d, 2.0, "near"), (k, d, 8.0, "fit")]
+            x = [od[key] for key in keys] if od is not None else list(FIT_UA)
+            out[(k, d)] = delay.fit_t0_q(x, [got[key] for key in keys])
     return out
 
 

@@ -13,6 +13,7 @@ default in place of a measurement.
     tfmeas.staircase                codes_at, count_ok
     tfmeas.delay                    crossing, fit_t0_q
     tfmeas.spectrum                 coherent FFT of a sampled tone: SNDR, SFDR, ENOB
+    tfmeas.noise                    rms input-referred noise from a .noise run
 """
 
 
@@ -23,4 +24,4 @@ class MeasureError(Exception):
 NSLICES = 15   # comparators in the 4-bit flash
 NCODES = 8     # trim codes per comparator (3 bits)
 
-from . import io, thresholds, linearity, staircase, delay, sweep, spectrum  # noqa: E402,F401
+from . import io, thresholds, linearity, staircase, delay, sweep, spectrum, noise  # noqa: E402,F401

@@ -124,21 +124,9 @@ module tf_model (
     // side by noise, and draws nothing until it is nearer or deciding (exact, and fast).
     localparam real G_MAX = 6.762;       // sqrt(-2 ln(0.5 / 2^32)) = 6.7615
 
-    function automatic longint unsigned mix64(input longint unsigned z);
-        z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
-        z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
-        return z ^ (z >> 31);
-    endfunction
-
-    function automatic real noise_draw(input int k, input longint m);
-        longint unsigned x;
-        real u1, u2;
-        x = mix64(seed * 64'h9E3779B97F4A7C15 + longint'(k + 1) * 64'hD1B54A32D192ED03
-                  + m * 64'h8CB92BA72F3D8DD7);
-        u1 = (real'(x[63:32]) + 0.5) / 4294967296.0;
-        u2 = (real'(x[31:0]) + 0.5) / 4294967296.0;
-        return noise_ua * $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
-    endfunction
+    localparam longint unsigned H_SEED = 64'h9E3779B97F4A7C15;
+    localparam longint unsigned H_K    = 64'hD1B54A32D192ED03;
+    localparam longint unsigned H_M    = 64'h8CB92BA72F3D8DD7;
 
     // ------------------------------------------------------------------ the law, per slice --
     function automatic real threshold(input int k, input real c);
@@ -174,14 +162,24 @@ module tf_model (
         longint tick = -1;     // noise draw due next (its number), -1: none scheduled
         longint tick_at = 0;
 
-        // the noise draw in effect now
+        // the noise draw in effect now: draw m = floor(t / NOISE_NS), from the splitmix64
+        // finaliser of seed * H_SEED + (k + 1) * H_K + m * H_M (written out: a function call
+        // costs Icarus more than the arithmetic)
         task refresh_noise;
             longint m;
+            longint unsigned z;
+            real u1, u2;
             if (noise_ua == 0.0) return;
             m = longint'($floor($realtime / NOISE_NS));
             if (m != m_now) begin
                 m_now = m;
-                n_now = noise_draw(k, m);
+                z = seed * H_SEED + longint'(k + 1) * H_K + m * H_M;
+                z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+                z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+                z = z ^ (z >> 31);
+                u1 = (real'(z[63:32]) + 0.5) / 4294967296.0;
+                u2 = (real'(z[31:0]) + 0.5) / 4294967296.0;
+                n_now = noise_ua * $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
             end
         endtask
 
