@@ -16,23 +16,25 @@ and q by at most 0.01 uA ns on slices 0, 7 and 14 (doc/notes/model-bench-cost.md
    brackets each crossing; then 0.08 uA steps within +-0.4 uA of each bracket's middle, and for
    code 7 within +-0.6 uA of T_k(0) - 8 uA, COARSE_UA between; each threshold bracketed by
    points 0.08 uA apart and interpolated; a crossing outside its window is swept again in a
-   window about it; a slice with no crossing, or one that crosses twice, fails the bench). The model's line comes from these two alone: tu_k = (T_k(0) + T_k(7)) / 2,
+   window about it; a slice with no crossing, or one that crosses twice, fails the bench). The
+   model's line comes from these two alone: tu_k = (T_k(0) + T_k(7)) / 2,
    s_k = (T_k(0) - T_k(7)) / 7.
-2. The delay steps (benches/tfsteps.py, the delay bench's schedule) at trim code 4 about the
-   line's T'_k = tu_k - 0.5 s_k, with shorter holds (HOLD_NS, MOVE_NS, START_NS, FAR_HOLD_NS) and
-   a looser time-step cap (STEP_MAX_NS) than the delay bench's (20, 8, 12, 20 and 0.25 ns):
-   doc/notes/model-bench-cost.md gives what they do to t0, q and the model's SNDR against the
-   delay bench's settings. Far steps (0 -> T'+2 and 60 -> T'-2 uA) on slices FAR_SLICES, where
-   the far level lies more than 2 uA from T' (slice 0's up step and slice 14's down step often
-   do not). Levels are kept inside the sweeps' -6 to 66 uA (where the pedestal keeps the head
-   on): slice 0's T'-8 uA (-6.6 uA nominal) becomes -6 uA, and the fit takes that step's own
-   overdrive. Per slice and direction, t0 and q by the least-squares fit of
-   delay = t0 + q/|I_od| to the steps ending 0.8, 2 and 8 uA past T' from 2 uA before it
-   (tfmeas.delay.fit_t0_q). Recovery: a far
-   step's excess, its delay less t0 + q / 2 uA, at its excursion E_far = T'_k (up, from 0 uA) or
-   60 uA - T'_k (down); zero at E = 2 uA (the near steps); each slice's trec is that excess read
-   at its own E_far, linearly between the measured points of its direction (held beyond the
-   largest), so that slices without a far step carry an interpolated estimate.
+2. Code 4, the delay steps' code: each slice's own threshold T'_k by one more sweep (windows
+   +-0.3 uA about the line's T_k(4)); line_err_lsb, the line's largest error there, is printed
+   and used nowhere else. The delay steps (benches/tfsteps.py, the delay bench's schedule) about
+   T'_k, with shorter holds (HOLD_NS, MOVE_NS, START_NS, FAR_HOLD_NS) and a looser time-step cap
+   (STEP_MAX_NS) than the delay bench's (20, 8, 12, 20 and 0.25 ns): doc/notes/model-bench-cost.md
+   gives what they do to t0, q and the model's SNDR against the delay bench's settings. Far steps
+   (0 -> T'+2 and 60 -> T'-2 uA) on slices FAR_SLICES, where the far level lies more than 2 uA
+   from T' (slice 0's up step and slice 14's down step often do not). Levels are kept inside the
+   sweeps' -6 to 66 uA (where the pedestal keeps the head on): slice 0's T'-8 uA (-6.6 uA
+   nominal) becomes -6 uA, and the fit takes that step's own overdrive. Per slice and direction,
+   t0 and q by the least-squares fit of delay = t0 + q/|I_od| to the steps ending 0.8, 2 and 8 uA
+   past T' from 2 uA before it (tfmeas.delay.fit_t0_q). Recovery: a far step's excess, its delay
+   less t0 + q / 2 uA, at its excursion E_far = T'_k (up, from 0 uA) or 60 uA - T'_k (down); zero
+   at E = 2 uA (the near steps); each slice's trec is that excess read at its own E_far, linearly
+   between the measured points of its direction (held beyond the largest), so that slices
+   without a far step carry an interpolated estimate.
 3. Noise (an estimate; devices are silent in transient, and KLU breaks .noise): a separate small
    deck without KLU (the run's header with klu taken out of its .option line) of tf_bias,
    tf_split and slice NOISE_SLICE (its branch, reference units, trim DAC at code 4 and
@@ -62,6 +64,7 @@ Figures printed (1 LSB = 4 uA; the model's figures come from the model with thes
                   thresholds (no delay, no noise), sampled at the capture edges: the delay and the
                   noise cost sndr_static_db - sndr_db
   inl_model_lsb, dnl_model_lsb   largest |INL|, |DNL| of the model's trimmed thresholds
+  line_err_lsb    largest |T'_k - (tu_k - 0.5 s_k)| at code 4 (step 2), LSB
   noise_ua        input noise estimate (step 3), uA rms; noise_th_ua the noise deck's threshold
   q_max_uans, t0_max_ns, trec_max_ns, fit_err_max_ns   over slices and directions
   per slice K: tu_ua_K, s_ua_K, code_K, th_model_ua_K, th_tr_ua_K; t0_D_K, q_D_K, trec_D_K for
@@ -338,9 +341,13 @@ def main():
         now = Cpu.of_pid(pid)
         cpu.add("ngspice_sweeps_codes_0_7", now - mark)
         mark = now
-        # 2. the delay steps at code 4
-        core.set_codes([4] * N)
-        t_prime = line(tu, s, 4)
+        # 2. the delay steps at code 4, about each slice's own threshold there
+        t_prime = core.thresholds([4] * N, predicted=line(tu, s, 4), window=0.3,
+                                  coarse=COARSE_UA)
+        line_err = max(abs(a - b) for a, b in zip(line(tu, s, 4), t_prime)) / LSB
+        now = Cpu.of_pid(pid)
+        cpu.add("ngspice_sweep_code_4", now - mark)
+        mark = now
         levels, steps = tfsteps.schedule(t_prime, HOLD_NS, MOVE_NS, START_NS, FAR_SLICES,
                                          FAR_HOLD_NS, far_skip(t_prime), tfbench.SWEEP_FROM_UA,
                                          tfbench.SWEEP_TO_UA)
@@ -401,6 +408,7 @@ def main():
     print(f"sndr_static_db = {static['sndr_db']:.4f}")
     print(f"inl_model_lsb = {abs(linearity.worst(linearity.inl(th_model, LSB))):.4f}")
     print(f"dnl_model_lsb = {abs(linearity.worst(linearity.dnl(th_model, LSB))):.4f}")
+    print(f"line_err_lsb = {line_err:.4f}")
     print(f"noise_ua = {noise_ua:.4f}")
     print(f"noise_th_ua = {noise_th:.4f}")
     print(f"noise_h0_kohm = {noise_h0 / 1e3:.3f}")

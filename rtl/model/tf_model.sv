@@ -43,8 +43,10 @@
 // E = |IIN - T_k(c)| just before the sign change that starts a decision (the excursion that the
 // comparator leaves; noise left out). The delay bench's near steps start at E = E_NEAR (2 uA
 // before the threshold); its far steps start from IIN = 0 uA (up) and 60 uA (down) at trim code
-// 4, that is at E_far = T_k(4) - 0 uA (up) and 60 uA - T_k(4) (down). trec is the far step's
-// delay less the law's t0 + q / 2 uA. The added term is
+// 4, that is at E_far = T_k(4) - 0 uA (up) and 60 uA - T_k(4) (down). trec is the extra delay at
+// E_far: a far step's delay less the law's t0 + q / 2 uA where the model bench took one (slices
+// 0, 7 and 14), read for the other slices from those against E_far (benches/model.py). The added
+// term is
 //
 //     t_rec = trec * min(1, max(0, (E - E_NEAR) / (E_far - E_NEAR)))
 //
@@ -53,10 +55,12 @@
 // sign change with a small E and takes no recovery term. The total delay t0 + t_rec is kept >= 0.
 //
 // Noise: devices are silent in transient. n_k is a Gaussian current of rms noise_ua (an estimate
-// from an ngspice .noise run, benches/model.py), held for NOISE_NS: draw m of slice k holds from
-// m * NOISE_NS to (m + 1) * NOISE_NS, and is a function of the seed (+tf_model_seed=N, default 1),
-// k and m alone (a hash, below), independent between slices and draws. noise_ua = 0 draws
-// nothing.
+// from an ngspice .noise run of a slice with the bias and the splitter, referred to IIN:
+// benches/model.py), held for NOISE_NS: draw m of slice k holds from m * NOISE_NS to
+// (m + 1) * NOISE_NS, and is a function of the seed (+tf_model_seed=N, default 1), k and m alone
+// (a hash, below), independent between slices and draws. NOISE_NS = 1 ns is about the
+// comparator's noise bandwidth (the .noise run's output noise falls past some 400 MHz; a hold of
+// 1 ns has an equivalent noise bandwidth of 500 MHz). noise_ua = 0 draws nothing.
 //
 // Start: V[k] is unknown until the file is read and while slice k's trim code is unknown; it
 // takes at once the value that IIN gives at time 0, or when the code becomes known (reset), and
