@@ -14,7 +14,7 @@
 #                parameters from transistor runs, calibration with the logic's RTL in Icarus,
 #                agreement with the transistors and SNDR; prints its figures
 #   make model-step  the model's SNDR again with IIN updated at half the bench's step, on the
-#                parameters of the last `make model` (design review R8)
+#                parameters of the last `make model`'s first sample (design review R8)
 #   make crossings  each block's shortest bench once at the five crossing corners of
 #                crossings/tatflash-crossings.toml (outside CI; results go in doc/crossings.md)
 # PDK_ROOT must point at the kits (default /opt/pdk).
@@ -60,14 +60,16 @@ typ: logic layout
 	signoff sim signoff/tatflash.toml staircase --corner tt
 	@grep -h '^codes' build/signoff/tatflash.sim.staircase/spec/staircase/tt/post.log
 
-MODEL_RUN := build/signoff/tatflash.sim.model/spec/model/tt
+# the model's rows run 5 mismatch samples at each corner: one run folder a sample
+MODEL_RUNS := build/signoff/tatflash.sim.model/spec/model
 
 model: layout
 	signoff sim signoff/tatflash.toml model --corner tt
-	@grep -hE '^(agree_lsb|sndr_db|sfdr_db|enob|sndr_nyq_db|sfdr_nyq_db|sndr_static_db|inl_model_lsb|dnl_model_lsb|noise_ua|q_max_uans|t0_max_ns|trec_max_ns) =' $(MODEL_RUN)/command.log
+	@for d in $(MODEL_RUNS)/tt_sample_*; do echo "== $$d"; \
+	  grep -hE '^(agree_lsb|sndr_db|sfdr_db|enob|sndr_nyq_db|sfdr_nyq_db|sndr_static_db|inl_model_lsb|dnl_model_lsb|line_err_lsb|noise_ua|q_max_uans|t0_max_ns|trec_max_ns) =' $$d/command.log; done
 
 model-step:
-	$(PYTHON) benches/model.py --step-check $(MODEL_RUN)
+	$(PYTHON) benches/model.py --step-check $(MODEL_RUNS)/tt_sample_1
 
 test: logic
 	$(PYTHON) -m pytest -q tests

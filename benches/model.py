@@ -272,6 +272,7 @@ def noise_run(e, near_ua):
 def icarus(folder, cpu, params, prefix, seed, scale=1.0, bins=BINS):
     """Compile (once a run folder) and run the calibration and the sines, IIN updated every
     IIN_STEP_NS times scale; returns (the 15 trim codes, {bin: the 4096 codes})."""
+    folder, params, prefix = (os.path.abspath(p) for p in (folder, params, prefix))
     vvp = os.path.join(folder, "tb_model.vvp")
     srcs = [os.path.join(ROOT, p) for p in RTL]
     missing = [p for p in srcs if not os.path.isfile(p)]

@@ -49,5 +49,26 @@ the bench failed on a missing crossing in all five runs at tt (a crash, not a ca
 report of its own run (signoff sim, 5 samples); what it left, the CPU split, is in each run's
 cpu.txt.
 
-Left open: the bench still takes about 60 to 80 s of CPU a run (transient about half, sweeps a
-third, Icarus 8 s) against the 60 s aimed at.
+Measured with these settings: `/usr/bin/time -v signoff sim signoff/tatflash.toml model
+--corner tt -j 2` on this branch at commit 7526753 (2026-12-25, machine load 1 to 3): 379.8 s of
+user CPU and 5.0 s of system for the five samples, 76 s a run. Each run's cpu.txt, in seconds
+(samples 1 to 5):
+
+| part | CPU a run |
+|---|---|
+| ngspice: parse | 5.9, 6.1, 7.2, 6.2, 6.3 |
+| ngspice: sweeps of codes 0 and 7 (a coarse sweep and two windowed ones) | 17.1, 17.8, 19.4, 19.9, 14.8 |
+| ngspice: sweep of code 4 | 4.6, 4.2, 4.6, 5.2, 3.8 |
+| ngspice: transient (1.60 us) | 29.9, 28.4, 33.0, 31.0, 26.0 |
+| ngspice: the noise deck (its own process) | 1.9, 1.9, 2.2, 2.4, 2.3 |
+| Icarus: compile, calibration and the two sines | 8.4, 8.3, 8.6, 8.8, 8.2 |
+| ngspice: sweep at the calibrated codes | 6.9, 6.7, 7.2, 7.4, 6.0 |
+
+With the planted fault (a scratch copy with tests/faults/trim_msb_2units.patch applied and the
+layout redrawn, the same command): 485.3 s of user CPU for the five runs, 97 s a run: the code-4
+and the calibrated sweeps each take a second sweep, their windows placed by the line missing the
+thresholds by about 1 uA.
+
+Left open: 76 s a run (97 s under the fault) against the 60 s aimed at; 15 runs and 15 fault
+runs add about 43 CPU-minutes to a whole run. The transient is the largest part; a cap of 1 ns
+would save about a quarter of it, but moved t0 by up to 0.6 ns and the model's SNDR by 0.13 dB.
