@@ -23,6 +23,22 @@ ngspice process, which vary by some 30 % with the load):
 | the same with reltol 2e-3 | 38.0 s | 4 183 | as the line above; not kept (no saving seen) |
 | holds 12, 6, 8, 10 ns, cap 1 ns, reltol 2e-3 | 24.0 s | 2 663 | t0 -0.61 to +0.25 ns, q -0.55 to +0.55 uA ns; model SNDR 24.928 dB (-0.13); not kept |
 
+Integration options, the same way on slices 0, 7 and 14 alone (holds 12, 6, 8, 10 ns, 426 ns, no
+flip-flops; against the delay bench's holds at 0.25 ns in the same session; two batches):
+
+| cap, option | CPU | points | t0 | q |
+|---|---|---|---|---|
+| 0.5 ns (kept) | 9.8, 10.3 s | 1 226 | -0.154 to +0.093 ns | -0.068 to +0.151 uA ns |
+| 1 ns, trtol=3 | 11.6, 12.4 s | 1 238 | -0.041 to +0.041 ns | -0.046 to +0.051 uA ns |
+| 1 ns, trtol=5 | 9.9 s | 1 023 | -0.288 to +0.054 ns | -0.038 to +0.413 uA ns |
+| 2 ns, trtol=3 | 12.5 s | 1 215 | -0.045 to +0.060 ns | -0.098 to +0.027 uA ns |
+| 2 ns, trtol=5 | 11.2 s | 965 | -0.089 to +0.085 ns | -0.336 to +0.026 uA ns |
+| 1 ns, method=gear | 12.5 s | 1 273 | -0.206 to +0.044 ns | -0.103 to +0.356 uA ns |
+| 0.5 ns, method=gear | 13.2 s | 1 548 | -0.153 to +0.048 ns | -0.028 to +0.134 uA ns |
+
+None was cheaper than the 0.5 ns cap at its accuracy; trtol=3 buys accuracy for about a fifth
+more CPU.
+
 Each model SNDR above is the model with the logic in Icarus (benches/tb_model.sv) on one parameter
 file per line: the same thresholds (codes 0 and 7 of the same session), noise 0.165 uA rms,
 seed 1; only t0, q and trec differ. The flip-flop's D pin is a 0.42/0.15 inverter input: beside
