@@ -10,6 +10,11 @@
 #                signoff/ (every corner, mismatch samples, the drawn block extracted)
 #   make tables  gm/ID tables of nfet_01v8 and pfet_01v8 (build/tables, from ngspice sweeps)
 #   make check   the same as make corners
+#   make model   the real-number model's bench at typical (signoff sim ... model --corner tt):
+#                parameters from transistor runs, calibration with the logic's RTL in Icarus,
+#                agreement with the transistors and SNDR; prints its figures
+#   make model-step  the model's SNDR again with IIN updated at half the bench's step, on the
+#                parameters of the last `make model`'s first sample (design review R8)
 #   make crossings  each block's shortest bench once at the five crossing corners of
 #                crossings/tatflash-crossings.toml (outside CI; results go in doc/crossings.md)
 #   make datasheet-plots  the datasheet's PNGs in doc/ (tools/plot_datasheet.py) from the
@@ -36,7 +41,7 @@ CONVERT_PORTS := VDDD VSSD CLK RST_N V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2
   CODE3 CODE2 CODE1 CODE0 $(foreach k,$(shell seq 14 -1 0),RES$(k))
 RTL := rtl/tf_convert.sv rtl/tf_cal.sv rtl/tf_logic.sv
 
-.PHONY: all typ test logic tables slices layout corners check crossings flow datasheet-plots clean
+.PHONY: all typ test logic tables slices layout corners check crossings flow datasheet-plots model model-step clean
 
 all: logic
 
@@ -75,6 +80,17 @@ slices:
 typ: logic layout
 	signoff sim signoff/tatflash.toml staircase --corner tt
 	@grep -h '^codes' build/signoff/tatflash.sim.staircase/spec/staircase/tt/post.log
+
+# the model's rows run 5 mismatch samples at each corner: one run folder a sample
+MODEL_RUNS := build/signoff/tatflash.sim.model/spec/model
+
+model: layout
+	signoff sim signoff/tatflash.toml model --corner tt
+	@for d in $(MODEL_RUNS)/tt_sample_*; do echo "== $$d"; \
+	  grep -hE '^(agree_lsb|sndr_db|sfdr_db|enob|sndr_nyq_db|sfdr_nyq_db|sndr_static_db|inl_model_lsb|dnl_model_lsb|line_err_lsb|noise_ua|q_max_uans|t0_max_ns|trec_max_ns) =' $$d/command.log; done
+
+model-step:
+	$(PYTHON) benches/model.py --step-check $(MODEL_RUNS)/tt_sample_1
 
 test: logic
 	$(PYTHON) -m pytest -q tests
