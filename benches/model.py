@@ -6,10 +6,10 @@ transistors' at the codes that calibration chose, and the model's SNDR.
 
 Circuit: tf_core as transistors with every block listed in the configuration (the drawn block
 extracted) in the benches' fixture (tfbench.fixture), each comparator output loaded by its 10 fF
-of wire; one ngspice session (tfbench.Core), so one circuit and one mismatch draw for every
-analysis below but the noise run. The capture flip-flops' D pins are left off (the delay bench
-has them): with them a run took twice the CPU time, and at tt they moved t0 by at most 0.02 ns
-and q by at most 0.01 uA ns on slices 0, 7 and 14 (doc/notes/model-bench-cost.md).
+of wire and its capture flip-flop's D-pin load, a kit inverter as in the delay bench
+(tfbench.D_LOAD_CELL, doc/notes/bench-flop-load.md; whole flip-flops there took half of each
+run); one ngspice session (tfbench.Core), so one circuit and one mismatch draw for every
+analysis below but the noise run.
 
 1. Thresholds at trim codes 0 and 7 of every slice, by windowed DC sweeps of IIN from -6 to
    66 uA (tfbench.Core.thresholds: a first sweep at code 0 at COARSE_UA steps from end to end
@@ -327,7 +327,7 @@ def static_codes(th, bin_):
 def main():
     e = tfbench.env()
     cpu = Cpu()
-    core = tfbench.Core(e, "model", [0] * N, minutes=25)
+    core = tfbench.Core(e, "model", [0] * N, minutes=25, flop_load=True)
     pid = core.session.p.pid
     try:
         cpu.add("ngspice_parse", Cpu.of_pid(pid))

@@ -53,8 +53,9 @@ With mismatch, windows about the nominal code-0 thresholds missed at most sample
 second sweep of 259 points; a first sweep at 0.48 uA from end to end (160 points) places the
 windows instead.
 
-Fix (benches/model.py): no flip-flop loads on the comparator outputs (their 10 fF of wire kept;
-the delay bench keeps the flip-flops); holds 12 ns a measured step, 6 ns a move, 8 ns a slice's
+Fix (benches/model.py): no whole flip-flops on the comparator outputs; first their 10 fF of wire
+alone, then (after this note's runs) the same D-pin load as every transient bench, a kit inv_1
+a comparator (doc/notes/bench-flop-load.md: 2 transistors each, gates about twice the D pin's); holds 12 ns a measured step, 6 ns a move, 8 ns a slice's
 first level, 10 ns at the far levels; time-step cap 0.5 ns, reltol as ngspice's default; far
 steps on slices 0, 7 and 14 only (the delay bench's), the other slices' recovery read from them
 against the excursion; 0.48 uA between the sweep windows; code 0 placed by a coarse sweep; no
