@@ -38,9 +38,18 @@ sdfrtp and 15 sdfstp). Latches for the trim registers, or a clock gate for each 
 a few hundred transistors off; they were not tried, because they would put latches and gated
 clocks through the logic's OpenROAD flow.
 
-**Left open.** Each of the five top-level runs of a whole sign-off (staircase at three corners,
-power, and the no_pedestal fault's rerun of staircase_typ) costs about 470 to 540 s more: about
-44 CPU-minutes a whole run (4 x 541 s + 468 s, measured with other simulations beside them),
-and 3.44 GB a run. The architecture's other way, a deck that carries only the logic that acts in
-it (tf_convert's netlist, trim pins from the bench at code 4, as before), would keep today's
-cost for these decks; it is not built.
+**What the decks carry now.** Each of the five top-level runs of a whole sign-off (staircase at
+three corners, power, and the no_pedestal fault's rerun of staircase_typ) would cost about 470 to
+540 s more with tf_logic whole: about 44 CPU-minutes a whole run (4 x 541 s + 468 s, measured with
+other simulations beside them), and 3.44 GB a run. With the model bench's 30 runs (its 15 and the
+trim_msb_2units fault's 15, about 80 to 100 s each) that takes the whole run past its 200
+CPU-minutes. So the staircase deck carries the logic that acts in it, as the specification's
+check puts it ("whatever logic acts during the run"): no calibration runs there and the trim port
+sits at 0, so tf_convert's netlist converts as kit transistors and the trim registers, which only
+hold their reset code 4, are ties through 100 Ohm in tf_logic's place under the tatflash top
+(benches/tf_logic_convert_only.inc; tf_convert alone is synthesised by tools/synth_convert.ys).
+The power deck carries tf_logic whole: every register of the product is clocked there and burns
+its share, and it is the one transistor deck that carries tf_logic whole. Staircase at tt with the
+stand-in: codes_ok 32, 343.2 s of user time, 1.66 GB (`signoff sim signoff/tatflash.toml
+staircase --corner tt`, 2026-12-25, machine shared). A staircase deck with tf_logic whole stays on
+signoff/pending (staircase_logic), with the one run above (codes_ok 32 at tt) as its figure.
