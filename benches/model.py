@@ -12,7 +12,7 @@ run); one ngspice session (tfbench.Core), so one circuit and one mismatch draw f
 analysis below but the noise run.
 
 1. Thresholds at trim codes 0 and 7 of every slice, by windowed DC sweeps of IIN from -6 to
-   66 uA (tfbench.Core.thresholds: a first sweep at code 0 at COARSE_UA steps from end to end
+   TOP_UA, 72 uA (every threshold sweep of this bench; tfbench.Core.thresholds: a first sweep at code 0 at COARSE_UA steps from end to end
    brackets each crossing; then 0.08 uA steps within +-0.4 uA of each bracket's middle, and for
    code 7 within +-0.6 uA of T_k(0) - 8 uA, COARSE_UA between; each threshold bracketed by
    points 0.08 uA apart and interpolated; a crossing outside its window is swept again in a
@@ -27,7 +27,7 @@ analysis below but the noise run.
    gives what they do to t0, q and the model's SNDR against the delay bench's settings. Far steps
    (0 -> T'+2 and 60 -> T'-2 uA) on slices FAR_SLICES, where the far level lies more than 2 uA
    from T' (slice 0's up step and slice 14's down step often do not). Levels are kept inside the
-   sweeps' -6 to 66 uA (where the pedestal keeps the head on): slice 0's T'-8 uA (-6.6 uA
+   other benches' sweep range, -6 to 66 uA (where the pedestal keeps the head on): slice 0's T'-8 uA (-6.6 uA
    nominal) becomes -6 uA, and the fit takes that step's own overdrive. Per slice and direction,
    t0 and q by the least-squares fit of delay = t0 + q/|I_od| to the steps ending 0.8, 2 and 8 uA
    past T' from 2 uA before it (tfmeas.delay.fit_t0_q). Recovery: a far step's excess, its delay
@@ -99,6 +99,10 @@ FAR_HOLD_NS = 10.0        # the far levels 0 and 60 uA (20)
 FAR_SLICES = (0, 7, 14)   # the delay bench's
 STEP_MAX_NS = 0.5         # transient time-step cap (0.25)
 COARSE_UA = 0.48          # sweep step between the threshold windows (the other benches: 0.24)
+# the sweeps' upper end: slice 14's threshold at code 0 lies about 62 uA nominal, and a draw
+# of its mismatch can put it past the other benches' 66 uA (seen at ss_cold, sample 5, once a
+# changed trim DAC moved the draws: a crossing at 66.3 uA that a sweep to 66 uA cannot bracket)
+TOP_UA = 72.0
 BINS = (409, 2039)
 IIN_STEP_NS = {409: 1.0, 2039: 0.5}   # Icarus: IIN updated every step of its sine
 NREC = 4096
@@ -147,7 +151,7 @@ def coarse_pass(core, codes):
     nominal thresholds miss and cost a second windowed sweep anyway."""
     from tfmeas import thresholds as thr
     core.set_codes(codes)
-    iin, v = core.sweep([], coarse=COARSE_UA)
+    iin, v = core.sweep([], hi=TOP_UA, coarse=COARSE_UA)
     _, below, above = thr.bracketed_thresholds(iin, v, core.e["vdd"] / 2)
     return [(a + b) / 2 for a, b in zip(below, above)]
 
@@ -334,9 +338,9 @@ def main():
         mark = Cpu.of_pid(pid)
         # 1. the line from codes 0 and 7
         t_0 = core.thresholds([0] * N, predicted=coarse_pass(core, [0] * N), window=0.4,
-                              coarse=COARSE_UA)
+                              coarse=COARSE_UA, top=TOP_UA)
         t_7 = core.thresholds([7] * N, predicted=[t - 8.0 for t in t_0], window=0.6,
-                              coarse=COARSE_UA)
+                              coarse=COARSE_UA, top=TOP_UA)
         tu = [(a + b) / 2 for a, b in zip(t_0, t_7)]
         s = [(a - b) / 7 for a, b in zip(t_0, t_7)]
         now = Cpu.of_pid(pid)
@@ -344,7 +348,7 @@ def main():
         mark = now
         # 2. the delay steps at code 4, about each slice's own threshold there
         t_prime = core.thresholds([4] * N, predicted=line(tu, s, 4), window=0.3,
-                                  coarse=COARSE_UA)
+                                  coarse=COARSE_UA, top=TOP_UA)
         line_err = max(abs(a - b) for a, b in zip(line(tu, s, 4), t_prime)) / LSB
         now = Cpu.of_pid(pid)
         cpu.add("ngspice_sweep_code_4", now - mark)
@@ -384,7 +388,8 @@ def main():
         th_model = line(tu, s, codes)
         # 6. the transistors at the calibrated codes, swept again
         mark = Cpu.of_pid(pid)
-        th_tr = core.thresholds(codes, predicted=th_model, window=0.25, coarse=COARSE_UA)
+        th_tr = core.thresholds(codes, predicted=th_model, window=0.25, coarse=COARSE_UA,
+                              top=TOP_UA)
         cpu.add("ngspice_sweep_calibrated", Cpu.of_pid(pid) - mark)
         cpu.add("ngspice_total", Cpu.of_pid(pid))
     finally:

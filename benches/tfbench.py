@@ -439,7 +439,7 @@ class Core:
         return iin, data[:, 3::2]
 
     def thresholds(self, codes, predicted=None, temp=None, window=0.3, tries=3,
-                   coarse=COARSE_UA):
+                   coarse=COARSE_UA, top=SWEEP_TO_UA):
         """The 15 thresholds (uA) at these trim codes: IIN where V[k] crosses VDD/2, each
         bracketed by two sweep points at most FINE_UA apart and interpolated between them. A
         slice whose output crosses more than once in a sweep (rises, falls back, rises again)
@@ -451,16 +451,17 @@ class Core:
         and source stepping and a transient operating point at nearly every crossing (197 s for
         73 points, against 33 s for 901 fine ones). A crossing bracketed wider than FINE_UA
         gets a window about its bracket in the next sweep; fails after `tries` sweeps or if any
-        slice has no crossing. coarse: the step between windows (uA)."""
+        slice has no crossing. coarse: the step between windows (uA); top: the sweeps' upper
+        end (uA), SWEEP_TO_UA unless a bench needs thresholds beyond it."""
         from tfmeas import thresholds as thr
         self.set_codes(codes)
         vth = self.e["vdd"] / 2
         if predicted is None:
-            windows = [(SWEEP_FROM_UA, SWEEP_TO_UA)]
+            windows = [(SWEEP_FROM_UA, top)]
         else:
             windows = [(p - window, p + window) for p in predicted]
         for _ in range(tries):
-            iin, v = self.sweep(windows, temp, coarse=coarse)
+            iin, v = self.sweep(windows, temp, hi=top, coarse=coarse)
             th, below, above = thr.bracketed_thresholds(iin, v, vth)
             wide = [k for k in range(SLICES) if above[k] - below[k] > FINE_UA * (1 + 1e-6)]
             if not wide:

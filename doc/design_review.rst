@@ -1,8 +1,9 @@
 Design review: findings and cases held against the design
 =========================================================
 
-The review table has one row for each finding R1 to R20 of the plan's design review (R1 to R13:
-review of the plan; R14 to R20: review of the first circuit): the failing case, its severity,
+The review table has one row for each finding R1 to R32 of the plan's design review (R1 to R13:
+review of the plan; R14 to R20: review of the first circuit; R21 to R26: review of the drawn
+slices; R27 to R31: review of the re-plan; R32: from that review's own runs): the failing case, its severity,
 the fix or the reason for none, the test or run that shows it, and its result now. "Schematic"
 means the transistor netlists of cells/ simulated in ngspice with junction areas and estimated
 wire loads. Each result names its run; "CI run" is a whole `.ci/run` on a clean clone.
@@ -228,6 +229,97 @@ Review table
        search visits, the whole .ci/run ran every run to completion in 29 min 28 s on 8 cores
        with 160.0 CPU-minutes of user time (whole .ci/run on a clean clone of 900aaeb,
        2026-12-25 (schematic; slices 12 to 14 extracted)): inside the budget by 40
+   * - R21 The comparator's offset is two to three times its line
+     - input and second-stage units of W = 1, L = 0.15 (about 20 mV a unit): 0.44 to 0.65 uA
+       sigma over 24 comparators against the 0.2 uA line
+     - high
+     - input and second-stage units of at least W = 2, L = 0.3, the delay bought back by the
+       compact layout (R25)
+     - a mismatch run of 24 or more comparators alone at the three corners, then the delay rows
+     - not built yet: tf_cmp keeps its W = 1, L = 0.15 units (pending cmp_topology)
+   * - R22 The start-up row counts untrimmed mismatch as a start-up failure
+     - every output judged against the ideal threshold: slice 0 of sample 3 rightly reads 1 at
+       IIN = 0 (its threshold at code 4 lies below 0 uA) and counts as wrong
+     - medium
+     - judge each output against its slice's own threshold at code 4 from a DC sweep in the same
+       session; print the count against the ideal thresholds beside it
+     - startup in sample 3 at every corner
+     - not built yet: the start-up bench still judges against the ideal thresholds (pending
+       startup)
+   * - R23 The shared threshold error is the head's
+     - shared errors 1.45 uA sigma (head 1.25, PMOS diode 0.45, bias chain 0.55) and each slice's
+       own 1.14 uA: 1.85 uA against the 0.8 uA budget; sample 10 puts five slices out of reach
+     - high
+     - the budget re-split by source; head area with boost, N about 8, larger branch and diode,
+       static bias chain 4x, reference units 2x, the comparator as R21
+     - untrimmed thresholds of the trim bench's 30 runs; a 40-seed run of the front end; rows
+       dnl_trimmed and startup
+     - not built yet (pending dnl_trimmed, startup)
+   * - R24 The trim step is 0.286 LSB, not 0.25
+     - Iu = 8/7 uA gives a range of +-1.0 LSB and a residual up to 0.286 LSB; bit 2's cascode in
+       triode at ss, 1.62 V, -10 C
+     - medium
+     - Iu back to 1 uA, the reach held by a smaller gain spread, wider X switches
+     - trim_span in 30 runs; the step printed per code
+     - not built yet: Iu is 8/7 uA
+   * - R25 The drawn slices are spread out
+     - three slices over 250 x 116 um: X carries 59 to 63 fF, inner nodes 5 to 12 fF; drawing
+       adds 2.5 to 3.2 ns
+     - high
+     - hand placement at a column pitch of 20 to 25 um, X <= 30 fF, inner nodes <= 3 fF,
+       interdigitated units and cascodes; the undrawn slices carry the drawn slice's inner loads
+     - the extraction's capacitances and the drawn block's delay row
+     - not built yet (pending layout_cascodes, cmp_inner_wire_loads)
+   * - R26 The comparator is not the specified topology
+     - a class-A nfet stage under pfet units with a poly feedback resistor
+     - high
+     - the quasi-floating complementary pair of R27, the feedback NMOS at a fixed replica gate
+       bias, the clamps kept; three recorded attempts if it cannot hold
+     - the delay, stability, start-up and trim rows on that cell
+     - not built yet (pending cmp_topology)
+   * - R27 A device level shift cannot bias the complementary pair at every corner
+     - the PMOS gate must sit 0.25 V above X at ss_cold and 0.53 V below it at ff_hot; the
+       feedback NMOS with its gate at VDDA saturates below the 2 uA overdrive
+     - high
+     - a quasi-floating PMOS gate; the feedback NMOS with Vov >= 0.2 V at 1.62 V
+     - tf_cmp alone at ss_cold and ff_hot, then the delay rows
+     - not built yet (pending cmp_topology)
+   * - R28 A follower-buffered PMOS diode fails at ff_hot and rings at ss_cold
+     - drain a Vgs above VGP: +2.8 to +4.6 uA of branch error at ff_hot, 3.3 deg at 60 uA
+     - high
+     - a regulated diode holding the drain within about 50 mV of a replica of X's trip, its
+       pole placed
+     - a DC run of the split at three corners; stability with the loop at 0 and 60 uA
+     - not built yet: tf_split has no regulated PMOS diode
+   * - R29 Area alone does not close the threshold budget inside the front end's delay
+     - the best head read 0.47 uA with the front end at 5.3 to 5.9 ns; 4x branch area took it
+       from 4.2 to 11.3 ns at N = 4
+     - high
+     - a measured grid (N 8 to 16, branch area 1 to 4x, with and without the regulated diode and
+       input), the budget set on a point of it
+     - the grid in a design note, then dnl_trimmed and decision_delay
+     - not built yet
+   * - R30 The start-up row cannot see a comparator left dead by the power-up
+     - both ramps read only at IIN = 0; bias_err_pct reads only tf_bias and the pedestal
+     - medium
+     - after each ramp IIN steps 0 -> 60 -> 0 uA in the same transient; each comparator's idle
+       current joins bias_err_pct
+     - a planted dead bias in one slice, read wrong at least once (while the bench is written)
+     - not built yet: the start-up bench has neither the step nor the comparators' idle currents
+   * - R31 The re-split budget did not add up
+     - lines added in squares to 0.831 uA, not 0.8; "G <= 1.09" the wrong limit at the top slice
+     - low
+     - lines that add to 0.76 uA; systematic + 3.4 sigma <= 3.446 uA/G, G <= 1.05 at the top
+     - the architecture's budget table
+     - plan text only; nothing is built to it yet
+   * - R32 The mismatch decomposition read the common gain low
+     - the scratch deck gave 1.45 to 1.7 % sigma of common gain, the trim bench's own draws 2.4 to
+       2.6 %
+     - medium
+     - find the missing term by switching groups' mismatch off in the trim bench's own deck;
+       measure the grid on a deck that reproduces the converter's spread
+     - the note's table beside the trim bench's 30 runs
+     - not built yet
 
 Cases held against the plan
 ---------------------------

@@ -7,12 +7,15 @@ converts the summed bitline current that you feed into IIN, 0 to 60 uA with a 4 
 current (offset-binary, 8/7 uA step, -4 to +4 uA), which cancels the mirror mismatch that sets
 the thresholds of an untrimmed current-mode flash.
 
-What this version holds: the whole converter as transistors (bias, input splitter, 15 slices,
-conversion logic), three of its slices (12, 13 and 14) drawn by a gdstk script, DRC and LVS clean
-and simulated from their extraction, and the benches that hold it to its specification at three
-corners, two temperatures and fixed-seed mismatch. What it does not hold yet: the start-up
-calibration sequencer that sets the trim codes (you drive the trim pins T44..T0 yourself), the
-real-number model, the logic's cocotb bench and its OpenROAD flow, and the datasheet.
+What this version holds: the whole converter as transistors (bias, input splitter, 15 slices)
+with its logic (tf_logic: conversion, trim registers and the start-up calibration sequencer) on
+kit cells; three of its slices (12, 13 and 14) drawn by a gdstk script, DRC and LVS clean and
+simulated from their extraction; a real-number model of the comparators and trim DACs whose
+parameters come from transistor runs of the same corner and sample, calibrated with the logic's
+RTL and converting a sine; the logic's cocotb bench, reset test and stock OpenROAD flow; the
+benches that hold it to its specification at three corners, two temperatures and fixed-seed
+mismatch; and a datasheet (doc/datasheet.md). What it does not meet yet stands in
+signoff/pending (below, Known limits).
 
 ## Block diagram
 
@@ -27,8 +30,9 @@ real-number model, the logic's cocotb bench and its OpenROAD flow, and the datas
         | tf_trim     sources (c_k - 3.5) 8/7 uA ----+   (held at the trip point)        |
         +------------------------------------------------------------------------------+
         slices 12, 13, 14 drawn together: tf_slice3 (layout/tf_slice3.py)
- V[14:0] --> tf_convert: capture (n) -> resolve (n+1) -> bubble X(N)=V(N)V(N-1)!V(N+1) -> encode -> CODE[3:0] (n+2)
- T[44:0] (trim codes, slice k on T[3k+2:3k]) --> tf_trim x 15
+ V[14:0] --> tf_logic: tf_convert: capture (n) -> resolve (n+1) -> bubble X(N)=V(N)V(N-1)!V(N+1) -> encode -> CODE[3:0] (n+2)
+                       tf_cal: trim registers (code 4 after reset, trim port) + sequencer (V[k] from the resolve register)
+ T[44:0] (from tf_cal, slice k on T[3k+2:3k]) --> tf_trim x 15, and out to the pins T44..T0
 ```
 
 Threshold of slice k: T_k = (k + 0.5) LSB = 2, 6, ..., 58 uA; V[k] = 1 when IIN is above it.
@@ -45,28 +49,36 @@ The top level is `tatflash` in cells/tatflash.spice. Its pins:
 | IIN | the column current, 0 to 60 uA, flowing into the pin (the pin sits at about 0.8 V) |
 | IREF | an 8 uA reference current into the pin (the pin sits at 0.25 to 0.39 V) |
 | CLK | 40 MHz conversion clock |
-| RST_N | asynchronous reset, active low: clears the logic, CODE = 0 |
-| T44..T0 | trim codes, slice k on T[3k+2:3k], MSB first, CMOS levels |
+| RST_N | asynchronous reset, active low: clears the logic, CODE = 0, every trim code 4 |
+| CAL_START | a rising edge starts (or restarts) the calibration; a level held high starts one run |
+| TRIM_WE, TRIM_ADDR3..TRIM_ADDR0, TRIM_WDATA2..TRIM_WDATA0 | trim port: at a clock edge with TRIM_WE = 1, slice TRIM_ADDR (0 to 14) takes TRIM_WDATA; ignored while CAL_BUSY |
 | CODE3..CODE0 | the output code |
+| CAL_BUSY, CAL_IDX3..CAL_IDX0 | outputs: calibration running, and the slice being searched (15 when idle) |
+| T44..T0 | outputs: the trim codes in use, slice k on T[3k+2:3k], MSB first; code 4 after reset |
 
 CODE for the input present at capture edge n is valid after edge n+2 (two clocks of latency).
-To trim: for each slice, find the largest code whose threshold is at or above its ideal
-(k + 0.5) LSB (else code 0): a 3-bit search from code 0 that keeps a bit while the comparator
-still reads 0 with IIN at the ideal threshold, as benches/trim.py does; a sequencer that does
-this at start-up is planned, not built.
+To calibrate: raise CAL_START; two clock edges later CAL_BUSY rises with CAL_IDX = 0. While
+CAL_BUSY is high, hold IIN at the ideal threshold (k + 0.5) x 4 uA of slice k = CAL_IDX and step
+it when CAL_IDX changes: 29 clocks a slice, 435 clocks (10.9 us at 40 MHz) in all (rtl/tf_cal.sv
+gives the cycle timing). Each slice ends at the largest code whose threshold is at or above its
+ideal, else code 0. Codes can also be written through the trim port. doc/datasheet.md has the
+pins, conditions, timing and every figure with its source.
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice, Yosys with read_slang,
 Icarus Verilog, the sky130A kit under PDK_ROOT, and the `signoff` command; Python packages from
 requirements.txt):
 
-    make typ     # main job: synthesises tf_convert, draws the slices, runs the staircase at typical and prints the 32 codes
-    make test    # the tests: measurement code (pytest), the logic's Icarus bench, the logic netlist
+    make typ     # main job: synthesises the logic, draws the slices, runs the staircase at typical and prints the 32 codes
+    make test    # the tests: measurement code and the model (pytest), the logic's Icarus self-check on its RTL and netlist
 
 More targets: `make corners` (the whole sign-off: every corner, every mismatch sample, the drawn
 block extracted), `make layout` (the GDS of the drawn slices into build/layout/), `make
 crossings` (each block's shortest bench at five more corners, outside CI; doc/crossings.md),
 `make tables` (gm/ID tables of the kit's devices), `make slices` (regenerates
-cells/tf_slices.spice).
+cells/tf_slices.spice), `make model` (the model bench at typical, its five mismatch samples, with
+its figures), `make model-step` (the model's SNDR again at half its input time step),
+`make flow` (the logic through the stock OpenROAD flow; doc/logic-flow.md), `make
+datasheet-plots` (the datasheet's PNGs from a whole sign-off's outputs).
 
 `signoff` is a tool the project needs: it must be installed on the machine. It runs the benches
 at every corner and judges every figure against the specification's limits
@@ -77,61 +89,11 @@ prints. CI (`.ci/run`) installs what it uses, builds everything, runs `make test
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of commit 900aaeb (2026-12-25, 8 cores, 160 CPU-minutes):
-every run of the tatflash configuration completed; every row that failed is on signoff/pending. Figures are from ngspice on the schematic, with slices 12 to 14 simulated from the
-extraction of their layout (C only); the trim pins at code 4 (untrimmed) unless the row says
-trimmed. Mismatch: 10 fixed-seed samples a corner for the trim rows, 5 for tempco, 3 for start-up.
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, passives high), ff_hot (ff, 1.98 V,
-100 C, passives low); rows with temperatures run each corner at -10, 27 and 100 C (or -10 and 100).
-
-| figure | limit | result (worst, where) | trimmed? |
-|---|---|---|---|
-| staircase.codes_ok | = 32 | 32 of 32 at tt, ss_cold and ff_hot | code 4 |
-| delay.t_dec_ns | <= 10 ns (stretch 7) | 9.52 ns (ss_cold, 100 C, slice 14's far step 0 -> T'+2 uA, extracted); 5.91 to 9.52 over the 9 runs; stretch missed in 5 | code 4 |
-| delay.q_max_uans (own row) | <= 6 uA ns | 2.80 uA ns (ss_cold, 27 C) | code 4 |
-| delay.th_dev_lsb (own row) | <= 0.3 LSB | 0.222 LSB (ff_hot, -10 C) | code 4 |
-| trim.dnl_lsb | <= 0.5 LSB | missed in sample 10 at tt (0.658) and ss_cold (0.688 LSB): five slices beyond the trim reach in that draw; 0.137 to 0.398 LSB in the other 28 runs | trimmed |
-| trim.inl_lsb | <= 0.5 LSB | 0.455 LSB (ss_cold, sample 10); met in all 30 runs | trimmed |
-| trim.span_lsb | >= 0.8 LSB | 0.92 LSB (ss_cold, sample 10); met in all 30 runs | trim reach |
-| trim.dnl_raw_lsb | stretch <= 0.5 | missed, 0.44 to 1.11 LSB | untrimmed |
-| tempco.inl_cold_lsb / inl_hot_lsb | <= 0.75 LSB | 0.342 / 0.387 LSB (15 runs) | trimmed at 27 C |
-| startup.bias_err_pct | <= 5 % | 3.68 % (ss_cold, 100 C; 18 runs) | code 4 |
-| startup.wrong_outputs | = 0 | missed: 4 in sample 3 at every corner and temperature (slice 0's untrimmed threshold at about 0 uA in that draw, below 0 at code 4; no start-up state) | code 4 |
-| stability.pm_deg | >= 45 deg | 60.80 deg (slice 14's comparator, ss_cold); IREF regulator 67.7 deg or more, VCP generator 70.9 or more | code 4 |
-| power.total_mw | <= 5 mW | 3.14 mW at tt, IIN = 30 uA | code 4 |
-| planted fault no_pedestal | fails staircase_typ | caught | |
-| model, logic bench, reset test, flow | | not built yet (pending) | |
-
-The drawn block alone (signoff/tf_slice3.toml: drc, lvs, pex, decision delay of slices 12 to 14
-with their real neighbours; SIGNOFF PASS in the same whole run): area 29,091 um2, X carries 59 to
-63 fF of wiring. Decision delay, nominal devices, code 4, in ns, extracted (whole run of 900aaeb) /
-schematic (`signoff sim signoff/tf_slice3.toml delay --schematic` on the cells of 4f24669, whose
-tf_bias had the 7-unit VBP diode; not rerun):
-
-| corner | -10 C | 27 C | 100 C |
-|---|---|---|---|
-| tt | 6.29 / 3.80 | 6.59 / 4.02 | 8.24 / 5.22 |
-| ss_cold | 7.29 / 4.50 | 7.53 / 4.66 | 9.10 / 5.86 |
-| ff_hot | 5.79 / 3.52 | 6.11 / 3.73 | 7.76 / 4.89 |
-
-Drawing adds 2.5 to 3.2 ns, mostly the comparators' inner nodes (doc/notes/layout-x-wiring.md);
-the 12 undrawn slices carry no estimate for those nodes (an estimate inside tf_cmp fails the drawn
-block's LVS, which refuses ideal elements), so their schematic delays are optimistic (pending
-cmp_inner_wire_loads).
-
-![layout of tf_slice3](doc/layout-tf_slice3.png)
+RESULTS_MARKER
 
 ## Known limits of this version
 
-- Threshold mismatch is over its budget (doc/notes/threshold-mismatch-budget.md): untrimmed, slice
-  14 has about 2 uA (0.5 LSB) of sigma, and in 1 of 10 samples some slices lie beyond the trim
-  reach. The head and the branches need re-planning (a larger branch slows VGP).
-- tf_cmp departs from the specified class-AB complementary comparator (doc/design-comparator.md).
-- In the drawn block the reference mirror devices are interdigitated, their cascodes are not.
-- CI time: the whole sign-off uses 160 of its 200 CPU-minutes (whole run of 900aaeb); the model
-  bench of the next milestone must fit in the 40 left (doc/ci-budget.md).
-- The logic's kit cell SPICE has no junction areas. tf_bias's regulated IREF input takes its own
-  bias (about 1.5 uA) from a kit poly resistor, not from IREF (doc/design-mirrors.md).
+KNOWN_LIMITS_MARKER
 
 ## Layout of the repository
 
@@ -140,14 +102,20 @@ cmp_inner_wire_loads).
   drawn block's schematic.
 - layout/tf_slice3.py: the gdstk script that draws slices 12 to 14 (`make layout`);
   tools/plot_layout.py makes doc/layout-tf_slice3.png from its GDS.
-- rtl/: tf_convert in SystemVerilog; tools/synth_logic.ys and tools/netlist_to_spice.py turn it
-  into build/logic/tf_convert.spice, a netlist of the kit's transistor-level cells.
+- rtl/: tf_logic (tf_convert + tf_cal) in SystemVerilog, and rtl/model/tf_model.sv, the
+  real-number model; tools/synth_logic.ys (tools/synth_convert.ys for tf_convert alone),
+  tools/synth_map.ys, tools/enable_flops.v and tools/netlist_to_spice.py turn them into
+  build/logic/*.spice, netlists of the kit's transistor-level cells; doc/design-logic.md.
+- flow/: the logic's stock OpenROAD flow by one script (run_flow.sh, config.mk, constraint.sdc,
+  sta_final.tcl); doc/logic-flow.md.
 - benches/: plain ngspice decks (staircase, power, tf_slice3_delay) and command benches (delay,
-  trim, tempco, startup, stability; tfbench.py drives one ngspice process a run); each one's header
-  defines the figures it prints.
+  trim, tempco, startup, stability, model; tfbench.py drives one ngspice process a run; Icarus
+  benches reset.sh and logic.py with cocotb, flow/run_flow.sh); each one's header defines the
+  figures it prints.
 - tfmeas/: the project's measurement code, with tests in tests/; tests/faults/: planted faults.
 - signoff/: tatflash.limits.toml (the specification's locked limits), tatflash.toml and
   tf_slice3.toml (this implementation's configurations) and pending.
 - crossings/: the five extra corners of `make crossings`.
-- doc/: design_review.rst (the review table R1 to R20 and the cases), crossings.md, ci-budget.md,
-  design-comparator.md, design-mirrors.md, notes/ (design failures, cause and fix).
+- doc/: datasheet.md and its plots (tools/plot_datasheet.py), design_review.rst (the review table
+  R1 to R32 and the cases), crossings.md, ci-budget.md, design-comparator.md, design-mirrors.md,
+  design-logic.md, logic-flow.md, notes/ (design failures, cause and fix).
