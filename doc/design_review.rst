@@ -28,8 +28,9 @@ Review table
      - every bias and supply net is a port: tf_slice_k has VBP VCN VCP VBC, tf_cmp VBC, tatflash
        VDDA VSSA VDDD VSSD
      - the netlists in cells/; benches/power.sp reads VDDA and VDDD apart
-     - done; power bench prints analog_mw and logic_mw (whole .ci/run on a clean clone of
-       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted): power met)
+     - done; the power bench reads VDDA and VDDD apart: 3.18 mW in all, 0.069 mW of it the logic,
+       with tf_logic whole (whole .ci/run on a clean clone of 6f296cc, 2026-12-25 (schematic; slices
+       12 to 14 extracted))
    * - R2 Plain mirrors copy at unequal drain voltages
      - PMOS branch at Vsd 0.81 V against its diode's 1.1 V at ss_cold, ladder at X against 0.45
        to 0.7 V: about 0.6 LSB systematic at the top slice
@@ -39,17 +40,21 @@ Review table
      - untrimmed thresholds per corner (trim bench), tempco rows, threshold_code4 (nominal
        devices)
      - built; threshold_code4 (nominal devices, code 4) 0.075 to 0.222 LSB in all 9 delay runs
-       (limit 0.3); untrimmed INL up to 1.44 LSB with mismatch (trim bench, 30 runs), which is
-       R9's, not the mirrors' (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic;
-       slices 12 to 14 extracted))
+       (limit 0.3); untrimmed INL up to 1.44 LSB with mismatch (trim bench, 30 runs), which is R9's,
+       not the mirrors' (whole .ci/run on a clean clone of 6f296cc, 2026-12-25 (schematic; slices 12
+       to 14 extracted))
    * - R3 Latency stated as one clock
      - capture n, resolve n+1, output n+2: a bench aligned at n+1 reads the previous level (2 of
        32 wrong)
      - high
      - latency two clocks everywhere; V(-1) = 1, V(15) = 0 in the bubble logic
      - staircase rows; logic bench cases for codes 1 and 15 (tests/logic)
-     - staircase 32 of 32 at tt, ss_cold and ff_hot; logic bench 56 of 56 (whole .ci/run on a
-       clean clone of 900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted))
+     - staircase 32 of 32 at tt, ss_cold and ff_hot, the deck carrying the logic that acts
+       (tf_convert as transistors, the trim registers' reset code as ties; pending staircase_logic);
+       32 of 32 at tt with tf_logic whole (signoff sim, 2026-12-25, doc/notes/logic-deck-cost.md);
+       cocotb logic bench 0 failures in 3724 checks, codes 1 and 15 and bubbles at both ends among
+       them; tf_logic's Icarus self-check 8149 of 8149 on the RTL and on its netlist (whole .ci/run
+       on a clean clone of 6f296cc, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R4 Decision delay about the ideal threshold
      - at code 4 one direction gets 0.7 uA of overdrive instead of 2 uA; a slice 1.5 uA off
        never crosses
@@ -57,9 +62,9 @@ Review table
      - each slice's own threshold by DC sweep first, steps of +-2 uA about it, every slice, both
        directions; a missing crossing fails
      - delay bench (decision_delay, every corner, -10/27/100 C)
-     - decision_delay met at every corner and temperature: 5.91 to 9.52 ns, worst at ss_cold,
-       100 C (slice 14's far step, drawn block extracted); 7 ns stretch missed in 5 of 9 runs
-       (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12 to 14
+     - decision_delay met at every corner and temperature: 5.93 to 9.54 ns, worst at ss_cold, 100 C
+       (slice 14's far step 0 -> T'+2 uA, the drawn block extracted); the 7 ns stretch missed in 5
+       of 9 runs (whole .ci/run on a clean clone of 6f296cc, 2026-12-25 (schematic; slices 12 to 14
        extracted))
    * - R5 Recovery from a far input never measured
      - a 60 -> 0 uA column step drives X toward a rail; neither the 2 uA steps nor the staircase
@@ -68,9 +73,11 @@ Review table
      - far steps 0 -> T'+2 and 60 -> T'-2 uA in the delay bench; X held near the trip by fixed-
        bias replica clamps (tf_cmp)
      - delay bench far steps at slices 0, 7, 14 (every drawn slice once drawn)
-     - the far steps set the worst delay in the runs read (9.52 ns at ss_cold, 100 C, within 10
-       ns); the model's recovery term is not built (whole .ci/run on a clean clone of 900aaeb,
-       2026-12-25 (schematic; slices 12 to 14 extracted))
+     - the far steps set the worst delay in every delay run (slice 14's, 9.54 ns at ss_cold, 100 C,
+       within 10 ns); the model's recovery term is built from the model bench's own far steps on
+       slices 0, 7 and 14, the other slices' read against their excursion: trec up to 2.3 ns at tt,
+       2.6 at ss_cold and 4.0 at ff_hot over the 15 model runs (whole .ci/run on a clean clone of
+       6f296cc, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R6 Trim sweep could not find the end slices' thresholds
      - slice 0 at codes 6 and 7 trips below 0 uA, slice 14 at code 0 above 60 uA; a failed .meas
        keeps its old value
@@ -79,10 +86,10 @@ Review table
        0, 7, 4 and 3 on all 15 slices, then the search's trial codes); 'else code 0' in the code
        rule
      - trim bench's found count; tfmeas tests on garbled and missing sweeps
-     - every threshold found in all 30 runs, 78 to 88 a run (since the 28-unit VBP diode; before
-       it, ss_cold sample 8 failed with slice 14's threshold at code 0 above 66 uA, and the
-       bench refused the run rather than report a value) (whole .ci/run on a clean clone of
-       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted))
+     - every threshold found in all 30 trim runs, 78 to 88 a run; the model bench sweeps to 72 uA,
+       since a draw can put slice 14's code-0 threshold past 66 uA (doc/notes/model-bench-sweep-
+       top.md) (whole .ci/run on a clean clone of 6f296cc, 2026-12-25 (schematic; slices 12 to 14
+       extracted))
    * - R7 Calibration restart with stale codes
      - a held CAL_START restarts every cycle; trial bits on an old code end 0.75 to 1 LSB wrong;
        TRIM_WE during a run corrupts it
@@ -90,13 +97,22 @@ Review table
      - rising edge of the registered CAL_START; 000 loaded at a slice's start; TRIM_WE ignored
        while busy
      - cocotb logic bench
-     - not built yet (pending: sequencer, cocotb_bench)
+     - built (tf_cal); cocotb logic bench 0 failures in 3724 checks: CAL_START held high gives one
+       run, a rising edge in mid-run restarts from slice 0, TRIM_WE during a search is ignored,
+       slices pre-loaded with 011 end at the model's codes, reset during a calibration; the planted
+       fault bubble_no_inversion caught by it (whole .ci/run on a clean clone of 6f296cc, 2026-12-25
+       (schematic; slices 12 to 14 extracted))
    * - R8 The model's delay law divides by zero on a sine
      - t0 + q/\|I_od\| is infinite at each crossing of a ramp; SNDR would follow the time step
      - high
      - the integral of \|I_od\| dt from the last sign change reaches q
      - model unit test; SNDR at half the time step
-     - not built yet (pending: model)
+     - built: tf_model's decision when the integral of |I_od| from the last sign change reaches q
+       (rtl/model/tf_model.sv); tests/test_tf_model.py (a step against t0 + q/I, a ramp against t0 +
+       sqrt(2q/S), zero overdrive, garbled parameter files) pass (whole .ci/run on a clean clone of
+       6f296cc, 2026-12-25 (schematic; slices 12 to 14 extracted)); half the input time step moved
+       the model's SNDR by at most 0.022 dB at 3.99 MHz and 0.062 dB at 19.9 MHz (make model-step,
+       tt, 5 samples, doc/notes/model-time-step.md)
    * - R9 Threshold budget left out shared errors
      - a 4-unit VBN diode gives 2.1 % common scale error; total sigma 0.5 LSB against a 0.875
        LSB reach
@@ -104,46 +120,52 @@ Review table
      - VBN diode of 64 units fed by a 16x IREF copy; budget lines shared <= 0.05, head <= 0.10
        LSB sigma, total <= 0.20, 3.4 sigma for 150 draws
      - trim bench untrimmed thresholds per sample; doc/notes/threshold-mismatch-budget.md
-     - not met: untrimmed sigma at slice 14 about 2 uA (0.5 LSB) against 0.20 LSB; head NMOS
-       ratio 1.25 uA, branch 0.98 uA, VBP diode 0.69 uA, PMOS diode 0.45 uA (40 seeds,
-       doc/notes/threshold-mismatch-budget.md); five attempts recorded, the fifth (a 28-unit VBP
-       diode fed by a 4:1 IREF copy, tf_bias's start-up resized) kept; inl_trimmed and trim_span
-       met in all 30 runs, dnl_trimmed missed in sample 10 at tt and ss_cold (0.658, 0.688 LSB;
-       pending) (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12 to
-       14 extracted))
+     - not met: untrimmed sigma at slice 14 about 2 uA (0.5 LSB) against 0.20 LSB; head NMOS ratio
+       1.25 uA, branch 0.98 uA, VBP diode 0.69 uA, PMOS diode 0.45 uA (40 seeds,
+       doc/notes/threshold-mismatch-budget.md); five attempts recorded, the fifth kept; inl_trimmed
+       and trim_span met in all 30 runs, dnl_trimmed missed in sample 10 at tt and ss_cold (0.658,
+       0.688 LSB; pending) (whole .ci/run on a clean clone of 6f296cc, 2026-12-25 (schematic; slices
+       12 to 14 extracted))
    * - R10 SNDR had no budget
      - a 7.5 LSB-peak sine is 25.3 dB ideal; trim residual, ramp delay spread and skew cost
        about 1.4 dB with q at its limit
      - medium
      - static <= 0.3 dB, dynamic <= 0.9 dB: q <= 6 uA ns, delay spread <= 1 ns rms
      - delay bench t0, q and spread (own row delay_charge); the model's SNDR
-     - q 2.08 to 2.80 uA ns (limit 6), delay spread 0.57 to 0.75 ns rms (budget 1 ns) in the 9
-       delay runs (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12
-       to 14 extracted)); the model's SNDR is not built
+     - q 2.08 to 2.80 uA ns (limit 6), delay spread 0.57 to 0.75 ns rms (budget 1 ns) in the 9 delay
+       runs; model SNDR 24.22 to 24.85 dB over the 15 model runs (limit 24.0), 25.15 to 25.65 dB
+       with the same thresholds and no delay or noise: a dynamic loss of 0.72 to 1.00 dB against the
+       0.9 dB budget, over it in some samples, the row met; the ideal for this sine is 25.77 dB, not
+       the plan's 25.3 (whole .ci/run on a clean clone of 6f296cc, 2026-12-25 (schematic; slices 12
+       to 14 extracted))
    * - R11 CI time counted 69 of 110 runs
      - staircase and power with logic, stability, the drawn block and the fault reruns were
        missing from the count
      - medium
      - only acting logic in transistor decks; one sweep a code; every run timed
      - doc/ci-budget.md
-     - doc/ci-budget.md: the whole run took 160.0 CPU-minutes (whole .ci/run on a clean clone of
-       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted)), inside the 200-minute budget
+     - doc/ci-budget.md: the whole .ci/run on a clean clone of 5291892 took 182.2 CPU-minutes of
+       user time (its faults check failed: the model bench crashed under the trim-MSB fault,
+       doc/notes/model-bench-sweep-top.md), inside the 200 and over the 170 a quiet machine should
+       read; the green whole run of 6f296cc (the same benches but for the model's sweep range) took
+       254.7 on a host that then ran the same delay bench at tt in 501 s of user time against 255 s
+       two hours before (pending ci_time); the staircase deck carries only the logic that acts in it
    * - R12 Pedestal fault aimed at the wrong row
      - without the pedestal the delay about the own threshold is no slower; it would fail only
        through a failed measurement
      - medium
      - aimed at staircase_typ, a single tt run
      - [[fault]] no_pedestal (tests/faults/no_pedestal.patch)
-     - caught: staircase_typ fails with the patch applied (whole .ci/run on a clean clone of
-       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted), faults 1 of 1, 330 s)
+     - caught: staircase_typ fails with the patch applied; faults 3 of 3 caught (whole .ci/run on a
+       clean clone of 6f296cc, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R13 Staircase at code 4 has little margin
      - levels 2 uA from the thresholds; code 4's +0.5 uA and the systematic error leave 0.7 uA
      - medium
      - \|error + 0.125\| <= 0.3 LSB at code 4 (own row threshold_code4), decided within 20 ns
      - delay bench th_dev_lsb; staircase rows
      - threshold_code4 0.075 to 0.222 LSB (limit 0.3) in all 9 delay runs; staircase 32 of 32 at
-       every corner (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12
-       to 14 extracted))
+       every corner (whole .ci/run on a clean clone of 6f296cc, 2026-12-25 (schematic; slices 12 to
+       14 extracted))
    * - R14 The comparator starves at ss, 1.62 V, -10 C
      - Vtn + \|Vtp\| about VDDA: stage 1 idled at 1.3 uA instead of 12 uA; decision delay 11.09 ns
        there (limit 10)
@@ -153,11 +175,10 @@ Review table
        specified class-AB complementary topology (pending cmp_topology)
      - delay rows at every corner and temperature, schematic, then extracted (analog
        configuration of the drawn block)
-     - decision_delay met at every corner and temperature (worst 9.52 ns at ss_cold, 100 C,
-       slices 12 to 14 extracted; the drawn block alone 9.10 ns extracted, 5.86 ns schematic on
-       the cells of 4f24669); comparator phase margin 60.8 deg or more at the three corners
-       (whole .ci/run on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12 to 14
-       extracted))
+     - decision_delay met at every corner and temperature (worst 9.54 ns at ss_cold, 100 C, slices
+       12 to 14 extracted; the drawn block alone 9.11 ns extracted at ss_cold, 100 C); comparator phase margin 60.8 deg or more at
+       the three corners (whole .ci/run on a clean clone of 6f296cc, 2026-12-25 (schematic; slices
+       12 to 14 extracted))
    * - R15 The comparator's second DC state
      - XMFB's gate followed X + 1.2 V: with X at 0 V it took the whole pull-up; slices 3 to 14
        read 1 at IIN = 0 (CODE 15 for zero input)
@@ -167,9 +188,9 @@ Review table
      - startup rows (X started at either rail at IIN = 0 and 60 uA, 3 samples, -10 and 100 C);
        trim and tempco runs at -10 C
      - startup: no second DC state in 18 runs (X from either rail at IIN = 0 and 60 uA); the row
-       misses in sample 3 at every corner and temperature (4 wrong outputs: slice 0's threshold
-       at code 4 below 0 uA in that draw, R9; pending) (whole .ci/run on a clean clone of
-       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted))
+       misses in sample 3 at every corner and temperature (4 wrong outputs: slice 0's threshold at
+       code 4 below 0 uA in that draw, R9, R22; pending) (whole .ci/run on a clean clone of 6f296cc,
+       2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R16 Trim reach set by the branch gain
      - reach 3.5 Iu/G_k = 0.864 LSB nominal; 0.797 LSB measured at tt sample 8
      - high
@@ -177,7 +198,7 @@ Review table
        (doc/notes/tf_trim-reach.md)
      - trim_span at every corner, 10 samples
      - trim_span 0.92 to 0.99 LSB in all 30 runs (limit 0.8) (whole .ci/run on a clean clone of
-       900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted))
+       6f296cc, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R17 No headroom under VGP at ss, 1.62 V, top of range
      - VGP about 0.30 V for the head's output cascode and mirror device: the branch read -0.61
        uA at 60 uA
@@ -185,10 +206,10 @@ Review table
      - a second diode-side cascode XNDC2 (gate VCH2) matches the head's drains; VCH lowered so
        VGP - V(no) >= Vdsat + 70 mV (doc/notes/tf_split-head-headroom.md)
      - untrimmed thresholds per corner; trimmed rows; scratch DC runs of the head
-     - headroom mean - 3 sigma 57.6 mV at ss, 1.62 V, 66 uA; branch error at 60 uA within 0.6 uA
-       at every corner (scratch DC runs, doc/notes/tf_split-head-headroom.md); trimmed INL 0.125
-       to 0.455 LSB in all 30 runs (whole .ci/run on a clean clone of 900aaeb, 2026-12-25
-       (schematic; slices 12 to 14 extracted))
+     - headroom mean - 3 sigma 57.6 mV at ss, 1.62 V, 66 uA; branch error at 60 uA within 0.6 uA at
+       every corner (scratch DC runs, doc/notes/tf_split-head-headroom.md); trimmed INL 0.125 to
+       0.455 LSB in all 30 runs (whole .ci/run on a clean clone of 6f296cc, 2026-12-25 (schematic;
+       slices 12 to 14 extracted))
    * - R18 The bias block has a self-biased loop
      - VCP sets the cascodes that feed the VBN diode, VBN sets VCP's sinks; its escape rested on
        a 0.2 uA device seen only in scratch runs
@@ -199,19 +220,17 @@ Review table
        value by unit count (doc/notes/tf_bias-power-up-dead-state.md, attempts 1 to 9)
      - startup_bias (power-up after 1 us and 100 us ramps, 3 samples, every corner, -10 and 100
        C)
-     - startup_bias met in all 18 runs, worst 3.68 % (limit 5) (whole .ci/run on a clean clone
-       of 900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted)); VCP generator's loop 70.9
-       deg or more and the IREF regulator 67.7 deg or more at the three corners (whole .ci/run
-       on a clean clone of 900aaeb, 2026-12-25 (schematic; slices 12 to 14 extracted))
+     - startup_bias met in all 18 runs, worst 3.68 % (limit 5); VCP generator's loop 70.9 deg or
+       more and the IREF regulator 67.7 deg or more at the three corners (whole .ci/run on a clean
+       clone of 6f296cc, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R19 A threshold that crosses and falls back is accepted
      - the finder returned -5.96 uA for slices 2 to 14 at ff, -10 C, each bracketed
      - medium
      - a threshold is a single crossing in the sweep's direction, or the measurement fails
        naming the slice
      - tests/test_tfmeas_thresholds.py (rise-fall-rise in both directions)
-     - done: the tests pass in CI (whole .ci/run on a clean clone of 900aaeb, 2026-12-25
-       (schematic; slices 12 to 14 extracted): 103 pytest cases; whole .ci/run on a clean clone
-       of c63e5bf, 2026-12-25: 107)
+     - done: the tests pass in CI (200 pytest cases; whole .ci/run on a clean clone of 6f296cc,
+       2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R20 CI past its budget
      - 99 minutes on 8 cores, 466 CPU-minutes, 10 runs failing early
      - high
@@ -221,14 +240,13 @@ Review table
        sweeps under gminsteps=0 maxord=1; the trim bench's sweeps cut to the codes its search
        visits
      - doc/ci-budget.md; the whole .ci/run timed (it prints its CPU time)
-     - 866 instances when the units were collapsed (870 in today's schematic); 1234 with the
-       drawn block's extraction, 871 once the command benches merge its parallel fingers
-       (doc/notes/extraction-finger-merge.md); two whole .ci/runs took 224.4 and 231.6 CPU-
-       minutes (046185a, a460375); with every DC sweep run under the ngspice options gminsteps=0
-       maxord=1 (doc/notes/ci-sweep-fallbacks.md) and the trim bench sweeping only the codes its
-       search visits, the whole .ci/run ran every run to completion in 29 min 28 s on 8 cores
-       with 160.0 CPU-minutes of user time (whole .ci/run on a clean clone of 900aaeb,
-       2026-12-25 (schematic; slices 12 to 14 extracted)): inside the budget by 40
+     - 866 instances when the units were collapsed (870 in today's schematic); the command benches
+       merge the drawn block's fingers (871 instances); the capture flip-flops' D pins drawn as kit
+       inverters in the transient benches (doc/notes/bench-flop-load.md: a delay run at tt in 44 %
+       of the CPU time); with the model bench's 30 runs, the logic benches and the flow, the whole
+       .ci/run took 182.2 CPU-minutes of user time (clean clone of 5291892, 2026-12-25) and 254.7 on
+       a slowed host (clean clone of 6f296cc, green): over the 170 a quiet machine should read, and
+       over the 200 on the slowed host (pending ci_time)
    * - R21 The comparator's offset is two to three times its line
      - input and second-stage units of W = 1, L = 0.15 (about 20 mV a unit): 0.44 to 0.65 uA
        sigma over 24 comparators against the 0.2 uA line
@@ -342,5 +360,11 @@ SNDR budget's 6 uA ns at every corner and temperature. Shown at tt, 27 C (schema
 2.41 uA ns over the 15 slices and both directions (largest: slice 0 rising, t0 5.43 ns), t0
 3.37 to 5.43 ns, fit error at most 0.42 ns rms. In the whole sign-off run of the same day the
 largest q was 2.1 to 2.6 uA ns at tt and ff_hot and 6.75 uA ns at ss_cold, -10 C, so the row
-delay_charge stands in signoff/pending as missed there; the fit error reached 0.55 ns rms. The
-model bench, which must use the same steps, is not built yet (pending).
+delay_charge stood in signoff/pending as missed there; the fit error reached 0.55 ns rms. Since
+then the comparator was resized (R14) and delay_charge is met in every run: q 2.08 to 2.80 uA ns
+in the 9 delay runs of the whole .ci/run on a clean clone of 6f296cc (2026-12-25; schematic,
+slices 12 to 14 extracted). The model bench (benches/model.py) takes the same steps from the
+shared schedule (benches/tfsteps.py) at each corner and sample, with shorter holds and a 0.5 ns
+time-step cap (doc/notes/model-bench-cost.md), and fits t0 and q per slice and direction the
+same way: q up to 2.59, 3.05 and 2.67 uA ns at tt, ss_cold and ff_hot over its 15 runs (same
+whole run).

@@ -9,7 +9,65 @@ earlier (user CPU of `signoff sim signoff/tatflash.toml BENCH --corner C` from `
 cells of commit 9c22436, the machine shared by 1 to 10 other runs), and are kept for the history
 of the benches' changes; their totals were projections, not measurements.
 
-## The whole run of commit 900aaeb (2026-12-25, clean clone, 8 cores)
+## The whole runs of commits 5291892 and 6f296cc (2026-12-25, clean clones, 8 cores)
+
+What they carry beyond the run of 900aaeb below: the logic (tf_logic: tf_convert and the trim
+sequencer tf_cal) with its Icarus reset test, cocotb bench and stock OpenROAD flow; the model
+bench (15 runs) and the trim-MSB fault's rerun of it (15 more); the bubble fault's rerun of the
+logic bench; the power deck with tf_logic whole (4052 kit transistors); the staircase deck with
+the logic that acts in it (tf_convert, the trim registers' code as ties: doc/notes/
+logic-deck-cost.md); and the capture flip-flops' D-pin loads drawn as kit inverters in the delay,
+stability, start-up and model decks (doc/notes/bench-flop-load.md).
+
+`/usr/bin/time -v bash .ci/run` (CI=true, no standard input) on a clean clone with a copy of
+shared/ beside it, nothing else of this project running:
+
+| commit | user CPU | system | wall | exit | verdicts |
+|---|---|---|---|---|---|
+| 5291892 | **182.2 CPU-minutes** (10 932.6 s) | 2.6 | 40 min 57 s | 2 | tatflash SIGNOFF FAIL: the faults check failed, one of the trim-MSB fault's 15 model runs crashed (doc/notes/model-bench-sweep-top.md); tf_slice3 SIGNOFF PASS |
+| 6f296cc | **254.7 CPU-minutes** (15 284.8 s) | 3.1 | 56 min 10 s | 0 | tatflash SIGNOFF OPEN (dnl_trimmed and startup, both pending); tf_slice3 SIGNOFF PASS; faults 3 of 3 caught |
+
+The two commits run the same benches on the same cells but for the model bench's sweep range
+(6f296cc sweeps to 72 uA), and every figure of the benches other than the model is the same in
+both. Yet every bench took 1.4 to 1.8 times as long in the second run (below), and the same
+delay bench at tt (`signoff sim signoff/tatflash.toml delay --corner tt`, its three
+temperatures, same figures to the last digit) took 254.8 s of user time at about 08:15 and
+501.1 s at 10:27, after the second run: the host ran this machine's processes about half as fast
+then (steal time, as the guest reads it, was near zero). So the first run is the measure of the
+work, 182.2 CPU-minutes: inside the 200, over the 170 that a quiet machine should read. The
+second, green run took 254.7, over the 200; on a 2-core machine as slow it would not finish
+inside CI's 120 minutes. Both stand on signoff/pending as ci_time.
+
+Each bench's runs (run folder's first to last file time, about the CPU time of a single-thread
+run), run-minutes in all, 5291892 / 6f296cc:
+
+| bench | runs | 5291892 | 6f296cc | run times in 6f296cc, s |
+|---|---|---|---|---|
+| trim | 30 | 32.1 | 50.4 | 57 to 131 |
+| model | 15 | 24.9 | 32.3 | 115 to 151 |
+| fault trim_msb_2units (model_agreement at every corner and sample) | 15 | not read | 44.3 | 113 to 242 |
+| staircase | 3 | 21.3 | 29.9 | 565 to 637 |
+| fault no_pedestal (staircase_typ at tt) | 1 | not read | 9.9 | 595 |
+| delay | 9 | 14.1 | 25.1 | 148 to 187 |
+| startup | 18 | 14.2 | 17.3 | 32 to 78 |
+| tempco | 15 | 12.8 | 16.4 | 48 to 83 |
+| power (tf_logic whole) | 1 | 11.6 | 13.7 | 823 |
+| stability | 3 | 2.9 | 3.5 | 54 to 81 |
+| flow (OpenROAD, one thread) | 1 | 2.6 | 3.3 | 198 |
+| logic (cocotb), reset, fault bubble_no_inversion | 3 | under 0.1 | under 0.1 | 0 to 2 |
+| tf_slice3: delay of the drawn block | 9 | not read | 11.1 | 52 to 99 |
+
+The model bench's split of one run (tt, sample 1, 6f296cc, its cpu.txt): parse 14.9 s, sweeps at
+codes 0 and 7 33.7 s, at code 4 7.8 s, at the calibrated codes 10.8 s, transient 60.1 s, noise
+deck 2.2 s, Icarus 8.9 s. Peak resident set of any process: 3.44 GB (the power deck).
+
+Levers not taken yet: the staircase deck with the whole tf_logic would add about 35 CPU-minutes
+(doc/notes/logic-deck-cost.md, pending staircase_logic); the trim and tempco sweeps at 0.48 uA
+between their windows, as the model bench's (doc/notes/model-bench-cost.md: about 1.2 s a
+sweep), would save about 6; most of each top-level run is ngspice's expansion of the kit's
+transistor subcircuits, which grows faster than their count (doc/notes/bench-flop-load.md).
+
+## The whole run of commit 900aaeb (before the logic and the model) (2026-12-25, clean clone, 8 cores)
 
 `/usr/bin/time -v bash .ci/run` on a clean clone of 900aaeb (this machine, nothing else running
 but a script that read each ngspice process's peak memory from /proc every 3 s): **160.0
