@@ -90,8 +90,8 @@ prints. CI (`.ci/run`) installs what it uses, builds everything, runs `make test
 ## Results
 
 From the whole `.ci/run` on a clean clone of commit 6f296cc (2026-12-25, 8 cores, 254.7
-CPU-minutes of user time on a host that ran every bench about 1.4 to 2 times slower than two
-hours before; 182.2 in the run of 5291892, doc/ci-budget.md): tatflash SIGNOFF OPEN, every row that failed on signoff/pending;
+CPU-minutes of user time on a host that ran every bench 1.2 to 1.8 times as long as the run before
+it; 182.2 in the run of 5291892, doc/ci-budget.md): tatflash SIGNOFF OPEN, every row that failed on signoff/pending;
 tf_slice3 SIGNOFF PASS. Transistor figures are from ngspice on the schematic, with slices 12 to
 14 simulated from the extraction of their layout (C only); model figures from the real-number
 model, whose parameters the model bench takes from transistor runs of the same corner and

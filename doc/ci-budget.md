@@ -29,7 +29,7 @@ shared/ beside it, nothing else of this project running:
 
 The two commits run the same benches on the same cells but for the model bench's sweep range
 (6f296cc sweeps to 72 uA), and every figure of the benches other than the model is the same in
-both. Yet every bench took 1.4 to 1.8 times as long in the second run (below), and the same
+both. Yet every bench took 1.2 to 1.8 times as long in the second run (below), and the same
 delay bench at tt (`signoff sim signoff/tatflash.toml delay --corner tt`, its three
 temperatures, same figures to the last digit) took 254.8 s of user time at about 08:15 and
 501.1 s at 10:27, after the second run: the host ran this machine's processes about half as fast
