@@ -1,6 +1,7 @@
 # tatflash: build and run.
-#   make typ     the main job: the whole converter (transistors + tf_logic as kit cells)
-#                converting the 32-level staircase at typical; prints the 32 codes
+#   make typ     the main job: the whole converter (transistors, and tf_convert as kit cells: the
+#                logic that acts in the staircase) converting the 32-level staircase at typical;
+#                prints the 32 codes
 #   make test    unit tests (measurement code, the logic's Icarus self-check on its RTL and on its
 #                synthesised netlist)
 #   make logic   synthesise tf_logic (tf_convert + tf_cal; Yosys, sky130_fd_sc_hd) and write its

@@ -40,7 +40,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import tfbench  # noqa: E402
 import tfsteps  # noqa: E402
-from tfmeas import io  # noqa: E402
 
 HOLD_NS = 20.0      # a measured step (and a far level)
 MOVE_NS = 8.0       # a move that crosses no threshold
@@ -57,19 +56,10 @@ def main():
         # 1. own thresholds, by DC sweep of the same circuit and sample
         th = core.thresholds(code4, predicted=tfbench.code4_thresholds(), window=0.8)
         levels, steps = tfsteps.schedule(th, HOLD_NS, MOVE_NS, START_NS, FAR_SLICES)
-        t0, stop_ns = tfsteps.starts(levels)
         # 2. the steps: the sweep source off, the pwl source on
-        core.cmd(["alter ven dc=0", "alter ipwl dc=0",
-                  "alter @ipwl[pwl] = [ " + " ".join(tfsteps.pwl_numbers(levels)) + " ]",
-                  f"tran 0.05n {stop_ns:.1f}n 0 {STEP_MAX_NS}n",
-                  f"wrdata steps.txt {tfbench.v_vectors()}",
-                  "destroy all"])
+        t_ns, data = tfsteps.play(core, levels, STEP_MAX_NS)
     finally:
         core.close()
-    data = io.read_columns(os.path.join(e["SIGNOFF_DIR"], "steps.txt"), 2 * tfbench.SLICES)
-    t_ns = data[:, 0] * 1e9
-    if t_ns[-1] < stop_ns - 1:
-        raise tfbench.BenchError(f"transient ended at {t_ns[-1]:.1f} ns, not {stop_ns:.1f} ns")
     got = tfsteps.delays(t_ns, data, levels, steps, e["vdd"] / 2)
     two = [v for (k, d, od, kind), v in got.items() if od == 2.0]
     spread = tfsteps.spread(got)

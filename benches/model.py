@@ -356,19 +356,10 @@ def main():
         levels, steps = tfsteps.schedule(t_prime, HOLD_NS, MOVE_NS, START_NS, FAR_SLICES,
                                          FAR_HOLD_NS, far_skip(t_prime), tfbench.SWEEP_FROM_UA,
                                          tfbench.SWEEP_TO_UA)
-        _, stop_ns = tfsteps.starts(levels)
-        core.cmd(["alter ven dc=0", "alter ipwl dc=0",
-                  "alter @ipwl[pwl] = [ " + " ".join(tfsteps.pwl_numbers(levels)) + " ]",
-                  f"tran 0.05n {stop_ns:.1f}n 0 {STEP_MAX_NS}n",
-                  f"wrdata steps.txt {tfbench.v_vectors()}",
-                  "destroy all"])
+        t_ns, data = tfsteps.play(core, levels, STEP_MAX_NS)
         now = Cpu.of_pid(pid)
         cpu.add("ngspice_transient", now - mark)
         mark = now
-        data = io.read_columns(os.path.join(e["SIGNOFF_DIR"], "steps.txt"), 2 * N)
-        t_ns = data[:, 0] * 1e9
-        if t_ns[-1] < stop_ns - 1:
-            raise tfbench.BenchError(f"transient ended at {t_ns[-1]:.1f} ns, not {stop_ns:.1f}")
         got = tfsteps.delays(t_ns, data, levels, steps, e["vdd"] / 2)
         fits = tfsteps.fits(got, N, tfsteps.overdrives(t_prime, levels, steps))
         trec = recovery(got, fits, t_prime)

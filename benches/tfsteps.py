@@ -14,9 +14,10 @@ the level's start time. A step's delay is the time from its midpoint to V[k] cro
 the step's direction, before the next level begins; a missing crossing fails the bench.
 """
 import math
+import os
 
 import tfbench
-from tfmeas import delay
+from tfmeas import delay, io
 
 EDGE_NS = 1.0
 E_NEAR_UA = 2.0     # every measured step starts this far from T' on its own side
@@ -84,6 +85,23 @@ def pwl_numbers(levels):
     if len(nums) > PWL_MAX:
         raise tfbench.BenchError(f"pwl of {len(nums)} numbers, more than {PWL_MAX}")
     return nums
+
+
+def play(core, levels, step_max_ns):
+    """Play the levels on IIN in one transient of core (a tfbench.Core; the sweep source off,
+    the pwl source on), time step at most step_max_ns; returns the time (ns) and the wrdata
+    columns of V[0..14] (steps.txt in the run folder). A transient that ends short fails."""
+    _, stop_ns = starts(levels)
+    core.cmd(["alter ven dc=0", "alter ipwl dc=0",
+              "alter @ipwl[pwl] = [ " + " ".join(pwl_numbers(levels)) + " ]",
+              f"tran 0.05n {stop_ns:.1f}n 0 {step_max_ns}n",
+              f"wrdata steps.txt {tfbench.v_vectors()}",
+              "destroy all"])
+    data = io.read_columns(os.path.join(core.e["SIGNOFF_DIR"], "steps.txt"), 2 * tfbench.SLICES)
+    t_ns = data[:, 0] * 1e9
+    if t_ns[-1] < stop_ns - 1:
+        raise tfbench.BenchError(f"transient ended at {t_ns[-1]:.1f} ns, not {stop_ns:.1f} ns")
+    return t_ns, data
 
 
 def delays(t_ns, data, levels, steps, vth):
