@@ -38,6 +38,12 @@ work, 182.2 CPU-minutes: inside the 200, over the 170 that a quiet machine shoul
 second, green run took 254.7, over the 200; on a 2-core machine as slow it would not finish
 inside CI's 120 minutes. Both stand on signoff/pending as ci_time.
 
+After 6f296cc the tree changed in its docs and plots, and in one review mend (bc235ac: the delay
+and model benches' shared transient runner, the staircase stand-in's trim ties through one
+per-slice subcircuit). That mend was checked bench by bench, not by a whole run: the delay bench
+at tt, 27 C, the model bench at tt, samples 1 and 2, and the staircase at tt printed the same
+figures as the whole run of 6f296cc (`signoff sim`, 2026-12-25), and `make test` passed.
+
 Each bench's runs (run folder's first to last file time, about the CPU time of a single-thread
 run), run-minutes in all, 5291892 / 6f296cc:
 
