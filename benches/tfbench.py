@@ -8,8 +8,8 @@ above them (the slices and tf_core) from cells/. Nothing is shared between bench
 between runs.
 
 Cost (tf_core with the drawn block's extraction, at tt, doc/ci-budget.md): ngspice copies the
-kit's model cards into every transistor instance, and its expansion grows faster than the
-instance count, so a bench includes the listed cells with their parallel fingers merged into one
+kit's model cards into every transistor instance, and in the plain mode that these benches run
+in (write_spiceinit) its expansion grows faster than the instance count, so a bench includes the listed cells with their parallel fingers merged into one
 kit instance each (merged_cells, tools/spice_parallel.py: 871 kit instances in tf_core instead
 of 1234; parse 12 s instead of 31 s in the trim deck); each DC analysis starts with a fresh
 operating point, and often falls back to a fresh one at its next point too (DC_OPTIONS: a
@@ -87,8 +87,8 @@ def env():
 # pfet, each 0.42/0.15 um, and nothing else; the kit's inv_1 has gates of 0.65/0.15 (n) and
 # 1.0/0.15 (p) um, about twice that gate area, so it loads the comparator at least as much as the
 # flip-flop does, with 2 transistors in place of the flip-flop's 28. Each transistor instance
-# costs a run its share of ngspice's subcircuit expansion, which grows faster than the instance
-# count (doc/notes/bench-flop-load.md: the 15 flip-flops took about half of a delay run).
+# costs a run its evaluation at every time point and its share of ngspice's subcircuit expansion,
+# which in the plain mode grows faster than the instance count (doc/notes/bench-flop-load.md: the 15 flip-flops took about half of a delay run).
 D_LOAD_CELL = "sky130_fd_sc_hd__inv_1"
 
 

@@ -5,10 +5,10 @@
 
 Magic's extraction of a drawn block writes every gate finger as its own kit transistor: the
 three drawn slices (tf_slice3) come out as 523 instances where their schematic has 160. ngspice
-copies the kit's model cards into every instance, and its subcircuit expansion grows faster
-than the instance count (measured on this kit: 200 instances 1.3 s, 800 instances 14 s), so the
-fingers cost each command bench about 18 s of parsing and a third of its device evaluations
-(doc/notes/extraction-finger-merge.md).
+copies the kit's model cards into every instance, and in the plain mode of the command benches
+(no compatibility mode) its subcircuit expansion grows faster than the instance count (measured
+on this kit: 200 instances 1.3 s, 800 instances 14 s), so the fingers cost each command bench
+about 18 s of parsing and a third of its device evaluations (doc/notes/extraction-finger-merge.md).
 
 Fingers that share all four terminals are one transistor electrically. Within each subcircuit,
 kit MOSFET instances (model sky130_fd_pr__nfet_* or sky130_fd_pr__pfet_*) are merged when they

@@ -70,8 +70,18 @@ deck 2.2 s, Icarus 8.9 s. Peak resident set of any process: 3.44 GB (the power d
 Levers not taken yet: the staircase deck with the whole tf_logic would add about 35 CPU-minutes
 (doc/notes/logic-deck-cost.md, pending staircase_logic); the trim and tempco sweeps at 0.48 uA
 between their windows, as the model bench's (doc/notes/model-bench-cost.md: about 1.2 s a
-sweep), would save about 6; most of each top-level run is ngspice's expansion of the kit's
-transistor subcircuits, which grows faster than their count (doc/notes/bench-flop-load.md).
+sweep), would save about 6. (An earlier version of this paragraph said that most of each
+top-level run was ngspice's expansion of the kit's transistor subcircuits; that was read from hand
+runs without signoff's .spiceinit. In signoff's mode (ngbehavior=hsa) the staircase deck's
+expansion takes 6 to 17 s and its transient the rest: doc/notes/logic-deck-cost.md. The command
+benches' plain mode does pay an expansion that grows faster than the instance count:
+doc/notes/bench-flop-load.md.) Switching the command benches to the Spectre compatibility mode
+(ngbehavior=spe, whose expansion is as cheap as hsa's) was tried on the trim bench at tt, 10
+samples, beside the same run in the plain mode (2026-12-25, the two side by side with 16 ngspice
+processes on 8 cores): 1471.7 s against 1403.5 s of user time, and other figures: every sample's
+untrimmed thresholds moved (dnl_trimmed 0.1422 to 0.4767 LSB against 0.1374 to 0.6575), whether
+from other draws or another reading of the kit's model text was not looked into. No saving, and
+not kept.
 
 ## The whole run of commit 900aaeb (before the logic and the model) (2026-12-25, clean clone, 8 cores)
 
