@@ -1,15 +1,10 @@
 * tatflash: top level
-* Analog core (tf_core) and the logic (tf_logic: conversion, trim registers and the calibration
-* sequencer). tf_logic drives tf_core's trim pins T44..T0 (reset code 4 on every slice); they are
-* brought out as outputs, for observation.
-* Ports: VDDA VSSA VDDD VSSD IIN IREF CLK RST_N CAL_START TRIM_WE TRIM_ADDR3..TRIM_ADDR0
-* TRIM_WDATA2..TRIM_WDATA0 CODE3..CODE0 CAL_BUSY CAL_IDX3..CAL_IDX0 T44..T0.
-* tf_logic's netlist is synthesised at build time (make logic -> build/logic/tf_logic.spice).
 .subckt tatflash VDDA VSSA VDDD VSSD IIN IREF CLK RST_N CAL_START TRIM_WE
 + TRIM_ADDR3 TRIM_ADDR2 TRIM_ADDR1 TRIM_ADDR0 TRIM_WDATA2 TRIM_WDATA1 TRIM_WDATA0
 + CODE3 CODE2 CODE1 CODE0 CAL_BUSY CAL_IDX3 CAL_IDX2 CAL_IDX1 CAL_IDX0
 + T44 T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22
 + T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0
+* ports and structure: doc/design-top.md
 Xcore VDDA VSSA IIN IREF
 + T44 T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22
 + T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0

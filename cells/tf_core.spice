@@ -1,10 +1,6 @@
 * tf_core: analog core of tatflash
-* Bias, input splitter, 15 slices and on-die decoupling. Ports: VDDA VSSA IIN IREF T44..T0 V14..V0.
-* T[3k+2:3k] is slice k's trim code (MSB first); V[k] = 1 when IIN is above slice k's threshold.
-* Wire loads are estimates for a column-pitch floorplan (15 slices in a row, about 20 um pitch);
-* a drawn block carries its extraction instead.
-
 .subckt tf_core VDDA VSSA IIN IREF T44 T43 T42 T41 T40 T39 T38 T37 T36 T35 T34 T33 T32 T31 T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2 V1 V0
+* ports, trim and output order, wire-load estimates: doc/design-top.md
 * bias from the bench's 8 uA reference: reference-unit, trim-unit, cascode and comparator biases
 Xbias VDDA VSSA IREF VBN VBP VCN VCP VBC tf_bias
 * input splitter: IIN + 8 uA pedestal, copied to the shared PMOS branch gate VGP

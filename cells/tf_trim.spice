@@ -1,18 +1,6 @@
-* tf_trim: 3-bit offset-binary trim DAC of one tatflash slice.
-* Ports: VDDA VSSA X VBP VCP VBN VCN T2 T1 T0 (T pins are CMOS levels 0/VDDA).
-* Net current into X = (c - 3.5) x Iu, c = 4*T2 + 2*T1 + T0, Iu = 8/7 uA (the PMOS unit on VBP,
-* IREF/7 in tf_bias): a higher code lowers the threshold. Reach about the untrimmed threshold
-* 3.5 x Iu / G_k = 1.0 LSB / G_k (G_k: the branch's gain from IIN, 2..3 % sigma), so that it stays
-* >= 0.84 LSB in every draw (doc/notes/tf_trim-reach.md).
-* Binary PMOS sources (4/2/1 cascoded units, each bit one kit instance with m = mult, each a pfet
-* W=1 L=2 on VBP under its own pfet W=1 L=0.5 cascode on VCP) are steered by a pair of pfet
-* switches either into X or into DUMP; a fixed sink of 3.5 x Iu = 4 uA pulls from X: two ladder
-* units (2 uA nfet W=1 L=2 on VBN under W=1 L=0.5 cascodes on VCN), exact by unit count because
-* the VBN unit is 112/64 = 1.75 PMOS units (tf_bias). Zero trim current is then the midpoint of
-* codes 3 and 4, as "untrimmed" is defined.
-* DUMP is held near X's voltage by a self-biased inverter, so a unit sees about the same drain
-* voltage whether steered or dumped and the switch-over glitch stays small.
+* tf_trim: 3-bit trim DAC of one tatflash slice
 .subckt tf_trim VDDA VSSA X VBP VCP VBN VCN T2 T1 T0
+* ports, structure and the reasons for the sizes: doc/design-trim.md
 * local drivers: TB<b> = not T<b> drives the X switch, TD<b> = T<b> again drives the dump switch
 XMIP2 TB2 T2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ driver inverter, minimum length, 2x the nfet width for even edges
 XMIN2 TB2 T2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ driver inverter, minimum size; no static current
@@ -41,12 +29,10 @@ XMU0 C0 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.
 XMC0 S0 VCP C0 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode on VCP: unit drain held at the bias diode's voltage whatever X is
 XMSX0 X TB0 S0 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to X: minimum size keeps capacitance and injected charge on X small
 XMSD0 DUMP TD0 S0 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to DUMP: same size as the X switch
-* fixed sink 3.5 x Iu = 4 uA: two of the ladder's 2 uA units, the same devices as tf_refunit (an
-* odd-length 1.5 uA device tuned at one bias came out 0.07 uA off at tt with the real tf_bias)
+* fixed sink 3.5 x Iu = 4 uA: two ladder units
 XMK K VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 ladder units (2 uA each) as one kit instance (m = mult = 2): copies of the W=1 L=2 VBN diode unit
 XMKC X VCN K VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ their cascodes on VCN (m = mult = 2), as in the reference units
-* DUMP holder: a self-biased inverter (gates and drains on DUMP) sits at its switching point,
-* about VDDA/2 like X, and sinks the dumped current (0 to 7 Iu = 8 uA)
+* DUMP holder: a self-biased inverter at about X's voltage
 XMHP DUMP DUMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holder pfet W=1 L=2: keeps DUMP up when nothing is dumped; own current 0 to 2.7 uA over corners
 XMHN DUMP DUMP VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holder nfet: sinks up to 8 uA (DUMP 0.59..0.97 V over codes and corners, X held at 0.9 V)
 .ends tf_trim

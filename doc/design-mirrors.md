@@ -150,3 +150,27 @@ a device that is off at the operating point), not rerun.
 
 One mismatch run (header_tt_mm3, X = 0.9 V, IIN = 60 uA): branch errors -1.11 .. +4.46 uA (mean +1.24, sigma over the 15 branches 1.28 uA), reference errors -0.44 .. +0.64 uA (sigma 0.27 uA). The same run on the cells before XNPS (one device fewer, so every later device draws another sample) gave branch -1.70 .. +0.52 uA (mean -0.71, sigma 0.60 uA) and reference sigma 0.24 uA: one draw each, not a statistic. The mismatch budget is still
 NOT met: the branch and head are sized for speed.
+
+## tf_branch and tf_refunit: structure and sizes
+
+As the two cells' comments stated them before they moved here (schematic figures).
+
+**tf_branch** (`cells/tf_branch.spice`): one slice's cascoded PMOS branch; sources IIN + 8 uA into
+D. Ports: VDDA VGP VCP D. Ratio 1/N (N = 4) of the PMOS diode in tf_split, which is four separate
+instances of these same two devices.
+- Mirror device XM: W/L = 16/0.5; 10..74 uA; at 66 uA Vsg ~1.22 V (tt), gm/ID ~6.5/V; area 8 um2
+  gives sigma(Vsg) ~1.7 mV. Wide enough that VGP stays >= ~0.33 V at ss_cold, 1.62 V (room for the
+  head's NMOS output under its cascode); small enough that its gate (~45 fF) x (15 + N) on VGP
+  settles in time.
+- Cascode XC, gate VCP: wide (W/L = 32/0.5, near weak inversion at 74 uA) so that its Vsg stays
+  small and the mirror device keeps Vsd >= ~0.15 V under the shared VCP at 1.62 V.
+
+**tf_refunit** (`cells/tf_refunit.spice`): reference units of the ladder, cascoded 2 uA units, n of
+them in parallel. Ports: VSSA VBN VCN D; parameter n (units, default 1). Sinks n x 2 uA from D. The
+n units add at all four terminals, so each side is one kit instance with m = mult = n at the unit's
+own W and L: the kit scales its one mismatch draw by 1/sqrt(l*w*mult), as n separate units would
+average (doc/notes/unit-collapse.md).
+- Mirror device XM: W/L = 1/2 at 2 uA a unit (Vgs ~0.75 V, gm/ID ~10/V, Vdsat ~0.1 V); area 2 um2
+  a unit gives sigma(Vgs) ~2.5 mV, averaged over the slice's 5+2k units.
+- Cascode XC: same density as the cascodes of the VBN diode in tf_bias, so m sits at the diode's
+  drain voltage (~0.34 V at tt); lifts the output resistance so X can move 0.75..1.05 V.
