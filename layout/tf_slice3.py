@@ -13,16 +13,20 @@ Floorplan: each slice is a column COL um wide (12 left, 13, 14 right, abutted); 
 the same devices in each column (ROWS). Rows face each other in pairs across one routing channel
 (BANDS): the lower row's pins rise to the channel, the upper row is drawn mirrored and its pins
 fall to it, so the comparator's stage nodes A, S2, Q0 and V join its nfets (row n1) to its pfets
-(row p1) on one short met2 track. The reference mirror devices are interdigitated across the
-three columns in four rows with a dummy at each end. XMFB and XRPS stand upright in two lanes at
-each column's right edge. Wiring: each net of a channel has one met2 track at the level that
-ROLE_ORDER gives its role (a slice's own nets span their pins in its column; shared nets and the
-mirror rows' nets run the block's width); a net in more than one channel has a met3 spine at the
-column given in SPINE_AT; X runs on a met3 spine between two VSSA spines. Each tap row has a met2
-rail over its met1 rail, tied to the VSSA and VDDA spines at the block's edges.
+(row p1) on one short met2 track. The reference mirror devices and the trim DACs' fixed sinks
+(the same unit) are interdigitated across the three columns in four rows with a dummy at each
+end; each slice's reference cascodes sit in its column, their drains on a met1 bus and their
+sources on a met2 bus. XMFB and XRPS stand upright in two lanes at each column's right edge.
+Wiring: in a channel each net has one met2 track; a role (a net without its slice) has one level
+in all three columns, the lowest that clears the strips it must (a rising strip ends below a
+falling one beside it) and no other track of that level; a slice's own nets span their pins in
+its column, shared nets and the mirror rows' nets the block's width. A net in more than one
+channel has a met3 spine in its column near its pins; X's spine runs between two VSSA spines.
+Each tap row has a met2 rail over its met1 rail, tied to the VSSA and VDDA spines at the edges.
 """
 import math
 import os
+import re
 import sys
 
 import gdstk
@@ -51,7 +55,8 @@ V1, V2 = 0.15, 0.20
 RES_HEAD = 2.08           # poly beyond the resistor body at each end: the kit cell's contact slot
 COL = 25.0                # column pitch: one slice
 DEV_W = 20.2              # room for devices in a column; the rest holds the resistor lanes
-LANE_FB, LANE_PS = 21.9, 23.0   # x of XMFB and XRPS in a column
+LANE_FB, LANE_PS = 21.9, 23.0
+CH_GAP = 0.8              # a row's diffusion to its channel's first track: the gate bar and 0.3   # x of XMFB and XRPS in a column
 
 
 def snap(v):
@@ -64,7 +69,7 @@ class Drawing:
     def __init__(self):
         self.lib = gdstk.Library(unit=1e-6, precision=5e-9)
         self.top = self.lib.new_cell(CELL)
-        self.flip = None
+        self.flip, self.buses = None, []
 
     def rect(self, layer, x0, y0, x1, y1):
         if self.flip is not None:
@@ -219,7 +224,24 @@ def draw_chain(dr, el, x0, y0, top):
         dr.rect(LI, x - 0.085, cuts[0] - 0.165, x + 0.085, cuts[-1] + 0.165)
         for yc in mcs:
             dr.square(MCON, x, yc, CT)
-        pins.append((net, x, mcs[0] - 0.145))
+        if net not in el.get("bus", ()):
+            pins.append((net, x, mcs[0] - 0.145))
+    if el.get("bus"):
+        # the reference cascodes: the drains (X) on a met1 bus past the gate bar, the sources on
+        # a met2 bus over the diffusion, so that no X strip runs beside a source strip
+        d, s = el["bus"]
+        xd = [x for net, x in zip(nets, xc) if net == d]
+        xs = [x for net, x in zip(nets, xc) if net == s]
+        ym = (mcs[0] + mcs[-1]) / 2
+        for x in xd:
+            dr.rect(M1, x - STRIP / 2, mcs[0] - 0.145, x + STRIP / 2, top + 0.46)
+        dr.rect(M1, xd[0] - STRIP / 2, top + 0.2, xd[-1] + STRIP / 2, top + 0.46)
+        for x in xs:
+            dr.rect(M1, x - STRIP / 2, mcs[0] - 0.145, x + STRIP / 2, mcs[-1] + 0.145)
+            dr.square(VIA1, x, ym, V1)
+        dr.rect(M2, xs[0] - 0.16, ym - 0.16, xs[-1] + 0.16, ym + 0.16)
+        pins.append((d, xd[-1], top + 0.2))
+        dr.buses.append((s, xs[0], xs[-1], 2 * dr.flip - ym if dr.flip is not None else ym))
     return pins
 
 
@@ -252,20 +274,20 @@ def draw_res(dr, el, xl, y0):
 
 ROWS = {
     "c1": [("ref", "XC", 1)],
-    "c2": [("ref", "XC", 0), ("trim", "XMKC"), ("trim", "XMK")],
+    "c2": [("ref", "XC", 0), ("trim", "XMKC")],
     "n2": [("cmp", "XMN1R"), ("cmp", "XMCNR"), ("cmp", "XMCN"), ("cmp", "XMRN")],
     "n3": [("trim", "XMIN2"), ("trim", "XMDN2"), ("trim", "XMIN1"), ("trim", "XMDN1"),
            ("trim", "XMIN0"), ("trim", "XMDN0"), ("trim", "XMHN"), ("cmp", "XMNP"),
            ("cmp", "XMN1P")],
-    "n1": [("cmp", "XMN1"), ("cmp", "XMN2"), ("cmp", "XMNO0"), ("cmp", "XMNO1")],
-    "p1": [("cmp", "XMPL1"), ("cmp", "XMPL2"), ("cmp", "XMPO0"), ("cmp", "XMPO1")],
+    "n1": [("cmp", "XMNO1"), ("cmp", "XMNO0"), ("cmp", "XMN2"), ("cmp", "XMN1")],
+    "p1": [("cmp", "XMPO1"), ("cmp", "XMPO0"), ("cmp", "XMPL2"), ("cmp", "XMPL1")],
     "p2": [("cmp", "XMPN"), ("cmp", "XMCP"), ("cmp", "XMCPR"), ("cmp", "XMRP"), ("cmp", "XMPP")],
-    "p3": [("trim", "XMIP2"), ("trim", "XMDP2"), ("trim", "XMIP1"), ("trim", "XMDP1"),
-           ("trim", "XMIP0"), ("trim", "XMDP0"), ("trim", "XMSX2"), ("trim", "XMSD2"),
-           ("trim", "XMSX1"), ("trim", "XMSD1"), ("trim", "XMSX0"), ("trim", "XMSD0")],
+    "p3": [("trim", "XMIP2"), ("trim", "XMDP2"), ("trim", "XMSX2"), ("trim", "XMSD2"),
+           ("trim", "XMIP1"), ("trim", "XMDP1"), ("trim", "XMSX1"), ("trim", "XMSD1"),
+           ("trim", "XMIP0"), ("trim", "XMDP0"), ("trim", "XMSX0"), ("trim", "XMSD0")],
     "p4": [("trim", "XMU2"), ("trim", "XMU1"), ("trim", "XMU0")],
-    "p5": [("br", "XM"), ("br", "XC"), ("trim", "XMC2"), ("trim", "XMC1"), ("trim", "XMC0"),
-           ("trim", "XMHP")],
+    "p5": [("trim", "XMHP"), ("trim", "XMC0"), ("trim", "XMC1"), ("trim", "XMC2"), ("br", "XM"),
+           ("br", "XC")],
 }
 BANDS = [("mir0", "mir1"), ("mir2", "mir3"), ("c1", "c2"), ("n2", "n3"), ("n1", "p1"),
          ("p2", "p3"), ("p4", "p5")]
@@ -294,27 +316,31 @@ class Row:
 
 
 def interdigit(per):
-    """The mirror rows: each slice's units in pairs round a shared drain contact, the pairs dealt
-    out by the largest remainder of each slice's share, one odd unit of a slice at the end of each
-    of the first three rows, and a dummy (every pin on VSSA) at both ends of every row."""
-    units = {k: per[k]["ref"]["XM"]["m"] for k in SLICES}
-    pairs = {k: units[k] // 2 for k in SLICES}
-    total = sum(pairs.values())
-    order, given = [], {k: 0 for k in SLICES}
-    for p in range(total):
-        k = max(SLICES, key=lambda s: ((p + 1) * pairs[s] / total - given[s], -s))
-        order.append(k)
-        given[k] += 1
+    """The mirror rows: the reference units and the trim DACs' fixed sinks (XMK: the same W=1
+    L=2 device on VBN), in pairs round a shared drain contact, the pairs dealt out by the largest
+    remainder of each drain's share, one odd unit at the end of each of the first rows, and a
+    dummy (every pin on VSSA) at both ends of every row."""
     ref = per[SLICES[0]]["ref"]["XM"]
-    m_net = {k: per[k]["ref"]["XM"]["d"] for k in SLICES}
-    odd = [k for k in SLICES if units[k] % 2]
+    units = {}
+    for k in SLICES:
+        for d in (per[k]["ref"]["XM"], per[k]["trim"]["XMK"]):
+            if (d["W"], d["L"], d["g"], d["s"]) != (ref["W"], ref["L"], "VBN", "VSSA"):
+                raise SystemExit(f"{d['name']} is not a reference mirror unit")
+            units[d["d"]] = d["m"]
+    pairs = {n: u // 2 for n, u in units.items()}
+    total = sum(pairs.values())
+    order, given = [], {n: 0 for n in units}
+    for p in range(total):
+        n = max(units, key=lambda d: ((p + 1) * pairs[d] / total - given[d], d))
+        order.append(n)
+        given[n] += 1
+    odd = [n for n in units if units[n] % 2]
     rows, cut = [], [total * r // 4 for r in range(5)]
     for r in range(4):
         nets = ["VSSA"]
-        for k in order[cut[r]:cut[r + 1]]:
-            nets += [m_net[k], "VSSA"]
-        if r < len(odd):
-            nets.append(m_net[odd[r]])
+        for n in order[cut[r]:cut[r + 1]]:
+            nets += [n, "VSSA"]
+        nets += odd[r::4]
         dummy = lambda s: dict(name=f"ref.dummy{r}{s}", kind="n", W=ref["W"], L=ref["L"],
                                g="VSSA", nets=["VSSA", "VSSA"])
         els = [dummy("l"), dict(name=f"ref.m{r}", kind="n", W=ref["W"], L=ref["L"], g="VBN",
@@ -338,6 +364,7 @@ def element(per, key):
     if len(key) == 3:
         h = (inst["m"] + 1) // 2
         inst = dict(inst, m=h if key[2] == 0 else inst["m"] - h, name=f"{inst['name']}{key[2]}")
+        return dict(chain(inst), bus=(inst["d"], inst["s"]))
     return chain(inst)
 
 
@@ -353,13 +380,15 @@ def floorplan():
                 x = X0 + c * COL + DEV_W - sum(
                     max(el_width(element(per[k], a)), el_width(element(per[k], b)))
                     for a, b in zip(devs, PAIRED[name]))
+            elif name == "p5":   # the branch's drain near XMFB's X end; room for the tap column
+                x = X0 + c * COL + DEV_W - 1.0 - sum(el_width(element(per[k], d)) for d in devs)
             for i, key in enumerate(devs):
                 el = element(per[k], key)
                 row.items.append((el, snap(x)))
                 # n1 and p1: each device above its partner of the same stage
                 x += max(el_width(el), el_width(element(per[k], PAIRED[name][i]))) \
                     if name in PAIRED else el_width(el)
-            if x > X0 + c * COL + (DEV_W if name not in ("c1", "c2") else COL - 0.6):
+            if x > 1e-6 + X0 + c * COL + (DEV_W if name not in ("c1", "c2") else COL - 0.6):
                 raise SystemExit(f"row {name}: column {k} is {x - X0 - c * COL:.2f} um wide")
         rows[name] = row
     res = {k: (per[k]["cmp"]["XMFB"], per[k]["cmp"]["XRPS"]) for k in SLICES}
@@ -403,7 +432,7 @@ def draw_row(dr, row, top):
 
 class Null:
     """Stands in for the drawing while the pins' x positions are found."""
-    flip = None
+    flip, buses = None, []
 
     def rect(self, *a):
         pass
@@ -415,6 +444,12 @@ class Null:
 GLOBAL = ("VSSA", "VDDA", "VBN", "VCN", "VCP", "VBP", "VBC", "VGP")
 
 
+def slice_of(net):
+    """The slice whose column holds a slice's own net."""
+    m = re.match(r"(?:cmp|trim|br|ref)(\d+)_|[XV](\d+)$|T(\d+)$", net)
+    return int(m.group(1) or m.group(2)) if not m.group(3) else int(m.group(3)) // 3
+
+
 def column_of(x):
     return min(len(SLICES) - 1, max(0, int((x - X0) // COL)))
 
@@ -423,17 +458,16 @@ def build(out_path):
     dr = Drawing()
     rows, res = floorplan()
     width = snap(X0 + len(SLICES) * COL + 2.4)
-    # 1. pins in x (local y), by band: (net, x, y, side) side 0 = lower row, 1 = upper row
-    def pins_of(row, top, d):
-        return [p for el, x in row.items for p in draw_chain(d, el, x, top, top)] \
-            if False else [p for el, x in row.items for p in draw_chain(d, el, x, 0.0, top)]
+    # 1. pins in x, by band: (net, x, y, side), side 0 = lower row, 1 = upper row, 2 = a head
+    def pins_of(row):
+        return [p for el, x in row.items for p in draw_chain(Null(), el, x, 0.0, 0.0)]
     bandpins = []
     for lo, hi in BANDS:
         # the supplies: one track for each row's pins (lowest and highest), so that their
         # strips never cross the other row's
         sup = lambda n, s: f"{n}.{s}" if n in ("VSSA", "VDDA") else n
-        bandpins.append([(sup(n, 0), x, 0.0, 0) for n, x, _ in pins_of(rows[lo], 0.0, Null())]
-                        + [(sup(n, 1), x, 0.0, 1) for n, x, _ in pins_of(rows[hi], 0.0, Null())])
+        bandpins.append([(sup(n, 0), x, 0.0, 0) for n, x, _ in pins_of(rows[lo])]
+                        + [(sup(n, 1), x, 0.0, 1) for n, x, _ in pins_of(rows[hi])])
     # heads anchored in a channel: XMFB's A end in the stage channel, XRPS's PR end below it
     lane = {}
     for c, k in enumerate(SLICES):
@@ -443,47 +477,45 @@ def build(out_path):
         bandpins[BANDS.index(("n1", "p1"))].append((fb["c"], lane[fb["name"]], None, 2))
         bandpins[BANDS.index(("n2", "n3"))].append((ps["c"], lane[ps["name"]], None, 2))
         bandpins[BANDS.index(("p2", "p3"))].append((ps["a"], lane[ps["name"]], None, 2))
-    # 2. spines: nets in more than one channel, and the nets of the heads that end in a row
+    # 2. spines: nets in more than one channel
     where = {}
     for b, pins in enumerate(bandpins):
         for n, x, _, _ in pins:
             where.setdefault(n, {}).setdefault(b, []).append(x)
     spine_nets = sorted(n for n in where if n[:4] not in ("VSSA", "VDDA") and len(where[n]) > 1)
-    for k in SLICES:
-        spine_nets += [f"X{k}"] * (f"X{k}" not in spine_nets)
     spine_x, taken = {}, []          # taken: (x, net) of every met3 column
-    for c, k in enumerate(SLICES):
-        xs = snap(X0 + c * COL + X_SPINE)
-        spine_x[f"X{k}"] = xs
-        taken += [(xs, f"X{k}"), (xs - 1.2, "VSSA"), (xs + 1.2, "VSSA")]
-    for n in spine_nets:
-        if n in spine_x:
-            continue
-        xs = sorted(x for v in where[n].values() for x in v)
-        want = xs[len(xs) // 2]
-        lo, hi = (0.6, width - 0.6) if n in GLOBAL else (X0 + column_of(want) * COL + 0.6,
-                                                         X0 + column_of(want) * COL + DEV_W)
+    for n in sorted(spine_nets, key=lambda n: role(n) != "X"):
+        meds = sorted(sorted(v)[len(v) // 2] for v in where[n].values())
+        want = meds[len(meds) // 2]         # each channel's pins weigh as one
+        c0 = X0 + SLICES.index(slice_of(n)) * COL if n not in GLOBAL else 0.0
+        lo, hi = (0.6, width - 0.6) if n in GLOBAL else (c0 + 0.6, c0 + DEV_W)
+        bus = [(a, c) for m, a, c, _ in Null.buses if m == n]
+        if bus:      # the spine lands on every bus of its net
+            lo, hi = max(a for a, _ in bus) + 0.2, min(c for _, c in bus) - 0.2
+            want = (lo + hi) / 2
         grid = [snap(lo + 0.8 * i) for i in range(int((hi - lo) / 0.8) + 1)]
-        free = [g for g in grid if all(abs(g - t) > 0.75 for t, _ in taken)]
+        # X between two grounded spines 1.2 um away
+        sides = (-1.2, 0.0, 1.2) if role(n) == "X" else (0.0,)
+        free = [g for g in grid if all(abs(g + d - t) > 0.75 for t, _ in taken for d in sides)]
         spine_x[n] = min(free, key=lambda g: abs(g - want))
-        taken.append((spine_x[n], n))
-    # 3. channel tracks: one level a role, ordered by ROLE_ORDER, then by side
+        taken += [(spine_x[n] + d, n if d == 0 else "VSSA") for d in sides]
+    # 3. channel tracks: one level a role
     chans = []
     for b, pins in enumerate(bandpins):
-        role = (lambda n: n) if BANDS[b][0].startswith("mir") else globals()["role"]
+        rk = (lambda n: n) if BANDS[b][0].startswith("mir") else role
         roles = {}
         for n, x, _, side in pins:
-            roles.setdefault(role(n), set()).add(side)
+            roles.setdefault(rk(n), set()).add(side)
         roles.setdefault("VSSA.0", {0})
         for n in spine_x:
             if b in where.get(n, {}):
-                roles.setdefault(role(n), {0, 1})
+                roles.setdefault(rk(n), {0, 1})
         # a rising strip must end below a falling strip beside it: order the roles so
         after = {r: set() for r in roles}
         for n1, x1, _, s1 in pins:
             for n2, x2, _, s2 in pins:
-                if s1 == 0 and s2 == 1 and role(n1) != role(n2) and abs(x1 - x2) < 0.45:
-                    after[role(n2)].add(role(n1))
+                if s1 == 0 and s2 == 1 and rk(n1) != rk(n2) and abs(x1 - x2) < 0.45:
+                    after[rk(n2)].add(rk(n1))
         side = lambda r: (-1 if r in ("VSSA.0", "VDDA.0") else 3 if r in ("VSSA.1", "VDDA.1")
                           else 0 if roles[r] == {0} else 2 if roles[r] == {1} else 1, r)
         order = []
@@ -498,7 +530,7 @@ def build(out_path):
         rspan = {}
         for n, x, _, _ in pins + [(n, xs, 0, 0) for n, xs in spine_x.items()
                                   if b in where.get(n, {})]:
-            r = role(n)
+            r = rk(n)
             rel = x - X0 - column_of(x) * COL
             if n[:4] in GLOBAL or BANDS[b][0].startswith("mir"):
                 rspan[r] = (-99.0, 99.0)
@@ -522,14 +554,14 @@ def build(out_path):
             if n in span or b in where.get(n, {}):
                 lo, hi = span.get(n, (xs, xs))
                 span[n] = (min(lo, xs), max(hi, xs))
-        chans.append(dict(level=level, span=span, n=max(level.values()) + 1, role=role))
+        chans.append(dict(level=level, span=span, n=max(level.values()) + 1, role=rk))
     # 4. the stack, bottom to top
     y, tops, rail_y = 2.0, {}, []
     for b, (lo, hi) in enumerate(BANDS):
         top_lo = snap(y + 1.0 + rows[lo].wmax())
-        base = snap(top_lo + 1.5)
+        base = snap(top_lo + CH_GAP)
         chans[b]["base"] = base
-        top_hi = snap(base + (chans[b]["n"] - 1) * TRACK_PITCH + TRACK_W + 1.5)
+        top_hi = snap(base + (chans[b]["n"] - 1) * TRACK_PITCH + TRACK_W + CH_GAP)
         tops[lo], tops[hi] = (top_lo, False), (top_hi, True)
         y = snap(top_hi + rows[hi].wmax() + 1.4)
     height = snap(y + 1.0)
@@ -538,7 +570,7 @@ def build(out_path):
     def track_y(b, net):
         ch = chans[b]
         return snap(ch["base"] + ch["level"][ch["role"](net)] * TRACK_PITCH + TRACK_W / 2)
-    met2_ys, labelled = [], set()
+    met2_ys, labelled, drain_x = [], set(), []
     # 5. rows, pins and tracks
     for b, (lo, hi) in enumerate(BANDS):
         vias = []
@@ -551,6 +583,7 @@ def build(out_path):
             dr.flip = None
             rail = snap(2 * top - rail) if flip else rail
             rail_y.append(("VDDA" if row.kind == "p" else "VSSA", rail, row))
+            drain_x += [(n, x) for n, x, _ in pins] if name == "p5" else []
             for n, x, yp in pins:
                 n = f"{n}.{int(flip)}" if n in ("VSSA", "VDDA") else n
                 yp = 2 * top - yp if flip else yp
@@ -590,8 +623,10 @@ def build(out_path):
             for xv in centred(3.0, rx0 + 0.3, rx1 - 0.3):
                 dr.square(VIA1, xv, yr, V1)
     # 7. resistors: the lower head on its track; XRPS's upper head by a met1 strip in its lane
-    #    to PT's track, XMFB's by a met2 stub to X's spine, above its channels
+    #    to PT's track, XMFB's by a met2 stub to the branch's drain
     spine_y = {n: [track_y(b, n) for b in where.get(n, {})] for n in spine_x}
+    for n, _, _, yb in dr.buses:
+        spine_y[n].append(snap(yb))
     for c, k in enumerate(SLICES):
         fb, ps = res[k]
         for el, band in ((fb, ("n1", "p1")), (ps, ("n2", "n3"))):
@@ -608,11 +643,13 @@ def build(out_path):
                     if all(abs(h0 + 0.2 + 0.05 * i - m) > 0.6 for m in met2_ys)]
             if not free:
                 raise SystemExit(f"{el['name']}: no room for a stub at its head {h0}..{h1}")
-            ys, xs = free[len(free) // 2], spine_x[net]
-            dr.square(VIA1, xl, ys, V1)
+            # to the branch cascode's drain strip (X, the whole height of the device)
+            ys = free[len(free) // 2]
+            xs = max(x for n, x in drain_x if n == net)
+            for xv in (xl, xs):
+                dr.square(VIA1, xv, ys, V1)
             dr.rect(M2, min(xl, xs) - 0.25, ys - 0.16, max(xl, xs) + 0.25, ys + 0.16)
             met2_ys.append(ys)
-            spine_y[net].append(ys)
     # 8. spines, with a via to their net's track in every channel; X between two VSSA spines
     for n, xs in spine_x.items():
         y0, y1 = min(spine_y[n]) - 0.3, max(spine_y[n]) + 0.3
@@ -651,8 +688,6 @@ def build(out_path):
 
 PORTS = (["VDDA", "VSSA", "VGP", "VCP", "VBN", "VCN", "VBP", "VBC"]
          + [f"T{i}" for i in range(44, 35, -1)] + [f"V{k}" for k in (14, 13, 12)])
-X_SPINE = 20.4
-ROLE_ORDER = {}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
