@@ -275,10 +275,10 @@ def draw_res(dr, el, xl, y0):
 ROWS = {
     "c1": [("ref", "XC", 1)],
     "c2": [("ref", "XC", 0), ("trim", "XMKC")],
-    "n2": [("cmp", "XMN1R"), ("cmp", "XMCNR"), ("cmp", "XMCN"), ("cmp", "XMRN")],
+    "n2": [("cmp", "XMN1R"), ("cmp", "XMCNR"), ("cmp", "XMCN")],
     "n3": [("trim", "XMIN2"), ("trim", "XMDN2"), ("trim", "XMIN1"), ("trim", "XMDN1"),
-           ("trim", "XMIN0"), ("trim", "XMDN0"), ("trim", "XMHN"), ("cmp", "XMNP"),
-           ("cmp", "XMN1P")],
+           ("trim", "XMIN0"), ("trim", "XMDN0"), ("trim", "XMHN"), ("cmp", "XMRN"),
+           ("cmp", "XMNP"), ("cmp", "XMN1P")],
     "n1": [("cmp", "XMNO1"), ("cmp", "XMNO0"), ("cmp", "XMN2"), ("cmp", "XMN1")],
     "p1": [("cmp", "XMPO1"), ("cmp", "XMPO0"), ("cmp", "XMPL2"), ("cmp", "XMPL1")],
     "p2": [("cmp", "XMPN"), ("cmp", "XMCP"), ("cmp", "XMCPR"), ("cmp", "XMRP"), ("cmp", "XMPP")],

@@ -1,5 +1,9 @@
 # Layout: three slices drawn (tf_slice3, slices 12, 13 and 14)
 
+This drawing (rows 250 um long) was replaced by hand placement at a 25 um column pitch
+(doc/notes/layout-column-pitch.md); what follows is the record of the first drawing. The choice of
+slices and the bench of the drawn block below still hold.
+
 Script: `layout/tf_slice3.py` (gdstk; `make layout` writes build/layout/tf_slice3.gds).
 Schematic: `cells/tf_slice3.spice` (the four blocks of each slice, without the estimated Cwx on
 X). tf_core instantiates it in place of tf_slice_12..14. Configuration of the drawn block:
