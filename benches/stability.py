@@ -7,7 +7,8 @@ tf_bias's VCP generator (VCPD -> follower XVF -> VCP -> XVCP -> VCPD). tf_split 
 (cascodes only).
 
 Method (Tian): the bench copies $SIGNOFF_NETLIST and breaks each loop at the first terminal of
-its feedback devices (XMFB in tf_cmp, whose first node must be X; XRFB in tf_bias, whose first
+its feedback devices (XMFB in tf_cmp, and in tf_cmp_wired, the undrawn slices' comparator in a
+copy of cells/tf_slices.spice, whose first node must be X; XRFB in tf_bias, whose first
 node must be VBI; XVCP in tf_bias, whose first node must be VCPD; in the drawn block tf_slice3,
 slice 14's poly feedback resistor on X14): that terminal moves to a new node, joined to the loop
 node by a 0 V probe source (+ on the new node) and fed by a current source from ground, both AC 0 and DC 0, so the circuit is
@@ -133,12 +134,17 @@ def main():
     net = os.path.join(e["SIGNOFF_DIR"], "cells_probed.spice")
     with open(net, "w") as f:
         f.write(text)
+    with open(os.path.join(tfbench.ROOT, "cells", "tf_slices.spice")) as f:
+        slices_text = probed_netlist(f.read(), "tf_cmp_wired", "XMFB", "X")
+    slices = os.path.join(e["SIGNOFF_DIR"], "tf_slices_probed.spice")
+    with open(slices, "w") as f:
+        f.write(slices_text)
     code4 = [4] * tfbench.SLICES
     probes = []
     for name, path, node, _ in loop_list:
         probes += [f"v({path}.{node}_fb)".lower(), f"v.{path}.vprb_{node}#branch".lower()]
     core = tfbench.Core(e, "loops", code4, minutes=28, flop_load=True, netlist=net,
-                        save=sorted(set(probes)))
+                        save=sorted(set(probes)), slices=slices)
     try:
         th = core.thresholds(code4, predicted=tfbench.code4_thresholds(), window=0.8)
         # the AC runs: the sweep source off, IIN from the pwl source's dc value

@@ -170,10 +170,11 @@ def sweep_source():
     return lines
 
 
-def fixture(e, codes, flop_load, temp=None, netlist=None, ramp=False):
+def fixture(e, codes, flop_load, temp=None, netlist=None, ramp=False, slices=None):
     """The deck text around tf_core: header, cells, supplies, IREF, IIN (the sweep source and an
     independent pwl source, in parallel; a bench sets the pwl by `alter`), trim pins, loads.
-    netlist: a modified copy of $SIGNOFF_NETLIST to include in its place (stability probe).
+    netlist: a modified copy of $SIGNOFF_NETLIST to include in its place (stability probe);
+    slices: likewise, a modified copy of cells/tf_slices.spice.
     ramp: the start-up bench's form: the supply Vsup and IREF's source are pwl sources (a bench
     sets their ramps by `alter`; as written, 0 -> {vdd} and 0 -> 8 uA in 1 us), IIN is Ipwl's
     dc value alone (no sweep source), the trim pins sit through their 100 Ohm on Vsup or on the
@@ -193,7 +194,7 @@ def fixture(e, codes, flop_load, temp=None, netlist=None, ramp=False):
     lines += [f"* listed cells with parallel fingers merged: {before} kit transistors, "
               f"{after} instances (tools/spice_parallel.py)",
               f".include {cells}",
-              f".include {ROOT}/cells/tf_slices.spice",
+              f".include {slices or os.path.join(ROOT, 'cells', 'tf_slices.spice')}",
               f".include {ROOT}/cells/tf_core.spice"]
     if ramp:
         lines += ["Vgnd g0 0 dc 0", "Vsup vsup g0 dc 0 pwl(0 0 1u {vdd})"]
@@ -362,14 +363,14 @@ class Core:
     mismatch sample."""
 
     def __init__(self, e, name, codes, minutes, flop_load=False, temp=None, netlist=None,
-                 save=()):
+                 save=(), slices=None):
         """save: vectors that the bench's own analyses need besides IIN and V[0..14]. Only
         these are kept: every node of tf_core saved at every point took about 1 GB for the
         delay transient and 90 MB a sweep, and 8 such runs side by side ran this machine's
         24 GB out of memory."""
         self.e = e
         self.session = Session(e, name, fixture(e, codes, flop_load, temp=temp,
-                                                netlist=netlist), minutes)
+                                                netlist=netlist, slices=slices), minutes)
         self.cmd([f"save vim#branch {v_vectors()} " + " ".join(save)])
         self.levels = pin_levels(codes, e["vdd"])
         self.n = 0
