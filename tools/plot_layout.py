@@ -39,7 +39,7 @@ def plot(gds, png, caption=None):
     for p in top.polygons:
         polys.setdefault((p.layer, p.datatype), []).append(p.points)
     (x0, y0), (x1, y1) = top.bounding_box()
-    fig, ax = plt.subplots(figsize=(12, 12 * (y1 - y0) / (x1 - x0) + 0.8), dpi=110)
+    fig, ax = plt.subplots(figsize=(7.5, 5.5 * (y1 - y0) / (x1 - x0) + 1.0), dpi=100)
     handles = []
     for key, (colour, alpha, name) in LAYERS:
         if key not in polys:
@@ -48,17 +48,17 @@ def plot(gds, png, caption=None):
                                          alpha=alpha))
         handles.append(plt.Rectangle((0, 0), 1, 1, color=colour, alpha=alpha, label=name))
     for lb in top.labels:
-        if lb.texttype == 5 and lb.text in ("VGP", "X12"):
+        if lb.texttype == 5 and lb.text in ("VGP", "V12", "V13", "V14"):
             ax.annotate(lb.text, lb.origin, fontsize=7)
     ax.set_xlim(x0, x1)
     ax.set_ylim(y0, y1)
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
-    title = (f"{top.name}: tatflash slices 12, 13, 14 ({x1 - x0:.0f} x {y1 - y0:.0f} um), "
+    title = (f"{top.name}: tatflash slices 12, 13, 14 ({x1 - x0:.0f} x {y1 - y0:.0f} um),\n"
              "generated from the GDS of layout/tf_slice3.py")
-    ax.set_title(title + ("\n" + caption if caption else ""))
-    ax.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=8)
+    ax.set_title(title + ("\n" + caption if caption else ""), fontsize=9)
+    ax.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7)
     fig.tight_layout()
     fig.savefig(png)
     plt.close(fig)
