@@ -346,7 +346,8 @@ def interdigit(per):
         els = [dummy("l"), dict(name=f"ref.m{r}", kind="n", W=ref["W"], L=ref["L"], g="VBN",
                                 nets=nets), dummy("r")]
         row = Row(f"mir{r}")
-        # the falling rows half a finger over, so that no gate strip meets a contact's strip
+        # rows of up to 66 um from one left edge near the block's middle; the falling rows half
+        # a finger over, so that no gate strip meets a contact's strip
         x = X0 + 3 * COL / 2 - 33.0 + (r % 2) * (ref["L"] + SD) / 2
         for e in els:
             row.items.append((e, snap(x)))
