@@ -108,7 +108,7 @@ order), with one full-width met2 track for each X. DRC and LVS pass; the extract
 X13 84.9, X14 86.9 fF, twice the kept arrangement (41.6 to 42.4 in the same script): X12 gets
 16.1 fF to VCN and 14.5 to X13 from the long tracks and the strips between the other slices'.
 The drawn block's delay bench on it, `signoff sim` of a scratch configuration at ss_cold, 100 C
-(2026-12-25): t_dec_ns 8.39 ns (far step up of slice 14; near steps 4.42 to 4.64 ns), against
+(2026-12-25): t_dec_ns 8.39 ns (far step up of slice 14; near steps 4.25 to 4.64 ns), against
 7.69 ns for the kept arrangement at the same point. The kept arrangement has each slice's cascodes in its own
 column; the mirror devices, which set the units' currents and carry their matching, are
 interdigitated. layout_cascodes stays open.
