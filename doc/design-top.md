@@ -20,3 +20,17 @@ Bias, input splitter, 15 slices and on-die decoupling. Ports: VDDA VSSA IIN IREF
 T[3k+2:3k] is slice k's trim code (MSB first); V[k] = 1 when IIN is above slice k's threshold.
 Wire loads are estimates for a column-pitch floorplan (15 slices in a row, about 20 um pitch); a
 drawn block carries its extraction instead.
+
+## tf_slice3
+
+As the cell's header stated it before it moved here:
+
+tf_slice3: tatflash slices 12, 13 and 14 as one drawn leaf block (layout/tf_slice3.py;
+doc/notes/layout-column-pitch.md). Slice 14 holds the slowest decision of the schematic's delay
+bench at ss_cold, -10 C (far step 0 -> T'+2 uA); 12 and 13 are its neighbours.
+Ports: VDDA VSSA VGP VCP VBN VCN VBP VBC, trim codes T44..T36 (T[3k+2:3k] for slice k, MSB first)
+and the comparator outputs V14 V13 V12, as tf_core names them.
+Each slice is the schematic slice of cells/tf_slices.spice (PMOS branch, 5 + 2k reference units,
+trim DAC, comparator) without the estimated wire load Cwx on X: the extraction of the drawn
+block carries the wiring of X12, X13 and X14 instead. The layout adds a dummy mirror device
+(all pins on VSSA) at each end of its four rows of reference mirrors; LVS drops them as shorted.
