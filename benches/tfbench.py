@@ -1,5 +1,5 @@
 """Deck writer and ngspice driver shared by tatflash's command benches (delay, trim, tempco,
-stability).
+stability, start-up, model).
 
 A command bench runs once for each corner and sample. It writes its own deck into the run folder
 $SIGNOFF_DIR, which includes the corner's header ($SIGNOFF_HEADER: models, corner, mismatch
@@ -151,11 +151,12 @@ def code4_thresholds():
     return [(k + 0.5) * LSB_UA - 0.5 for k in range(SLICES)]
 
 
-def sweep_source():
+def sweep_source(g="0"):
     """The DC sweep source of IIN: an ideal current of a swept index s (source Vsw), piecewise
     linear with alterable steps and window edges (tfmeas.sweep gives the formula and the plan),
     enabled by V(en); its current is measured by Vim. With V(en) = 0 it gives nothing and Ipwl
-    (dc value or pwl) drives IIN alone."""
+    (dc value or pwl) drives IIN alone. g: the node that the current returns to (the bench's
+    ground)."""
     terms = [f"(V(pm)-V(pc))*max(0,V(sw)-V(wl{j}))+(V(pf)-V(pm))*max(0,V(sw)-V(wa{j}))"
              f"+(V(pm)-V(pf))*max(0,V(sw)-V(wb{j}))+(V(pc)-V(pm))*max(0,V(sw)-V(wo{j}))"
              for j in range(WINDOWS)]
@@ -164,7 +165,7 @@ def sweep_source():
     for j in range(WINDOWS):
         lines += [f"Vwl{j} wl{j} 0 dc 0", f"Vwa{j} wa{j} 0 dc 0", f"Vwb{j} wb{j} 0 dc 0",
                   f"Vwo{j} wo{j} 0 dc 0"]
-    lines.append("Bin 0 iinb I=V(en)*1e-6*(V(plo)+V(pc)*V(sw)")
+    lines.append(f"Bin {g} iinb I=V(en)*1e-6*(V(plo)+V(pc)*V(sw)")
     lines += ["+ +" + t for t in terms]
     lines += ["+ )", "Vim iinb IIN dc 0"]
     return lines
@@ -175,13 +176,14 @@ def fixture(e, codes, flop_load, temp=None, netlist=None, ramp=False):
     independent pwl source, in parallel; a bench sets the pwl by `alter`), trim pins, loads.
     netlist: a modified copy of $SIGNOFF_NETLIST to include in its place (stability probe).
     ramp: the start-up bench's form: the supply Vsup and IREF's source are pwl sources (a bench
-    sets their ramps by `alter`; as written, 0 -> {vdd} and 0 -> 8 uA in 1 us), IIN is Ipwl's
-    dc value alone (no sweep source), the trim pins sit through their 100 Ohm on Vsup or on the
-    bench's ground, so that they rise with the supply as the logic's would (codes fixed), and
-    the bench's ground is node g0, held at ground by the 0 V source Vgnd: every element of the
-    bench returns to g0, and nothing of tf_core names node 0, so `alter vgnd dc=-{vdd}` moves
-    the whole circuit down by VDD without changing it (VDDA then sits at node 0: an .ic of 0 V
-    on a node is then VDDA instead of VSSA)."""
+    sets their ramps by `alter`; as written, 0 -> {vdd} and 0 -> 8 uA in 1 us; their dc values,
+    0 as written, are what a DC sweep sees), the trim pins sit through their 100 Ohm on Vsup or
+    on the bench's ground, so that they rise with the supply as the logic's would (codes fixed:
+    set_codes cannot change them), and the bench's ground is node g0, held at ground by the 0 V
+    source Vgnd: every element of the bench returns to g0, and nothing of tf_core names node 0,
+    so `alter vgnd dc=-{vdd}` moves the whole circuit down by VDD without changing it (VDDA then
+    sits at node 0: an .ic of 0 V on a node is then VDDA instead of VSSA). IIN has the sweep
+    source (returning to g0) and Ipwl, as in the other form."""
     g = "g0" if ramp else "0"
     lines = [f"* tatflash command-bench deck, corner {e['SIGNOFF_CORNER']}",
              f".include {e['SIGNOFF_HEADER']}",
@@ -206,7 +208,8 @@ def fixture(e, codes, flop_load, temp=None, netlist=None, ramp=False):
         lines += ["Iref 0 IREF 8u"]
     lines += [f"Rref IREF {g} 10meg", f"Cref IREF {g} 0.5p"]
     if ramp:
-        lines += ["Ipwl g0 IIN dc 0", "Rin IIN g0 10meg", "Cin IIN g0 200f"]
+        lines += sweep_source(g)
+        lines += ["Ipwl g0 IIN dc 0 pwl(0 0 1u 0)", "Rin IIN g0 10meg", "Cin IIN g0 200f"]
         for i, v in enumerate(pin_levels(codes, e["vdd"])):
             lines.append(f"RT{i} {'vsup' if v > 0 else 'g0'} T{i} 100")
     else:
@@ -362,14 +365,18 @@ class Core:
     mismatch sample."""
 
     def __init__(self, e, name, codes, minutes, flop_load=False, temp=None, netlist=None,
-                 save=()):
+                 save=(), ramp=False, extra=()):
         """save: vectors that the bench's own analyses need besides IIN and V[0..14]. Only
         these are kept: every node of tf_core saved at every point took about 1 GB for the
         delay transient and 90 MB a sweep, and 8 such runs side by side ran this machine's
-        24 GB out of memory."""
+        24 GB out of memory. ramp: the fixture's start-up form (fixed trim codes; a DC sweep
+        needs the supply's and IREF's dc values set first). extra: deck lines after the
+        fixture's (an .ic)."""
         self.e = e
         self.session = Session(e, name, fixture(e, codes, flop_load, temp=temp,
-                                                netlist=netlist), minutes)
+                                                netlist=netlist, ramp=ramp) + list(extra),
+                               minutes)
+        self.ramp = ramp
         self.cmd([f"save vim#branch {v_vectors()} " + " ".join(save)])
         self.levels = pin_levels(codes, e["vdd"])
         self.n = 0
@@ -385,6 +392,8 @@ class Core:
 
     def set_codes(self, codes):
         new = pin_levels(codes, self.e["vdd"])
+        if self.ramp and new != self.levels:
+            raise BenchError("the start-up fixture's trim codes are fixed")
         alters = [f"alter vt{i} dc={v:g}" for i, (v, old) in enumerate(zip(new, self.levels))
                   if v != old]
         if alters:

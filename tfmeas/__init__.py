@@ -16,6 +16,8 @@ default in place of a measurement.
     tfmeas.transfer                 flash_codes: CODE for a DC input, from the 15 thresholds
     tfmeas.spectrum                 coherent FFT of a sampled tone: SNDR, SFDR, ENOB
     tfmeas.noise                    rms input-referred noise from a .noise run
+    tfmeas.startup                  values_at, judge (outputs against thresholds, undecided
+                                    near one), bias_error_pct
 """
 
 
@@ -26,4 +28,4 @@ class MeasureError(Exception):
 NSLICES = 15   # comparators in the 4-bit flash
 NCODES = 8     # trim codes per comparator (3 bits)
 
-from . import io, thresholds, linearity, staircase, delay, sweep, transfer, spectrum, noise  # noqa: E402,F401
+from . import io, thresholds, linearity, staircase, delay, sweep, transfer, spectrum, noise, startup  # noqa: E402,F401,E501
