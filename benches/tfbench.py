@@ -143,6 +143,10 @@ DEFAULT_OPTIONS = "gminsteps=1 maxord=2"
 SWEEP_FROM_UA = -6.0
 SWEEP_TO_UA = 66.0
 WINDOWS = 18        # window sources in the fixture (one a slice, the two ends, one spare)
+RAMP_WINDOWS = 1    # in the start-up form, whose one sweep is fine from end to end: the 17
+                    # unused windows' 68 sources made its operating points after the sweep fall
+                    # back more (X phases at tt: 34.0 s with 18 windows, 25.0 s with 2, 24.2 s
+                    # with no sweep source; doc/notes/bench-startup-own-thresholds.md)
 
 
 def code4_thresholds():
@@ -151,18 +155,18 @@ def code4_thresholds():
     return [(k + 0.5) * LSB_UA - 0.5 for k in range(SLICES)]
 
 
-def sweep_source(g="0"):
+def sweep_source(g="0", windows=WINDOWS):
     """The DC sweep source of IIN: an ideal current of a swept index s (source Vsw), piecewise
     linear with alterable steps and window edges (tfmeas.sweep gives the formula and the plan),
     enabled by V(en); its current is measured by Vim. With V(en) = 0 it gives nothing and Ipwl
     (dc value or pwl) drives IIN alone. g: the node that the current returns to (the bench's
-    ground)."""
+    ground); windows: how many window sources."""
     terms = [f"(V(pm)-V(pc))*max(0,V(sw)-V(wl{j}))+(V(pf)-V(pm))*max(0,V(sw)-V(wa{j}))"
              f"+(V(pm)-V(pf))*max(0,V(sw)-V(wb{j}))+(V(pc)-V(pm))*max(0,V(sw)-V(wo{j}))"
-             for j in range(WINDOWS)]
+             for j in range(windows)]
     lines = ["Vsw sw 0 dc 0", "Ven en 0 dc 1", f"Vplo plo 0 dc {SWEEP_FROM_UA}",
              f"Vpc pc 0 dc {COARSE_UA}", f"Vpm pm 0 dc {MEDIUM_UA}", f"Vpf pf 0 dc {FINE_UA}"]
-    for j in range(WINDOWS):
+    for j in range(windows):
         lines += [f"Vwl{j} wl{j} 0 dc 0", f"Vwa{j} wa{j} 0 dc 0", f"Vwb{j} wb{j} 0 dc 0",
                   f"Vwo{j} wo{j} 0 dc 0"]
     lines.append(f"Bin {g} iinb I=V(en)*1e-6*(V(plo)+V(pc)*V(sw)")
@@ -183,7 +187,7 @@ def fixture(e, codes, flop_load, temp=None, netlist=None, ramp=False):
     source Vgnd: every element of the bench returns to g0, and nothing of tf_core names node 0,
     so `alter vgnd dc=-{vdd}` moves the whole circuit down by VDD without changing it (VDDA then
     sits at node 0: an .ic of 0 V on a node is then VDDA instead of VSSA). IIN has the sweep
-    source (returning to g0) and Ipwl, as in the other form."""
+    source (returning to g0, with RAMP_WINDOWS windows) and Ipwl, as in the other form."""
     g = "g0" if ramp else "0"
     lines = [f"* tatflash command-bench deck, corner {e['SIGNOFF_CORNER']}",
              f".include {e['SIGNOFF_HEADER']}",
@@ -208,7 +212,7 @@ def fixture(e, codes, flop_load, temp=None, netlist=None, ramp=False):
         lines += ["Iref 0 IREF 8u"]
     lines += [f"Rref IREF {g} 10meg", f"Cref IREF {g} 0.5p"]
     if ramp:
-        lines += sweep_source(g)
+        lines += sweep_source(g, RAMP_WINDOWS)
         lines += ["Ipwl g0 IIN dc 0 pwl(0 0 1u 0)", "Rin IIN g0 10meg", "Cin IIN g0 200f"]
         for i, v in enumerate(pin_levels(codes, e["vdd"])):
             lines.append(f"RT{i} {'vsup' if v > 0 else 'g0'} T{i} 100")
@@ -377,6 +381,7 @@ class Core:
                                                 netlist=netlist, ramp=ramp) + list(extra),
                                minutes)
         self.ramp = ramp
+        self.windows = RAMP_WINDOWS if ramp else WINDOWS
         self.cmd([f"save vim#branch {v_vectors()} " + " ".join(save)])
         self.levels = pin_levels(codes, e["vdd"])
         self.n = 0
@@ -410,13 +415,13 @@ class Core:
         from tfmeas import io, sweep
         ends = [(lo, lo + END_UA), (hi - END_UA, hi)]
         edges, plan = sweep.plan(list(windows) + ends, lo, hi, coarse, FINE_UA, coarse, lead)
-        if len(edges) > WINDOWS:
-            raise BenchError(f"{len(edges)} sweep windows, the fixture has {WINDOWS}")
+        if len(edges) > self.windows:
+            raise BenchError(f"{len(edges)} sweep windows, the fixture has {self.windows}")
         self.n += 1
         out = f"sweep_{self.n}.txt"
         cmds = [f"alter vplo dc={lo:.9g}", f"alter vpc dc={coarse:.9g}",
                 f"alter vpm dc={coarse:.9g}", "alter ven dc=1", "alter ipwl dc=0"]
-        for j in range(WINDOWS):
+        for j in range(self.windows):
             sl, sa, sb, so = edges[j] if j < len(edges) else (0.0, 0.0, 0.0, 0.0)
             cmds += [f"alter vwl{j} dc={sl:.12g}", f"alter vwa{j} dc={sa:.12g}",
                      f"alter vwb{j} dc={sb:.12g}", f"alter vwo{j} dc={so:.12g}"]

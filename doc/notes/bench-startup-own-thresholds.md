@@ -30,3 +30,25 @@ thresholds: 901 points), from -6 uA, where every output is low; it needs no seco
 costs about what the two windowed sweeps did (884 to 890 points in the six runs). A downward
 second sweep can still start at 66 uA in the other benches' Core.thresholds; that is not changed
 here.
+
+Cost (CPU time from /usr/bin/time around the whole command; `signoff sim signoff/tatflash.toml
+startup --corner tt --samples 3 -j 1`, the bench before (commit 9156313, in a copy of the
+project) and after run side by side, so both saw the same load; six runs each, extraction of
+tf_slice3 included):
+
+| pair | before | after | per run |
+|---|---|---|---|
+| 1 (sweep source with 18 windows) | 303.4 s | 418.7 s | 50.6 -> 69.8 s |
+| 2 (1 window, as committed) | 261.4 s | 364.5 s | 43.6 -> 60.8 s |
+
+So the bench costs about 17 to 19 s more a run (about 5.5 CPU-minutes over the 18 runs of a whole
+sign-off). In standalone ngspice runs of the nominal tt deck (27 C, `rusage time` after each
+analysis, the commands of the bench's log replayed): the windowed sweep of 508 points took 11.8 s
+with its first point's source stepping; the 1.6 us power-up with the IIN steps 6.4 and 8.9 s (two
+replays) against 6.7 s for the 1.2 us one before; the four X phases 34.0 s in the deck with the sweep source's 18 windows,
+25.0 s with 2 and 24.2 s with none (their operating points fall back to gmin stepping more often
+in the larger deck, true gmin stepping at xhi_iin0 in both decks with windows). The start-up form
+therefore carries one window (tfbench.RAMP_WINDOWS). In the paired runs the added cost was 19.2 s
+a run with 18 windows and 17.2 s with one, but the two pairs ran under different loads (the same
+bench before took 50.6 and 43.6 s), so the window's share is not measured apart there; the 901
+sweep points, at about 12 ms a point (the figure in benches/tfbench.py), would be some 11 s of it.
