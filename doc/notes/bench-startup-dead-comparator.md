@@ -7,9 +7,10 @@ whole comparator, carries nothing: VPL, stage 1's and stage 2's loads and both c
 off. The rest of the circuit is as built.
 
 Run: `signoff sim signoff/tatflash.toml startup --corner tt --samples 0 -j 1 --out
-build/signoff/deadcmp_tt` in that copy, with the bench of this branch (own thresholds from one
+build/signoff/deadcmp_tt` in that copy, with the bench of commit 3549ab5 (own thresholds from one
 upward sweep, IIN stepped 0 -> 60 -> 0 uA after each ramp, the comparators' XMRP currents in
-bias_err_pct), tt at 27 C, nominal devices, schematic with tf_slice3 extracted, 2026-12-25;
+bias_err_pct; its sweep source then had 18 windows, one now: the six tt runs read the same figures
+with both), tt at 27 C, nominal devices, schematic with tf_slice3 extracted, 2026-12-25;
 73.5 s of user time (/usr/bin/time, the whole command).
 
 What the bench read:
