@@ -10,6 +10,8 @@
 #   make corners corners and mismatch: the whole sign-off, signoff run on every configuration in
 #                signoff/ (every corner, mismatch samples, the drawn block extracted)
 #   make tables  gm/ID tables of nfet_01v8 and pfet_01v8 (build/tables, from ngspice sweeps)
+#   make cmp-offset  tf_cmp alone: input offset of 60 comparators with mismatch (seed 1) at tt,
+#                ss_cold and ff_hot (tools/cmp_char.py, one ngspice run at a time; outside CI)
 #   make check   the same as make corners
 #   make model   the real-number model's bench at typical (signoff sim ... model --corner tt):
 #                parameters from transistor runs, calibration with the logic's RTL in Icarus,
@@ -42,7 +44,7 @@ CONVERT_PORTS := VDDD VSSD CLK RST_N V14 V13 V12 V11 V10 V9 V8 V7 V6 V5 V4 V3 V2
   CODE3 CODE2 CODE1 CODE0 $(foreach k,$(shell seq 14 -1 0),RES$(k))
 RTL := rtl/tf_convert.sv rtl/tf_cal.sv rtl/tf_logic.sv
 
-.PHONY: all typ test logic tables slices layout corners check crossings flow datasheet-plots model model-step clean
+.PHONY: all typ test logic tables slices layout corners check crossings flow datasheet-plots model model-step cmp-offset clean
 
 all: logic
 
@@ -73,6 +75,9 @@ build/layout/tf_slice3.gds: layout/tf_slice3.py cells/tf_cmp.spice cells/tf_trim
 
 tables:
 	$(PYTHON) tools/gmid.py build/tables
+
+cmp-offset:
+	for c in tt ss_cold ff_hot; do $(PYTHON) tools/cmp_char.py offset $$c --n 60 --seed 1 || exit 1; done
 
 # cells/tf_slices.spice is generated and committed; this remakes it from its generator.
 slices:

@@ -1,12 +1,13 @@
 # Comparator (tf_cmp) and trim DAC (tf_trim)
 
 Status: tf_trim meets its requirements in the schematic runs listed below (bench of the first
-cut, stand-in bias). tf_cmp is a third cut (cells/tf_cmp.spice): stage currents set by VBC,
+cut, stand-in bias). tf_cmp is the third cut (cells/tf_cmp.spice): stage currents set by VBC,
 a poly-resistor feedback and clamps of X with fixed replica gate biases, so that no second DC
-state can form. On the schematic it meets the decision-delay aim (8.5 ns) and the 45 deg phase
-margin at every corner run, the comparator alone decides within 4 ns, and X started at either
-rail returns to the right decision at every corner, temperature and mismatch seed run. What was
-not run is listed at the end of the tf_cmp section. Why the second cut was replaced:
+state can form; since 2026-12-25 its input and second-stage units are W = 2, L = 0.3 and its pfet
+units W = 2, L = 1, for an input offset of 0.11 to 0.16 uA sigma (budget 0.2). The specified
+class-AB stage (quasi-floating PMOS gate, NMOS triode feedback) was built four times and does not
+hold at ss, 1.62 V, -10 C (doc/notes/tf_cmp-class-ab-attempts.md). What was run and what was not
+is listed in the tf_cmp section. Why the second cut was replaced:
 doc/notes/tf_cmp-second-state-and-cold-bias.md.
 
 ## tf_trim
@@ -48,31 +49,104 @@ source, this has not been run.
 ## tf_cmp (third cut)
 
 Structure (cells/tf_cmp.spice; ports VDDA VSSA X VBC V; V = 1 for a positive net current into X):
-- Bias: an nfet W=1 L=1 on VBC (the 4 uA W/L = 1/1 diode in tf_bias) into a pfet diode W=1 L=0.5
-  gives VPL. Every current in the cell is a count of 4 uA pfet units on VPL or nfet units on VBC,
-  so no stage current depends on VDDA - X_trip (at ss, 1.62 V, -10 C, Vtn + |Vtp| is about VDDA).
-- Stage 1: nfet common source XMN1 (3 units W=1 L=0.15, gate X) under three 4 uA pfet units
-  (12 uA). At zero net current X = A = V*, XMN1's Vgs at 12 uA.
+- Bias: an nfet W=1 L=1 on VBC (the 4 uA W/L = 1/1 diode in tf_bias) into a pfet diode W=2 L=1
+  gives VPL. Every current in the cell is a count of 4 uA pfet units (W=2 L=1) on VPL or nfet
+  units on VBC, so no stage current depends on VDDA - X_trip (at ss, 1.62 V, -10 C, Vtn + |Vtp|
+  is about VDDA).
+- Stage 1: nfet common source XMN1 (4 units W=2 L=0.3, gate X) under four 4 uA pfet units
+  (16 uA). At zero net current X = A = V*, XMN1's Vgs at 4 uA a unit.
 - Feedback XMFB: kit poly resistor res_high_po, w = 0.35, l = 54 (about 51 kohm at nominal
   sheet resistance, +-14 % at the res corners) from X to A. A moves about 0.1 V for 2 uA, and
-  XMFB can source at most the 12 uA pull-up into X. No gate, so its strength holds at 1.62 V and
+  XMFB can source at most the 16 uA pull-up into X. No gate, so its strength holds at 1.62 V and
   at -10 C, and it has no saturation current: the second cut's dead zone (XMFB saturated at about
   2 uA) is gone.
 - Clamps of X, gates at fixed replica biases: nfet follower XMCN (4 units W=1 L=0.15) from VDDA,
   gate VGN = Vgs of a 16-unit replica at 4 uA on top of 8 XMN1 units at 4 uA (NS, 1/8 of XMN1's
-  density, about 0.12 V below V*); pfet follower XMCP (4 units W=1 L=0.15) to VSSA, gate VGP =
+  density, below V*); pfet follower XMCP (4 units W=1 L=0.15) to VSSA, gate VGP =
   PT - Vsg of a 16-unit replica at 4 uA, where PT is one XMN1 unit at XMN1's density (V*) plus
-  about 4 uA through a 26 kohm poly resistor. Each clamp carries 1 uA about 0.12 V from the trip,
-  and 25 to 220 nA at it (below). No loop passes through a clamp; their currents are monotone in
+  about 4 uA through a 26 kohm poly resistor. Each clamp carries 1 uA about 0.1 V from the trip,
+  and 15 to 200 nA at it (below). No loop passes through a clamp; their currents are monotone in
   X, and XMFB's current falls as X rises, so X has one DC solution for each input current.
 - Stage 2: XMN2 (2 XMN1 units, gate A) under two 4 uA pfet units: XMN1's density, so it switches
   at V*, A's value at zero current (systematic offset near 0 at every corner).
 - Two plain inverters (the first at L = 0.5 against crowbar current at the trip point, the second
   W 0.84/0.42 L = 0.3) to V, which drives a dfrtp_1 D pin and 10 fF. X -> A -> S2 -> Q0 -> V.
-- The second cut's feedback capacitor XMFBC is removed: the margin is 66 deg or more without it.
-  XMFB keeps its name and its first node X, so the stability bench breaks the loop as before.
+- XMFB keeps its name and its first node X, so the stability bench breaks the loop there.
 
-Runs and figures (2026-12-24). Bench runs: `signoff sim signoff/tatflash.toml BENCH --corner C
+### Units resized for the offset (2026-12-25)
+
+The input offset of a resistive-feedback comparator is dV/(R - 1/gm1), dV the mismatch between
+stage 1's zero-current A and stage 2's switching point, whatever X's impedance. With units of
+W = 1, L = 0.15 (about 20 mV of threshold mismatch each) it read 0.40 uA sigma at ss_cold and
+0.42 at tt (budget 0.2 uA). The changes, each measured on tf_cmp alone (tools/cmp_char.py, below):
+
+| cell | offset sigma, uA: ss_cold / tt / ff_hot | steps at ss_cold, ns |
+|---|---|---|
+| before (units W=1 L=0.15, pfet W=1 L=0.5; 60 comparators at ss_cold, 30 at tt) | 0.402 / 0.423 / - | 2.22 / 2.12 / 3.86 / 4.02 |
+| XMN1, XMN2 and their replicas (XMN1R, XMN1P) at W=2 L=0.3 (30) | 0.132 / 0.154 / 0.203 | 2.63 / 2.24 / 4.36 / 4.33 |
+| and every pfet unit W=2 L=1 (same W/L: same Vsg; 30) | 0.112 / 0.128 / 0.165 | 2.77 / 2.30 / 4.48 / 4.43 |
+| and feedback l = 80 instead of 54 (ff_hot alone, 30) | - / - / 0.153 | not kept: +58 -> -2 uA 5.39 ns |
+| and 8 clamp units instead of 4 (ff_hot alone, 60) | - / - / 0.222 | not kept: the clamps' own mismatch |
+| committed: stage 1 at 16 uA (XMN1 4 units, XMPL1 4 units; 60) | 0.111 / 0.127 / 0.163 (seed 2: 0.153) | 2.67 / 2.16 / 4.49 / 4.09 |
+
+Steps: net current into X -2 -> +2, +2 -> -2, +58 -> -2, -58 -> +2 uA, from the step's midpoint
+to V at VDDA/2. The larger XMN2 gate loads A: on the delay bench at ss_cold, 100 C the worst step
+(slice 14, 0 -> T'+2 uA) read 6.43 ns with the old units, 7.58 with the nfet units resized, 7.62
+with the pfet units too, and 6.98 ns with stage 1 at 16 uA, which slews A faster (runs below).
+The extra 4 uA keeps the cell at 40 uA of units, the power budget's line for a comparator.
+
+Runs (2026-12-25, schematic, nominal devices unless a seed is given):
+- Offset: `python3 tools/cmp_char.py offset CORNER --n 60 --seed 1` (60 comparators alone, each
+  its own draw, MC_MM_SWITCH = 1 and `.option seed` as the sign-off's sample header; VBC from an
+  ideal 4 uA into one nfet W/L = 1/1 diode shared by all): sigma 0.111 uA at ss_cold (mean
+  -0.03), 0.127 at tt (mean 0.00), 0.163 at ff_hot (mean +0.12); ff_hot with seed 2: 0.153
+  (mean +0.06). 24 to 36 s of CPU each.
+- DC over +-4 uA (`python3 tools/cmp_char.py dc CORNER --probe xmpl1,xmn1,xmfb,xmcn,xmcp,xmpl2`):
+
+| corner | X at -4 / 0 / +4 uA | stage 1 pull-up (XMPL1) | XMN1 at -4 / 0 / +4 uA | XMFB at -4 / +4 uA | clamps at 0 uA (N / P) | X at -60 / +60 uA |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.713 / 0.731 / 0.747 V | 14.8 .. 15.0 uA | 10.9 / 15.0 / 19.0 uA | -3.92 / +4.01 uA | 0.048 / 0.015 uA | 0.468 / 1.151 V |
+| tt | 0.673 / 0.691 / 0.707 V | 15.6 .. 15.7 uA | 11.7 / 15.7 / 19.7 uA | -3.88 / +3.99 uA | 0.093 / 0.053 uA | 0.433 / 1.081 V |
+| ff_hot | 0.615 / 0.634 / 0.651 V | 16.3 .. 16.4 uA | 12.4 / 16.3 / 20.3 uA | -3.85 / +3.87 uA | 0.193 / 0.200 uA | 0.351 / 1.008 V |
+
+  (XMFB's current from X to A: negative when it sources into X.) Over +-4 uA the feedback
+  carries 96 to 100 % of the net current, the clamps at most 0.3 uA; A stays within 0.46 to 0.95 V.
+- Steps (`python3 tools/cmp_char.py step CORNER`, 85 fF on X): ss_cold 2.67 / 2.16 / 4.49 /
+  4.09 ns, tt 2.45 / 1.98 / 4.01 / 3.74 ns, ff_hot 2.46 / 1.97 / 3.76 / 3.73 ns.
+- Delay bench, schematic (`signoff sim signoff/tatflash.toml delay --corner tt --schematic -j 1
+  --out build/signoff/cmp_delay`, 384 s of CPU for the three temperatures; and `--corner ss_cold
+  --at temp=100`, 107 s), nominal devices, code 4:
+
+| corner, temp | t_dec (worst step) | far steps, slice 0 up / down, slice 14 up / down | q_max | th_dev_lsb |
+|---|---|---|---|---|
+| tt, -10 C | 5.04 ns (far_dn_0) | 4.31 / 5.04, 4.49 / 2.86 ns | 1.16 uA ns | 0.155 |
+| tt, 27 C | 5.30 ns (far_dn_0) | 4.55 / 5.30, 4.74 / 3.02 ns | 1.30 uA ns | 0.155 |
+| tt, 100 C | 6.17 ns (far_up_14) | 5.07 / 5.90, 6.17 / 3.37 ns | 1.58 uA ns | 0.135 |
+| ss_cold, 100 C | 6.98 ns (far_up_14) | 5.34 / 6.55, 6.98 / 3.63 ns | 1.60 uA ns | 0.075 |
+
+  The same bench at ss_cold, 100 C with the units before the resize read 6.43 ns (far_up_14;
+  far_dn_0 6.09 ns), in a copy of this tree with only tf_cmp.spice changed: the resize costs
+  0.55 ns at the worst step on the schematic. The drawn slices added 2.5 to 3.2 ns to the old
+  cell (README), so the extracted figure at ss_cold, 100 C would land near 10 ns unless the
+  redrawn block cuts the wiring as R25 asks; not run here.
+- Stability bench, schematic (`signoff sim signoff/tatflash.toml stability --corner C
+  --schematic -j 1`, 53 to 58 s of CPU each): comparator loop of slice 0 / slice 14 at the trip
+
+| corner | slice 0 | slice 14 |
+|---|---|---|
+| tt | 62.5 deg, 204 MHz, T(1 kHz) 30.2 dB | 63.0 deg, 205 MHz, 29.6 dB |
+| ss_cold | 60.5 deg, 187 MHz, 32.5 dB | 61.5 deg, 188 MHz, 32.2 dB |
+| ff_hot | 67.0 deg, 203 MHz, 25.9 dB | 66.6 deg, 199 MHz, 25.7 dB |
+
+  (The loop gain is about 10 dB higher than with the old units: gm1 at 16 uA and the longer
+  pfet units' output resistance; the margin falls 4 to 6 deg.) The IREF regulator and VCP
+  generator loops read 67.7 deg or more in the same runs.
+
+Not run with the resized cell: the trim, tempco, staircase, startup, power and model benches; the
+delay bench at ss_cold and ff_hot other than ss_cold, 100 C; the drawn block (its layout is
+redrawn from this cell; `make layout` draws the present script from it, DRC and LVS not run).
+
+Figures of the third cut before the resize (2026-12-24, units W=1 L=0.15). Bench runs: `signoff sim signoff/tatflash.toml BENCH --corner C
 [--at temp=T]` in the worktree after the merge of main (collapsed units, Cwx = 25 fF), schematic,
 nominal devices, trim code 4. Scratch runs (decks not kept in the project): one slice 0 and one
 slice 14 with the real tf_bias, tf_split, tf_branch, tf_refunit and tf_trim, Cwx = 25 fF, 13 more
