@@ -171,19 +171,23 @@ def dc(a):
         raise CharError(f"no kit transistor {missing} in {a.cell}")
     ids = [f"@r.xc1.{p}.rbody[i]" if kind[p.lower()] == "res" else
            f"@m.xc1.{p}.m{kind[p.lower()].join(('sky130_fd_pr__', ''))}[id]" for p in probes]
-    vec = " ".join(["v(X1)", "v(xc1.A)", "v(V1)"] + ids)
+    vec = " ".join(["v(X1)", "v(xc1.A)", "v(V1)", "i(Vdd)"] + ids)
     deck = [f"* tf_cmp DC, {a.corner}", hdr] + fixture(1, a.cell) + [
         ".control", "set num_threads=1", "option gminsteps=0 maxord=1", "save " + vec, "dc Isw -4u 4u 0.5u",
         f"wrdata dc4.txt {vec}", "dc Isw -60u 60u 20u", f"wrdata dc60.txt {vec}", ".endc", ".end"]
     folder = os.path.join(a.out, f"dc_{a.corner}")
     run(folder, "dc", "\n".join(deck) + "\n")
-    names = ["X", "A", "V"] + probes
-    print(f"corner = {a.corner}, cell = {a.cell}; currents in uA (a transistor's drain current, kit sign; a poly resistor's from its first node to its second)")
+    names = ["X", "A", "V", "Icell"] + probes
+    print(f"corner = {a.corner}, cell = {a.cell}; currents in uA: Icell the cell's supply current "
+          f"(VDDA's, less the 4 uA of the VBC diode; the output load draws none at DC), then a "
+          f"transistor's drain current (kit sign) or a poly resistor's from its first node to its "
+          f"second")
     for f in ("dc4.txt", "dc60.txt"):
         d = io.read_columns(os.path.join(folder, f), 2 * len(names))
         print("  Iin_uA " + " ".join(f"{n:>8s}" for n in names))
         for r in d:
             vals = [r[2 * i + 1] * (1e6 if i >= 3 else 1) for i in range(len(names))]
+            vals[3] = -vals[3] - 4.0
             print(f"  {r[0] * 1e6:6.1f} " + " ".join(f"{v:8.3f}" for v in vals))
 
 

@@ -3,8 +3,9 @@
 Status: tf_trim meets its requirements in the schematic runs listed below (bench of the first
 cut, stand-in bias). tf_cmp is the third cut (cells/tf_cmp.spice): stage currents set by VBC,
 a poly-resistor feedback and clamps of X with fixed replica gate biases, so that no second DC
-state can form; since 2026-12-25 its input and second-stage units are W = 2, L = 0.3 and its pfet
-units W = 2, L = 1, for an input offset of 0.11 to 0.16 uA sigma (budget 0.2). The specified
+state can form; since 2026-12-25 its input and second-stage units are W = 2, L = 0.3, its pfet
+units W = 2, L = 1 and stage 1 runs at 20 uA, for an input offset of 0.11 to 0.16 uA sigma
+(budget 0.2). The specified
 class-AB stage (quasi-floating PMOS gate, NMOS triode feedback) was built four times and does not
 hold at ss, 1.62 V, -10 C (doc/notes/tf_cmp-class-ab-attempts.md). What was run and what was not
 is listed in the tf_cmp section. Why the second cut was replaced:
@@ -53,11 +54,11 @@ Structure (cells/tf_cmp.spice; ports VDDA VSSA X VBC V; V = 1 for a positive net
   gives VPL. Every current in the cell is a count of 4 uA pfet units (W=2 L=1) on VPL or nfet
   units on VBC, so no stage current depends on VDDA - X_trip (at ss, 1.62 V, -10 C, Vtn + |Vtp|
   is about VDDA).
-- Stage 1: nfet common source XMN1 (4 units W=2 L=0.3, gate X) under four 4 uA pfet units
-  (16 uA). At zero net current X = A = V*, XMN1's Vgs at 4 uA a unit.
+- Stage 1: nfet common source XMN1 (5 units W=2 L=0.3, gate X) under five 4 uA pfet units
+  (20 uA). At zero net current X = A = V*, XMN1's Vgs at 4 uA a unit.
 - Feedback XMFB: kit poly resistor res_high_po, w = 0.35, l = 54 (about 51 kohm at nominal
   sheet resistance, +-14 % at the res corners) from X to A. A moves about 0.1 V for 2 uA, and
-  XMFB can source at most the 16 uA pull-up into X. No gate, so its strength holds at 1.62 V and
+  XMFB can source at most the 20 uA pull-up into X. No gate, so its strength holds at 1.62 V and
   at -10 C, and it has no saturation current: the second cut's dead zone (XMFB saturated at about
   2 uA) is gone.
 - Clamps of X, gates at fixed replica biases: nfet follower XMCN (4 units W=1 L=0.15) from VDDA,
@@ -78,73 +79,95 @@ Structure (cells/tf_cmp.spice; ports VDDA VSSA X VBC V; V = 1 for a positive net
 The input offset of a resistive-feedback comparator is dV/(R - 1/gm1), dV the mismatch between
 stage 1's zero-current A and stage 2's switching point, whatever X's impedance. With units of
 W = 1, L = 0.15 (about 20 mV of threshold mismatch each) it read 0.40 uA sigma at ss_cold and
-0.42 at tt (budget 0.2 uA). The changes, each measured on tf_cmp alone (tools/cmp_char.py, below):
+0.42 at tt (budget 0.2 uA). The changes, each measured on tf_cmp alone (tools/cmp_char.py, below;
+30 or 60 comparators, seed 1) and, for the delay, on the delay bench at ss_cold, 100 C, whose
+worst step is slice 14's 0 -> T'+2 uA (schematic; and with slices 12 to 14 drawn by the present
+layout script from each cell and extracted, C only):
 
-| cell | offset sigma, uA: ss_cold / tt / ff_hot | steps at ss_cold, ns |
-|---|---|---|
-| before (units W=1 L=0.15, pfet W=1 L=0.5; 60 comparators at ss_cold, 30 at tt) | 0.402 / 0.423 / - | 2.22 / 2.12 / 3.86 / 4.02 |
-| XMN1, XMN2 and their replicas (XMN1R, XMN1P) at W=2 L=0.3 (30) | 0.132 / 0.154 / 0.203 | 2.63 / 2.24 / 4.36 / 4.33 |
-| and every pfet unit W=2 L=1 (same W/L: same Vsg; 30) | 0.112 / 0.128 / 0.165 | 2.77 / 2.30 / 4.48 / 4.43 |
-| and feedback l = 80 instead of 54 (ff_hot alone, 30) | - / - / 0.153 | not kept: +58 -> -2 uA 5.39 ns |
-| and 8 clamp units instead of 4 (ff_hot alone, 60) | - / - / 0.222 | not kept: the clamps' own mismatch |
-| committed: stage 1 at 16 uA (XMN1 4 units, XMPL1 4 units; 60) | 0.111 / 0.127 / 0.163 (seed 2: 0.153) | 2.67 / 2.16 / 4.49 / 4.09 |
+| cell | offset sigma, uA: ss_cold / tt / ff_hot | steps alone at ss_cold, ns | delay bench ss_cold 100 C: schematic / extracted |
+|---|---|---|---|
+| before: units W=1 L=0.15, pfet W=1 L=0.5, stage 1 12 uA (60 at ss_cold, 30 at tt) | 0.402 / 0.423 / - | 2.22 / 2.12 / 3.86 / 4.02 | 6.43 / 9.54 ns |
+| XMN1, XMN2 and their replicas (XMN1R, XMN1P) at W=2 L=0.3 (30) | 0.132 / 0.154 / 0.203 | 2.63 / 2.24 / 4.36 / 4.33 | 7.58 ns / - |
+| and every pfet unit W=2 L=1 (same W/L: same Vsg; 30) | 0.112 / 0.128 / 0.165 | 2.77 / 2.30 / 4.48 / 4.43 | 7.62 ns / - |
+| and feedback l = 80 instead of 54 (ff_hot alone, 30) | - / - / 0.153 | +58 -> -2: 5.39 | not kept |
+| and 8 clamp units instead of 4 (ff_hot alone, 60) | - / - / 0.222 | +58 -> -2: 4.36 | not kept: the clamps' own mismatch |
+| stage 1 at 16 uA (XMN1 and XMPL1 4 units; 60) | 0.111 / 0.127 / 0.163 | 2.67 / 2.16 / 4.49 / 4.09 | 6.98 / 10.13 ns |
+| committed: stage 1 at 20 uA (5 units each; 60) | 0.106 / 0.121 / 0.156 (seed 2: 0.144) | 2.61 / 2.09 / 4.55 / 3.96 | 6.74 / 9.83 ns |
+| stage 1 at 24 uA (6 units) | - | - | 6.71 / 9.74 ns: not kept, little gained for 4 uA more |
 
-Steps: net current into X -2 -> +2, +2 -> -2, +58 -> -2, -58 -> +2 uA, from the step's midpoint
-to V at VDDA/2. The larger XMN2 gate loads A: on the delay bench at ss_cold, 100 C the worst step
-(slice 14, 0 -> T'+2 uA) read 6.43 ns with the old units, 7.58 with the nfet units resized, 7.62
-with the pfet units too, and 6.98 ns with stage 1 at 16 uA, which slews A faster (runs below).
-The extra 4 uA keeps the cell at 40 uA of units, the power budget's line for a comparator.
+Steps alone: net current into X -2 -> +2, +2 -> -2, +58 -> -2, -58 -> +2 uA, from the step's
+midpoint to V at VDDA/2. The larger XMN2 gate (four times the area) loads A; a larger stage-1
+current slews A faster and buys most of it back. The extracted figures come from the present
+layout script (`make layout`), which draws the block from cells/tf_cmp.spice at its old spacing;
+the block is being redrawn at a column pitch (R25), so they show the direction, not the drawn
+block's final figure: with this script the drawn slice 14 reads 9.83 ns against 9.54 before.
+The cell now carries 44 uA of units against the power budget's 40 uA a comparator.
 
 Runs (2026-12-25, schematic, nominal devices unless a seed is given):
-- Offset: `python3 tools/cmp_char.py offset CORNER --n 60 --seed 1` (60 comparators alone, each
-  its own draw, MC_MM_SWITCH = 1 and `.option seed` as the sign-off's sample header; VBC from an
-  ideal 4 uA into one nfet W/L = 1/1 diode shared by all): sigma 0.111 uA at ss_cold (mean
-  -0.03), 0.127 at tt (mean 0.00), 0.163 at ff_hot (mean +0.12); ff_hot with seed 2: 0.153
-  (mean +0.06). 24 to 36 s of CPU each.
+- Offset: `python3 tools/cmp_char.py offset CORNER --n 60 --seed 1` (`make cmp-offset`; 60
+  comparators alone, each its own draw, MC_MM_SWITCH = 1 and `.option seed` as the sign-off's
+  sample header; VBC from an ideal 4 uA into one nfet W/L = 1/1 diode shared by all): sigma
+  0.106 uA at ss_cold (mean -0.03), 0.121 at tt (mean 0.00), 0.156 at ff_hot (mean +0.12);
+  ff_hot with seed 2: 0.144 (mean +0.06). 23 to 35 s of CPU each.
 - DC over +-4 uA (`python3 tools/cmp_char.py dc CORNER --probe xmpl1,xmn1,xmfb,xmcn,xmcp,xmpl2`):
 
 | corner | X at -4 / 0 / +4 uA | stage 1 pull-up (XMPL1) | XMN1 at -4 / 0 / +4 uA | XMFB at -4 / +4 uA | clamps at 0 uA (N / P) | X at -60 / +60 uA |
 |---|---|---|---|---|---|---|
-| ss_cold | 0.713 / 0.731 / 0.747 V | 14.8 .. 15.0 uA | 10.9 / 15.0 / 19.0 uA | -3.92 / +4.01 uA | 0.048 / 0.015 uA | 0.468 / 1.151 V |
-| tt | 0.673 / 0.691 / 0.707 V | 15.6 .. 15.7 uA | 11.7 / 15.7 / 19.7 uA | -3.88 / +3.99 uA | 0.093 / 0.053 uA | 0.433 / 1.081 V |
-| ff_hot | 0.615 / 0.634 / 0.651 V | 16.3 .. 16.4 uA | 12.4 / 16.3 / 20.3 uA | -3.85 / +3.87 uA | 0.193 / 0.200 uA | 0.351 / 1.008 V |
+| ss_cold | 0.716 / 0.731 / 0.745 V | 18.5 .. 18.8 uA | 14.6 / 18.7 / 22.8 uA | -3.93 / +4.01 uA | 0.048 / 0.015 uA | 0.471 / 1.151 V |
+| tt | 0.676 / 0.691 / 0.704 V | 19.5 .. 19.7 uA | 15.6 / 19.6 / 23.7 uA | -3.89 / +3.99 uA | 0.093 / 0.053 uA | 0.438 / 1.081 V |
+| ff_hot | 0.618 / 0.634 / 0.648 V | 20.3 .. 20.5 uA | 16.4 / 20.4 / 24.4 uA | -3.88 / +3.89 uA | 0.193 / 0.200 uA | 0.358 / 1.007 V |
 
   (XMFB's current from X to A: negative when it sources into X.) Over +-4 uA the feedback
-  carries 96 to 100 % of the net current, the clamps at most 0.3 uA; A stays within 0.46 to 0.95 V.
-- Steps (`python3 tools/cmp_char.py step CORNER`, 85 fF on X): ss_cold 2.67 / 2.16 / 4.49 /
-  4.09 ns, tt 2.45 / 1.98 / 4.01 / 3.74 ns, ff_hot 2.46 / 1.97 / 3.76 / 3.73 ns.
-- Delay bench, schematic (`signoff sim signoff/tatflash.toml delay --corner tt --schematic -j 1
-  --out build/signoff/cmp_delay`, 384 s of CPU for the three temperatures; and `--corner ss_cold
-  --at temp=100`, 107 s), nominal devices, code 4:
+  carries 97 to 100 % of the net current, the clamps at most 0.3 uA; A stays within 0.45 to 0.95 V,
+  and within 0.01 to 1.47 V at +-60 uA. The cell's supply current (VDDA's, less the VBC diode's
+  4 uA) at the trip: 40.9 uA at ss_cold, 43.5 at tt, 46.0 at ff_hot (before the resize: 32.9 at
+  ss, -10 C, 36.8 at tt, 38.6 at ff, 100 C). Fifteen comparators draw about 100 uA more than
+  before at tt, about 0.2 mW; the power bench was not run.
+- Steps alone (`python3 tools/cmp_char.py step CORNER`, 85 fF on X): ss_cold 2.61 / 2.09 / 4.55
+  / 3.96 ns, tt 2.39 / 1.90 / 4.06 / 3.52 ns, ff_hot 2.39 / 1.88 / 3.79 / 3.47 ns.
+- Delay bench, schematic (`signoff sim signoff/tatflash.toml delay --corner C --schematic -j 2
+  --out build/signoff/cmp_delay_C`; 292, 303 and 312 s of CPU for tt, ss_cold and ff_hot, three
+  temperatures each), nominal devices, code 4:
 
 | corner, temp | t_dec (worst step) | far steps, slice 0 up / down, slice 14 up / down | q_max | th_dev_lsb |
 |---|---|---|---|---|
-| tt, -10 C | 5.04 ns (far_dn_0) | 4.31 / 5.04, 4.49 / 2.86 ns | 1.16 uA ns | 0.155 |
-| tt, 27 C | 5.30 ns (far_dn_0) | 4.55 / 5.30, 4.74 / 3.02 ns | 1.30 uA ns | 0.155 |
-| tt, 100 C | 6.17 ns (far_up_14) | 5.07 / 5.90, 6.17 / 3.37 ns | 1.58 uA ns | 0.135 |
-| ss_cold, 100 C | 6.98 ns (far_up_14) | 5.34 / 6.55, 6.98 / 3.63 ns | 1.60 uA ns | 0.075 |
+| tt, -10 C | 5.08 ns (far_dn_0) | 4.29 / 5.08, 4.33 / 2.84 ns | 1.16 uA ns | 0.155 |
+| tt, 27 C | 5.32 ns (far_dn_0) | 4.53 / 5.32, 4.56 / 2.95 ns | 1.27 uA ns | 0.155 |
+| tt, 100 C | 5.93 ns (far_dn_0) | 5.04 / 5.93, 5.78 / 3.30 ns | 1.58 uA ns | 0.135 |
+| ss_cold, -10 C | 5.70 ns (far_dn_0) | 4.62 / 5.70, 4.93 / 3.08 ns | 1.19 uA ns | 0.075 |
+| ss_cold, 27 C | 5.92 ns (far_dn_0) | 4.85 / 5.92, 5.25 / 3.23 ns | 1.28 uA ns | 0.075 |
+| ss_cold, 100 C | 6.74 ns (far_up_14) | 5.32 / 6.59, 6.74 / 3.55 ns | 1.57 uA ns | 0.075 |
+| ff_hot, -10 C | 4.65 ns (far_dn_0) | 4.15 / 4.65, 4.04 / 2.75 ns | 1.27 uA ns | 0.248 |
+| ff_hot, 27 C | 4.92 ns (far_dn_0) | 4.32 / 4.92, 4.22 / 2.84 ns | 1.35 uA ns | 0.222 |
+| ff_hot, 100 C | 5.54 ns (far_dn_0) | 4.88 / 5.54, 5.31 / 3.16 ns | 1.64 uA ns | 0.195 |
 
-  The same bench at ss_cold, 100 C with the units before the resize read 6.43 ns (far_up_14;
-  far_dn_0 6.09 ns), in a copy of this tree with only tf_cmp.spice changed: the resize costs
-  0.55 ns at the worst step on the schematic. The drawn slices added 2.5 to 3.2 ns to the old
-  cell (README), so the extracted figure at ss_cold, 100 C would land near 10 ns unless the
-  redrawn block cuts the wiring as R25 asks; not run here.
+  Every run meets the 8.5 ns aim and the 7 ns stretch on the schematic. th_dev_lsb at ff_hot,
+  -10 C is 0.248 LSB against 0.3 (0.222 with the old cell in the whole run of 6f296cc). The same
+  bench at ss_cold, 100 C with the drawn slices extracted (`--corner ss_cold --at temp=100`
+  without --schematic, after `make layout`; 112 s of CPU): 9.83 ns (far_up_14), against 10.
 - Stability bench, schematic (`signoff sim signoff/tatflash.toml stability --corner C
-  --schematic -j 1`, 53 to 58 s of CPU each): comparator loop of slice 0 / slice 14 at the trip
+  --schematic -j 1`, 41 to 71 s of CPU each): comparator loop of slice 0 / slice 14 at the trip
 
 | corner | slice 0 | slice 14 |
 |---|---|---|
-| tt | 62.5 deg, 204 MHz, T(1 kHz) 30.2 dB | 63.0 deg, 205 MHz, 29.6 dB |
-| ss_cold | 60.5 deg, 187 MHz, 32.5 dB | 61.5 deg, 188 MHz, 32.2 dB |
-| ff_hot | 67.0 deg, 203 MHz, 25.9 dB | 66.6 deg, 199 MHz, 25.7 dB |
+| tt | 60.7 deg, 215 MHz, T(1 kHz) 31.0 dB | 61.2 deg, 216 MHz, 30.4 dB |
+| ss_cold | 58.8 deg, 197 MHz, 33.0 dB | 59.7 deg, 198 MHz, 32.8 dB |
+| ff_hot | 64.7 deg, 215 MHz, 27.0 dB | 64.5 deg, 211 MHz, 26.8 dB |
 
-  (The loop gain is about 10 dB higher than with the old units: gm1 at 16 uA and the longer
-  pfet units' output resistance; the margin falls 4 to 6 deg.) The IREF regulator and VCP
-  generator loops read 67.7 deg or more in the same runs.
+  (The loop gain is about 10 dB higher than with the old units: gm1 at 20 uA and the longer
+  pfet units' output resistance; the margin falls 5 to 12 deg.)
+- Start-up bench (`signoff sim signoff/tatflash.toml startup --corner C --samples 0 -j 1`, at each
+  corner's own temperature; and `--corner ff_hot --at temp=-10 --samples 0`, `--corner ss_cold
+  --at temp=-10 --samples 2`): wrong_outputs 0 in all six runs (every X started at either rail
+  at IIN = 0 and 60 uA, and both power-ups); bias_err_pct 1.5 to 3.5 %.
+- Trim bench (`signoff sim signoff/tatflash.toml trim --corner ss_cold --samples 2 -j 1`, -10 C,
+  mismatch samples 1 and 2): all 120 thresholds found in each; dnl_lsb 0.240 / 0.290, inl_lsb
+  0.297 / 0.298, span_lsb 0.943 / 0.933; dnl_raw_lsb 0.328 / 0.582 (stretch row, missed as before).
 
-Not run with the resized cell: the trim, tempco, staircase, startup, power and model benches; the
-delay bench at ss_cold and ff_hot other than ss_cold, 100 C; the drawn block (its layout is
-redrawn from this cell; `make layout` draws the present script from it, DRC and LVS not run).
+Not run with the resized cell: the tempco, staircase, power and model benches; the trim bench at
+tt and ff_hot; the delay bench's extracted runs other than ss_cold, 100 C; the drawn block's own
+configuration (signoff/tf_slice3.toml: DRC, LVS); mismatch samples of the delay and stability
+benches; .noise.
 
 Figures of the third cut before the resize (2026-12-24, units W=1 L=0.15). Bench runs: `signoff sim signoff/tatflash.toml BENCH --corner C
 [--at temp=T]` in the worktree after the merge of main (collapsed units, Cwx = 25 fF), schematic,

@@ -14,7 +14,7 @@ V loaded by a kit inv_1 and 10 fF; nominal devices for dc and step, 30 comparato
 for offset). Corners are the sign-off's: ss_cold = ss, 1.62 V, -10 C; tt = 1.8 V, 27 C;
 ff_hot = ff, 1.98 V, 100 C. Step delays are from the step's midpoint to V at VDDA/2, for net
 currents -2 -> +2, +2 -> -2, +58 -> -2 and -58 -> +2 uA (1 ns edges, each level held 100 ns).
-The resized third cut on the same bench reads 2.77 / 2.30 / 4.48 / 4.43 ns at ss_cold.
+The resized third cut as committed reads 2.61 / 2.09 / 4.55 / 3.96 ns at ss_cold on the same bench.
 
 ## Common to all four
 
@@ -72,7 +72,7 @@ Offset (30 comparators, seed 1): 0.157 uA sigma at ss_cold, 0.225 at tt, 0.290 a
 there, not VDDA) divides the same stage mismatch by less.
 
 Why it failed: the offset misses 0.2 uA at tt and ff_hot, and the far step up (-58 -> +2 uA) takes 7.7 ns at ss_cold, against the 4 ns that the
-budget gives the comparator and buffers and the third cut's 4.4 ns: A starts at the rail
+budget gives the comparator and buffers and the resized third cut's 4.0 ns: A starts at the rail
 (the feedback saturated) and XMFB's gate area (2.5 um2) and the MIM plate load X.
 
 ## Attempt 4: attempt 3 with a smaller XMFB and coupling capacitor
@@ -87,8 +87,8 @@ class-AB action as much as the smaller XMFB unloads X.
 At ss, 1.62 V, -10 C the NMOS feedback cannot reach 0.2 V of overdrive with its body at VSSA
 (attempt 1: 0.06 V) and reaches 0.16 V only in an isolated p-well (attempts 2 to 4); its
 saturation then lets A run to the rail for a net current of -1.5 to -2 uA, and the far step up
-takes 7.7 ns or more at ss_cold against the third cut's 4.4 ns on the same bench. The third cut
-stays, with its input and second-stage units at W = 2, L = 0.3 and its pfet units at W = 2,
-L = 1 (doc/design-comparator.md). A class-AB stage would need a feedback element whose strength
+takes 7.7 ns or more at ss_cold against the resized third cut's 4.0 ns on the same bench. The
+third cut stays, with its input and second-stage units at W = 2, L = 0.3, its pfet units at
+W = 2, L = 1 and stage 1 at 20 uA (doc/design-comparator.md). A class-AB stage would need a feedback element whose strength
 does not rest on VDDA - X_trip - Vt at ss_cold (for example a poly resistor beside the
 quasi-floating pair); that was not built.
