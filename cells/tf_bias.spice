@@ -57,7 +57,7 @@ XSNR nrp su VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd
 XDCL VDDA VRG VCPD VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low-Vt 8/1 clamp: VCPD above ~0.6 V while VDDA ramps; off in operation
 XCL IREF IREF VBI VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-Vt diode 1/1: the pin stops ~0.5 V above VBI if the regulator lags
 * VBC: the comparators' bias
-XVBC0 VBC VBC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 diodes 1/1 at 4 uA: the comparator bias device's size and density
-XPV pv VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 $ 7 units = 8 uA into the VBC diodes
+XVBC0 VBC VBC VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2 $ 2 diodes 3/3 at 4 uA: the comparators' XMRN size and density; area for their idle currents' match
+XPV pv VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 $ 7 units = 8 uA into the VBC diodes; the VBP unit itself (a 2/4 unit at the same W/L carried 30 % less)
 XPVC VBC VCP pv VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 $ unit cascodes, one a unit
 .ends tf_bias

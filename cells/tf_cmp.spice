@@ -4,7 +4,7 @@
 * fixed replica biases; every current a count of 4 uA units from VBC. Reasons: doc/design-comparator.md.
 .subckt tf_cmp VDDA VSSA X VBC V
 * bias replica: VBC's 4 uA into the pfet diode VPL, the gate of every pfet unit
-XMRN VPL VBC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W/L as the VBC diode: copies its 4 uA
+XMRN VPL VBC VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copies the VBC diode's 4 uA at its W/L; 3/3 (9 um2): the idle current's mismatch ~1.4 %
 XMRP VPL VPL VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the 4 uA pfet unit; 2/1 (not 1/0.5) for the units' matching: offset
 * stage 1: common source on X, 20 uA pull-up
 XMPL1 A VPL VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 x 4 uA units: stage 1's idle current (20, not 12: A slews past XMN2's larger gate), and the most XMFB can source into X
@@ -21,7 +21,7 @@ XMPP PT VPL VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2 mult=2 ad=0.58 as
 XRPS PT PR VSSA sky130_fd_pr__res_high_po w=0.35 l=27 $ ~26 kohm at ~4 uA: PT ~0.1 V above V*, the P clamp's onset
 XMN1P PR PR VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one XMN1 unit at ~4 uA: XMN1's density, PR = V*
 XMCPR VGP VGP PT VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of XMCP, 16 units at 0.25 uA: XMCP (4 units) carries 1 uA at X = PT
-XMNP VGP VBC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA sink of the replica, a copy of the VBC diode
+XMNP VGP VBC VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4 uA sink of the replica, a copy of the VBC diode (3/3: a 1/1 there carries 40 % less)
 XMCP VSSA VGP X VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ P clamp, 4 units: sinks ~40 uA from X about 0.4 V above the trip
 * stage 2: stage 1 at 2/5 (8 uA): switching point = V*
 XMPL2 S2 VPL VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 x 4 uA units; 2/1 for matching: its error / gm2 is offset

@@ -53,9 +53,9 @@ TRACK_W, TRACK_PITCH = 0.30, 0.60
 SPINE_W = 0.36
 V1, V2 = 0.15, 0.20
 RES_HEAD = 2.08           # poly beyond the resistor body at each end: the kit cell's contact slot
-COL = 25.0                # column pitch: one slice
-DEV_W = 20.2              # room for devices in a column; the rest holds the resistor lanes
-LANE_FB, LANE_PS = 21.9, 23.0
+COL = 26.1                # column pitch: one slice
+DEV_W = 21.3              # room for devices in a column; the rest holds the resistor lanes
+LANE_FB, LANE_PS = 23.0, 24.1
 CH_GAP = 0.8              # a row's diffusion to its channel's first track: the gate bar and 0.3   # x of XMFB and XRPS in a column
 
 
@@ -275,10 +275,10 @@ def draw_res(dr, el, xl, y0):
 ROWS = {
     "c1": [("ref", "XC", 1)],
     "c2": [("ref", "XC", 0), ("trim", "XMKC")],
-    "n2": [("cmp", "XMN1R"), ("cmp", "XMCNR"), ("cmp", "XMCN")],
+    "n2": [("cmp", "XMN1R"), ("cmp", "XMCNR"), ("cmp", "XMCN"), ("cmp", "XMN1P")],
     "n3": [("trim", "XMIN2"), ("trim", "XMDN2"), ("trim", "XMIN1"), ("trim", "XMDN1"),
            ("trim", "XMIN0"), ("trim", "XMDN0"), ("trim", "XMHN"), ("cmp", "XMRN"),
-           ("cmp", "XMNP"), ("cmp", "XMN1P")],
+           ("cmp", "XMNP")],
     "n1": [("cmp", "XMNO1"), ("cmp", "XMNO0"), ("cmp", "XMN2"), ("cmp", "XMN1")],
     "p1": [("cmp", "XMPO1"), ("cmp", "XMPO0"), ("cmp", "XMPL2"), ("cmp", "XMPL1")],
     "p2": [("cmp", "XMPN"), ("cmp", "XMCP"), ("cmp", "XMCPR"), ("cmp", "XMRP"), ("cmp", "XMPP")],

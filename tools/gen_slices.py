@@ -20,16 +20,17 @@ UNIT_UA = 2.0
 LSB_UA = 4.0
 PEDESTAL_UA = 8.0
 # Estimated wiring of the undrawn slices, from the C-only extraction of the drawn slices 12 to 14
-# (layout/tf_slice3.py at a 25 um column pitch; doc/notes/layout-column-pitch.md gives the run):
+# (layout/tf_slice3.py at a 26.1 um column pitch with the resized comparator; doc/notes/
+# layout-column-pitch.md gives the run):
 # each node's extracted capacitance to every other net, lumped to VSSA. Node X: the three drawn X
 # by their slices' units; a slice's X gets the least-squares line through them at its own unit
 # count (the reference cascodes' buses grow with the units, the rest of X does not).
-X_DRAWN_FF = {29: 41.70, 31: 42.03, 33: 42.68}
-# The comparator's inner nodes: slice 12's (the three drawn agree within 0.2 fF). The undrawn
+X_DRAWN_FF = {29: 42.62, 31: 42.85, 33: 43.39}
+# The comparator's inner nodes: slice 12's (the three drawn agree within 0.1 fF). The undrawn
 # slices' comparator is tf_cmp_wired, tf_cmp's devices with these loads; tf_cmp itself stays
 # free of them, because it is also a cell of the drawn block, whose LVS takes no ideal element.
-CMP_WIRE_FF = {"A": 5.42, "S2": 3.36, "Q0": 2.65, "V": 1.15, "VPL": 16.60, "VGN": 20.66,
-               "NS": 15.33, "PT": 16.30, "PR": 3.16, "VGP": 21.51}
+CMP_WIRE_FF = {"A": 9.25, "S2": 3.82, "Q0": 2.53, "V": 1.15, "VPL": 22.92, "VGN": 21.67,
+               "NS": 16.59, "PT": 16.07, "PR": 2.77, "VGP": 20.99}
 CMP_WIRED = "tf_cmp_wired"
 
 

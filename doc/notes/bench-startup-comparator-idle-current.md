@@ -34,3 +34,27 @@ reads 100 %, doc/notes/bench-startup-dead-comparator.md). Open for tf_cmp and tf
 this bench's cells: a bias copy with area for a few percent (XMRN and the VBC diodes as
 multi-unit devices: 16 units each would take the 4.2 % to about 1 %, and the shared part with
 them), or a limit for the comparators' idle currents that allows their mismatch.
+
+## Attempts in the cells (2026-12-25, after the bench was merged)
+
+1. XMRN and the two VBC diodes XVBC0 at W = 3, L = 3 (9 um2 a unit, the same W/L, so the same
+   4 uA), the comparator's resized third cut around them (doc/design-comparator.md).
+   `signoff sim signoff/tatflash.toml startup --corner tt,ss_cold,ff_hot --samples 3 -j 4`
+   (schematic with tf_slice3 extracted, XMNP still 1/1): wrong_outputs 0 in all 18 runs;
+   bias_err_pct 2.75 to 8.60 %, 9 of 18 over 5 %. Within a run the fifteen now spread about 5 %
+   from the lowest to the highest (sample 1 at ss_cold, -10 C: 3.656 to 3.868 uA); what is left
+   is shared: the VBC feed, i_vbc, reads 7.71 to 8.02 uA (design 8; sample 1 -3.6 % at every
+   corner, where the bias block alone reads 3.4 to 3.7 %), and the fifteen follow it. The worst
+   run, ss_cold -10 C sample 1, is -3.6 % shared and -4.9 % more at slice 12.
+2. The VBC feed XPV as seven pfets of W = 2, L = 4 (four times the VBP unit's area at its W/L):
+   the same bench read i_vbc 5.21 to 6.13 uA, 23 to 35 % low, because the kit's L = 4 device
+   carries less than its L = 2 unit at the same Vsg; bias_err_pct 25.5 to 36.8 %. Reverted: a
+   mirror copies its unit's L, and more area for the same 8 uA needs the VBP unit itself larger.
+3. XMRN at W = 4, L = 4: did not fit a column of the drawn block (row n3 21.8 um of devices, n2
+   23.7 um with it there, against 20.2); W = 3, L = 3 was kept, with XMNP (the P clamp replica's
+   sink on VBC, in the same cell) at 3/3 too, because a 1/1 device on the 3/3 diode's VBC
+   carries 40 % less (2.38 against 3.89 uA at Vds 0.3 V, tt, one operating point).
+
+What remains is the bias chain's shared error (VBP's units and the VBC feed), which the static
+bias chain's area (architecture.md, Budgets: about 4 times) is to cut; startup_bias stays on
+signoff/pending with the whole run's figure.

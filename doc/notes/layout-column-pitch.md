@@ -7,7 +7,7 @@ inner nodes 5 to 12 fF, extracted delay up to 9.40 ns). Plot: doc/layout-tf_slic
 
 ## What is drawn
 
-Each slice is a column 25 um wide: 12 left, 13, 14 right, abutted; every row holds the same
+Each slice is a column 25 um wide (26.1 um since the comparator's resize, last section): 12 left, 13, 14 right, abutted; every row holds the same
 devices in each column. Size 80.4 x 112.7 um (9,132 um2 by the lvs check's figure, against 29,091),
 521 transistor fingers and 6 resistors. Rows face each other in pairs across one routing channel
 (the lower row's contacts rise to it, the upper row is drawn mirrored and its contacts fall to it).
@@ -168,3 +168,25 @@ Mismatch samples of the drawn block; the whole core's delay at the other eight p
 other benches (trim, tempco, startup, staircase, power, model) with the new estimates; the
 stability bench at ss_cold and ff_hot; `make datasheet-plots` (it needs a whole run of
 tatflash): the PNG was made by tools/plot_layout.py's plot() from the GDS of commit 2a21998.
+
+## With the resized comparator (column pitch 26.1 um)
+
+The comparator's resize for offset (input and second-stage units W = 2, L = 0.3, pfet units
+W = 2, L = 1, stage 1 at 20 uA: doc/design-comparator.md) and its bias copies XMRN and XMNP at
+W = 3, L = 3 (the start-up bench's idle currents: doc/notes/bench-startup-comparator-idle-current.md)
+no longer fit a 25 um column: the script stopped on row p2 (20.81 um of devices against DEV_W =
+20.2), and with XMRN at W = 4, L = 4 on row n3 (21.80 um; 23.71 um in row n2). Kept: XMN1P
+moved from row n3 to row n2, the column 26.1 um with DEV_W 21.3 (row n3 21.26 um with XMRN and
+XMNP at 3/3) and the resistor lanes 1.1 um further right. Block 83.7 x 118.1 um (9,959 um2 by
+the lvs check's figure), 533 fingers and 6 resistors.
+
+`signoff run signoff/tf_slice3.toml` (2026-12-25, this drawing, the resized cells, 8 cores):
+SIGNOFF PASS (drc, lvs, pex, the nine delay points, the missing_via fault caught); 624.5 s user.
+t_dec_ns (extracted, nominal devices, code 4): tt 5.14 / 5.45 / 6.82, ss_cold 5.83 / 6.19 /
+7.79, ff_hot 4.82 / 5.09 / 6.33 ns at -10 / 27 / 100 C: at most 10 with 2.2 ns to spare, the
+8.5 ns aim met, the 7 ns stretch missed at ss_cold, 100 C. Extraction (the same sums as above,
+fF): X 42.62 / 42.85 / 43.39 (slices 12 / 13 / 14), A 9.25, S2 3.82 (3.75 in slice 14), Q0 2.53,
+V 1.15, VPL 22.9, VGN 21.7, NS 16.6, PT 16.1, PR 2.8, VGP 20.9 to 21.0. A grew from 5.4 to
+9.3 fF with the larger devices it joins (XMPL1 and XMN1 at five units, XMN2 at W = 2, L = 0.3).
+tools/gen_slices.py carries these figures (slice 12's) into the undrawn slices' tf_cmp_wired and
+their Cwx (37.9 to 43.3 fF).
