@@ -10,7 +10,7 @@ CORNER is tt, ss_cold or ff_hot (the sign-off's corners: process, supply, temper
 cap), optionally with a temperature: ss_cold@100. The header is laid out as the sign-off's
 header.spice of a sample run (the kit's continuous models and the corner's files,
 MC_MM_SWITCH = 1 and `.option seed` for a mismatch run, MC_MM_SWITCH = 0 otherwise). VBC comes
-from an ideal 4 uA into an nfet W/L = 1/1 diode, as in tf_bias; each comparator's V carries the
+from an ideal 4 uA into an nfet W = 3, L = 3 diode, as in tf_bias; each comparator's V carries the
 capture flip-flop's D-pin load (kit inv_1, as the benches) and 10 fF; X carries 85 fF: 25 fF of
 wiring and 60 fF standing in for a slice's branch, reference and trim drains (a round figure,
 not taken from an extraction). Every supply is ideal. One ngspice process, one thread.
@@ -88,7 +88,7 @@ def fixture(n, cell):
     """n comparators c1..cn on a shared VBC; X of each fed by Fk from the swept source Isw and by
     its own pwl source Ik (0 unless set)."""
     out = ["Vdd VDDA 0 {vdd}", "Ibc VDDA VBC 4u",
-           "XMBC VBC VBC 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+           "XMBC VBC VBC 0 0 sky130_fd_pr__nfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58",
            "Isw 0 ns dc 0", "Vsense ns 0 0"]
     for k in range(1, n + 1):
         out += [f"Xc{k} VDDA 0 X{k} VBC V{k} tf_cmp",

@@ -50,7 +50,8 @@ source, this has not been run.
 ## tf_cmp (third cut)
 
 Structure (cells/tf_cmp.spice; ports VDDA VSSA X VBC V; V = 1 for a positive net current into X):
-- Bias: an nfet W=1 L=1 on VBC (the 4 uA W/L = 1/1 diode in tf_bias) into a pfet diode W=2 L=1
+- Bias: an nfet W=3 L=3 on VBC (the 4 uA diodes of tf_bias, W=3 L=3 since 2026-12-25: the idle
+  currents' match, doc/notes/bench-startup-comparator-idle-current.md) into a pfet diode W=2 L=1
   gives VPL. Every current in the cell is a count of 4 uA pfet units (W=2 L=1) on VPL or nfet
   units on VBC, so no stage current depends on VDDA - X_trip (at ss, 1.62 V, -10 C, Vtn + |Vtp|
   is about VDDA).
@@ -101,12 +102,15 @@ current slews A faster and buys most of it back. The extracted figures come from
 layout script (`make layout`), which draws the block from cells/tf_cmp.spice at its old spacing;
 the block is being redrawn at a column pitch (R25), so they show the direction, not the drawn
 block's final figure: with this script the drawn slice 14 reads 9.83 ns against 9.54 before.
+Drawn at the column pitch (26.1 um with this cell) the block reads 7.79 ns there
+(doc/notes/layout-column-pitch.md, last section).
 The cell now carries 44 uA of units against the power budget's 40 uA a comparator.
 
 Runs (2026-12-25, schematic, nominal devices unless a seed is given):
 - Offset: `python3 tools/cmp_char.py offset CORNER --n 60 --seed 1` (`make cmp-offset`; 60
   comparators alone, each its own draw, MC_MM_SWITCH = 1 and `.option seed` as the sign-off's
-  sample header; VBC from an ideal 4 uA into one nfet W/L = 1/1 diode shared by all): sigma
+  sample header; VBC from an ideal 4 uA into one nfet W/L = 1/1 diode shared by all, 3/3 since
+  XMRN is 3/3; the figures here are of the 1/1 bias copy): sigma
   0.106 uA at ss_cold (mean -0.03), 0.121 at tt (mean 0.00), 0.156 at ff_hot (mean +0.12);
   ff_hot with seed 2: 0.144 (mean +0.06). 23 to 35 s of CPU each.
 - DC over +-4 uA (`python3 tools/cmp_char.py dc CORNER --probe xmpl1,xmn1,xmfb,xmcn,xmcp,xmpl2`):
