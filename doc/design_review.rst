@@ -254,7 +254,11 @@ Review table
      - input and second-stage units of at least W = 2, L = 0.3, the delay bought back by the
        compact layout (R25)
      - a mismatch run of 24 or more comparators alone at the three corners, then the delay rows
-     - not built yet: tf_cmp keeps its W = 1, L = 0.15 units (pending cmp_topology)
+     - done: input and second-stage units W = 2, L = 0.3, pfet units W = 2, L = 1, stage 1 at
+       20 uA: 0.106 / 0.121 / 0.156 uA sigma over 60 comparators alone at ss_cold / tt / ff_hot
+       (`python3 tools/cmp_char.py offset CORNER --n 60`, seed 1; 0.402 and 0.423 before at
+       ss_cold and tt; schematic, 2026-12-25); the drawn block's delay 4.82 to 7.79 ns extracted
+       at the nine points (signoff run signoff/tf_slice3.toml, 2026-12-25)
    * - R22 The start-up row counts untrimmed mismatch as a start-up failure
      - every output judged against the ideal threshold: slice 0 of sample 3 rightly reads 1 at
        IIN = 0 (its threshold at code 4 lies below 0 uA) and counts as wrong
@@ -262,8 +266,10 @@ Review table
      - judge each output against its slice's own threshold at code 4 from a DC sweep in the same
        session; print the count against the ideal thresholds beside it
      - startup in sample 3 at every corner
-     - not built yet: the start-up bench still judges against the ideal thresholds (pending
-       startup)
+     - done: wrong_outputs 0 in all 18 runs, sample 3 included (slice 0's own threshold at code
+       4 below 0 uA there), wrong_ideal 6 in sample 3 beside it (signoff sim startup, the three
+       corners, samples 1 to 3, -10 and 100 C, schematic with tf_slice3 extracted, 2026-12-25;
+       doc/notes/bench-startup-own-thresholds.md)
    * - R23 The shared threshold error is the head's
      - shared errors 1.45 uA sigma (head 1.25, PMOS diode 0.45, bias chain 0.55) and each slice's
        own 1.14 uA: 1.85 uA against the 0.8 uA budget; sample 10 puts five slices out of reach
@@ -287,21 +293,31 @@ Review table
      - hand placement at a column pitch of 20 to 25 um, X <= 30 fF, inner nodes <= 3 fF,
        interdigitated units and cascodes; the undrawn slices carry the drawn slice's inner loads
      - the extraction's capacitances and the drawn block's delay row
-     - not built yet (pending layout_cascodes, cmp_inner_wire_loads)
+     - partly done: hand placement at a 26.1 um column pitch (25 um before the comparator's
+       resize), 83.7 x 118.1 um (9,959 um2 against 29,091); X 42.6 to 43.4 fF (limit 30), A
+       9.3, S2 3.8, Q0 2.5, V 1.2 fF, clamp and bias nodes 2.8 to 22.9 fF; extracted delay 4.82
+       to 7.79 ns at the nine points (9.40 before), SIGNOFF PASS; cascodes not interdigitated
+       (81.7 to 86.9 fF on X and 8.39 ns when they were, scratch); the undrawn slices carry the
+       drawn inner loads (tf_cmp_wired) (signoff run signoff/tf_slice3.toml, 2026-12-25;
+       doc/notes/layout-column-pitch.md; pending layout_cascodes, cmp_inner_wire_loads)
    * - R26 The comparator is not the specified topology
      - a class-A nfet stage under pfet units with a poly feedback resistor
      - high
      - the quasi-floating complementary pair of R27, the feedback NMOS at a fixed replica gate
        bias, the clamps kept; three recorded attempts if it cannot hold
      - the delay, stability, start-up and trim rows on that cell
-     - not built yet (pending cmp_topology)
+     - not met: four recorded attempts at the class-AB stage, none holding at ss, 1.62 V, -10 C;
+       the third cut kept with its units resized (R21) (doc/notes/tf_cmp-class-ab-attempts.md;
+       pending cmp_topology)
    * - R27 A device level shift cannot bias the complementary pair at every corner
      - the PMOS gate must sit 0.25 V above X at ss_cold and 0.53 V below it at ff_hot; the
        feedback NMOS with its gate at VDDA saturates below the 2 uA overdrive
      - high
      - a quasi-floating PMOS gate; the feedback NMOS with Vov >= 0.2 V at 1.62 V
      - tf_cmp alone at ss_cold and ff_hot, then the delay rows
-     - not built yet (pending cmp_topology)
+     - not met: the quasi-floating gate held the pair's idle current, but the feedback NMOS
+       reached 0.06 V of overdrive at ss, 1.62 V, -10 C (0.16 V in an isolated p-well) and
+       saturated near 1.5 to 2 uA (doc/notes/tf_cmp-class-ab-attempts.md; pending cmp_topology)
    * - R28 A follower-buffered PMOS diode fails at ff_hot and rings at ss_cold
      - drain a Vgs above VGP: +2.8 to +4.6 uA of branch error at ff_hot, 3.3 deg at 60 uA
      - high
@@ -323,7 +339,11 @@ Review table
      - after each ramp IIN steps 0 -> 60 -> 0 uA in the same transient; each comparator's idle
        current joins bias_err_pct
      - a planted dead bias in one slice, read wrong at least once (while the bench is written)
-     - not built yet: the start-up bench has neither the step nor the comparators' idle currents
+     - done: IIN 0 -> 60 -> 0 uA after each ramp, every level read; each comparator's idle
+       current (XMRP) in bias_err_pct; a dead bias planted in slice 7 on a scratch copy read
+       wrong three ways (no own threshold, bias_err_pct 100 %, wrong at 60 uA after both ramps:
+       doc/notes/bench-startup-dead-comparator.md); startup_bias then missed (2.75 to 8.60 %
+       with the bias copies at 3/3; pending startup_bias)
    * - R31 The re-split budget did not add up
      - lines added in squares to 0.831 uA, not 0.8; "G <= 1.09" the wrong limit at the top slice
      - low

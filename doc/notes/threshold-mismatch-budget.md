@@ -242,3 +242,17 @@ and a re-planned branch and head (above) is the next step.
 Kept: attempt 5 (cells/tf_bias.spice as merged into main after commit cd7ccb2). Still over the
 budget: the head's NMOS ratio and the branches' own devices, which set the single-slice draws
 that miss dnl_trimmed in one sample; a re-planned branch and head is the next step.
+
+## After the comparator's resize for offset (2026-12-25)
+
+With tf_cmp's input and second-stage units at W = 2, L = 0.3 (offset 0.11 to 0.16 uA sigma
+against 0.40 to 0.42 before: doc/design-comparator.md), the bias copies at 3/3 and the drawn
+block at its column pitch, the trim bench's 30 runs (`signoff sim signoff/tatflash.toml trim
+--corner tt,ss_cold --samples 10` and `--corner ff_hot --samples 10`, schematic with tf_slice3
+extracted, 2026-12-25) read dnl_trimmed 0.183 to 0.306 LSB, inl_trimmed 0.212 to 0.326 LSB and
+trim_span 0.921 to 0.993 LSB: all three met in every run, sample 10 included (0.658 and 0.688
+LSB before at tt and ss_cold). dnl_untrimmed still reads 0.41 to 1.04 LSB: the shared error of the
+head, branch and bias chain is as large as before, and the trim now reaches it in every draw of
+the thirty. Whether the comparator's smaller share or a redrawn sample (the devices' sizes changed,
+so every draw may differ) brought sample 10 into reach was not separated. The budget's total is
+still not met by design (design review R23, the next front end).
