@@ -342,7 +342,7 @@ Review table
      - done: IIN 0 -> 60 -> 0 uA after each ramp, every level read; each comparator's idle
        current (XMRP) in bias_err_pct; a dead bias planted in slice 7 on a scratch copy read
        wrong three ways (no own threshold, bias_err_pct 100 %, wrong at 60 uA after both ramps:
-       doc/notes/bench-startup-dead-comparator.md); startup_bias then missed (2.75 to 8.60 %
+       doc/notes/bench-startup-dead-comparator.md); startup_bias then missed (2.74 to 8.24 %
        with the bias copies at 3/3; pending startup_bias)
    * - R31 The re-split budget did not add up
      - lines added in squares to 0.831 uA, not 0.8; "G <= 1.09" the wrong limit at the top slice
