@@ -6,7 +6,10 @@ review of the plan; R14 to R20: review of the first circuit; R21 to R26: review 
 slices; R27 to R31: review of the re-plan; R32: from that review's own runs): the failing case, its severity,
 the fix or the reason for none, the test or run that shows it, and its result now. "Schematic"
 means the transistor netlists of cells/ simulated in ngspice with junction areas and estimated
-wire loads. Each result names its run; "CI run" is a whole `.ci/run` on a clean clone.
+wire loads. Each result names its run; "CI run" is a whole `.ci/run` on a clean clone. The rows R9, R15,
+R16, R20 to R23, R25 to R27 and R30 were renewed from the whole run of eb958a9 (the resized
+comparator, the drawn block at a column pitch, the start-up bench of R22 and R30); the other
+rows' results still name the whole run of 6f296cc, before those changes, and were not renewed.
 
 Review table
 ------------
@@ -122,10 +125,10 @@ Review table
      - trim bench untrimmed thresholds per sample; doc/notes/threshold-mismatch-budget.md
      - not met: untrimmed sigma at slice 14 about 2 uA (0.5 LSB) against 0.20 LSB; head NMOS ratio
        1.25 uA, branch 0.98 uA, VBP diode 0.69 uA, PMOS diode 0.45 uA (40 seeds,
-       doc/notes/threshold-mismatch-budget.md); five attempts recorded, the fifth kept; inl_trimmed
-       and trim_span met in all 30 runs, dnl_trimmed missed in sample 10 at tt and ss_cold (0.658,
-       0.688 LSB; pending) (whole .ci/run on a clean clone of 6f296cc, 2026-12-25 (schematic; slices
-       12 to 14 extracted))
+       doc/notes/threshold-mismatch-budget.md); five attempts recorded, the fifth kept; after the
+       comparator's resize (R21) dnl_trimmed, inl_trimmed and trim_span are met in all 30 runs
+       (0.183 to 0.306, 0.212 to 0.326, 0.92 to 0.99 LSB), dnl_untrimmed 0.41 to 1.04 LSB (whole
+       .ci/run on a clean clone of eb958a9, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R10 SNDR had no budget
      - a 7.5 LSB-peak sine is 25.3 dB ideal; trim residual, ramp delay spread and skew cost
        about 1.4 dB with q at its limit
@@ -187,10 +190,10 @@ Review table
        the pull-up: the net current into X falls monotonically with X, one DC solution
      - startup rows (X started at either rail at IIN = 0 and 60 uA, 3 samples, -10 and 100 C);
        trim and tempco runs at -10 C
-     - startup: no second DC state in 18 runs (X from either rail at IIN = 0 and 60 uA); the row
-       misses in sample 3 at every corner and temperature (4 wrong outputs: slice 0's threshold at
-       code 4 below 0 uA in that draw, R9, R22; pending) (whole .ci/run on a clean clone of 6f296cc,
-       2026-12-25 (schematic; slices 12 to 14 extracted))
+     - startup: no second DC state and no wrong output in all 18 runs, judged against each
+       slice's own threshold (X from either rail at IIN = 0 and 60 uA, power-up with an IIN step
+       0 -> 60 -> 0 uA) (whole .ci/run on a clean clone of eb958a9, 2026-12-25 (schematic; slices
+       12 to 14 extracted))
    * - R16 Trim reach set by the branch gain
      - reach 3.5 Iu/G_k = 0.864 LSB nominal; 0.797 LSB measured at tt sample 8
      - high
@@ -198,7 +201,7 @@ Review table
        (doc/notes/tf_trim-reach.md)
      - trim_span at every corner, 10 samples
      - trim_span 0.92 to 0.99 LSB in all 30 runs (limit 0.8) (whole .ci/run on a clean clone of
-       6f296cc, 2026-12-25 (schematic; slices 12 to 14 extracted))
+       eb958a9, 2026-12-25 (schematic; slices 12 to 14 extracted))
    * - R17 No headroom under VGP at ss, 1.62 V, top of range
      - VGP about 0.30 V for the head's output cascode and mirror device: the branch read -0.61
        uA at 60 uA
@@ -244,9 +247,10 @@ Review table
        merge the drawn block's fingers (871 instances); the capture flip-flops' D pins drawn as kit
        inverters in the transient benches (doc/notes/bench-flop-load.md: a delay run at tt in 44 %
        of the CPU time); with the model bench's 30 runs, the logic benches and the flow, the whole
-       .ci/run took 182.2 CPU-minutes of user time (clean clone of 5291892, 2026-12-25) and 254.7 on
-       a slowed host (clean clone of 6f296cc, green): over the 170 a quiet machine should read, and
-       over the 200 on the slowed host (pending ci_time)
+       .ci/run took 182.2 CPU-minutes of user time (clean clone of 5291892, 2026-12-25), 254.7 on
+       a slowed host (clean clone of 6f296cc, green) and 217.2 (clean clone of eb958a9, green, with
+       the start-up bench's threshold sweep and the resized comparator): over the 200 (pending
+       ci_time)
    * - R21 The comparator's offset is two to three times its line
      - input and second-stage units of W = 1, L = 0.15 (about 20 mV a unit): 0.44 to 0.65 uA
        sigma over 24 comparators against the 0.2 uA line
@@ -278,7 +282,10 @@ Review table
        static bias chain 4x, reference units 2x, the comparator as R21
      - untrimmed thresholds of the trim bench's 30 runs; a 40-seed run of the front end; rows
        dnl_trimmed and startup
-     - not built yet (pending dnl_trimmed, startup)
+     - not built yet: the front end is as before; dnl_trimmed and startup are met in the whole
+       run of eb958a9 (the comparator's smaller offset, R21, and the start-up bench's own
+       thresholds, R22), while the untrimmed spread stays over its budget (dnl_untrimmed 0.41 to
+       1.04 LSB)
    * - R24 The trim step is 0.286 LSB, not 0.25
      - Iu = 8/7 uA gives a range of +-1.0 LSB and a residual up to 0.286 LSB; bit 2's cascode in
        triode at ss, 1.62 V, -10 C

@@ -89,75 +89,79 @@ prints. CI (`.ci/run`) installs what it uses, builds everything, runs `make test
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of commit 6f296cc (2026-12-25, 8 cores, 254.7
-CPU-minutes of user time on a host that ran every bench 1.2 to 1.8 times as long as the run before
-it; 182.2 in the run of 5291892, doc/ci-budget.md): tatflash SIGNOFF OPEN, every row that failed on signoff/pending;
-tf_slice3 SIGNOFF PASS. Transistor figures are from ngspice on the schematic, with slices 12 to
-14 simulated from the extraction of their layout (C only); model figures from the real-number
-model, whose parameters the model bench takes from transistor runs of the same corner and
-sample. Trim code 4 (untrimmed) unless the row says trimmed. Mismatch: 10 fixed-seed samples a
-corner for the trim rows, 5 for tempco and the model, 3 for start-up. Corners: tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -10 C, passives high), ff_hot (ff, 1.98 V, 100 C, passives low); rows with
-temperatures run each corner at -10, 27 and 100 C (or -10 and 100). doc/datasheet.md gives
-each figure with its source.
+From the whole `.ci/run` on a clean clone of commit eb958a9 (2026-12-25, 8 cores, 217.2
+CPU-minutes of user time, 46 min 35 s of wall time; doc/ci-budget.md): tatflash SIGNOFF OPEN,
+every row that failed on signoff/pending (startup_bias alone); tf_slice3 SIGNOFF PASS; the four
+planted faults caught. Transistor figures are from ngspice on the schematic, with slices 12 to
+14 simulated from the extraction of their layout (C only) and the 12 undrawn slices carrying the
+drawn slices' extracted loads as estimates; model figures from the real-number model, whose
+parameters the model bench takes from transistor runs of the same corner and sample. Trim code 4
+(untrimmed) unless the row says trimmed. Mismatch: 10 fixed-seed samples a corner for the trim
+rows, 5 for tempco and the model, 3 for start-up. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-10 C, passives high), ff_hot (ff, 1.98 V, 100 C, passives low); rows with temperatures run each
+corner at -10, 27 and 100 C (or -10 and 100). doc/datasheet.md gives each figure with its source.
 
 | figure | limit | result (worst, where) | source | trimmed? |
 |---|---|---|---|---|
 | staircase.codes_ok | = 32 | 32 of 32 at tt, ss_cold and ff_hot (the deck carries the logic that acts: pending staircase_logic) | schematic | code 4 |
-| delay.t_dec_ns | <= 10 ns (stretch 7) | 9.54 ns (ss_cold, 100 C, slice 14's far step 0 -> T'+2 uA); 5.93 to 9.54 over the 9 runs; stretch missed in 5 | extracted slice 14 | code 4 |
-| delay.q_max_uans (own row) | <= 6 uA ns | 2.80 uA ns (ss_cold, 27 C) | schematic | code 4 |
-| delay.th_dev_lsb (own row) | <= 0.3 LSB | 0.222 LSB (ff_hot, -10 C) | schematic | code 4 |
-| trim.dnl_lsb | <= 0.5 LSB | missed in sample 10 at tt (0.658) and ss_cold (0.688 LSB); 0.137 to 0.398 in the other 28 runs | schematic | trimmed |
-| trim.inl_lsb | <= 0.5 LSB | 0.455 LSB (ss_cold, sample 10); met in all 30 runs | schematic | trimmed |
-| trim.span_lsb | >= 0.8 LSB | 0.92 LSB (ss_cold, sample 10); met in all 30 runs | schematic | trim reach |
-| trim.dnl_raw_lsb | stretch <= 0.5 | missed, 0.44 to 1.11 LSB | schematic | untrimmed |
-| tempco.inl_cold_lsb / inl_hot_lsb | <= 0.75 LSB | 0.342 / 0.387 LSB (15 runs) | schematic | trimmed at 27 C |
-| startup.bias_err_pct | <= 5 % | 3.68 % (ss_cold, 100 C; 18 runs) | schematic | code 4 |
-| startup.wrong_outputs | = 0 | missed: 4 in sample 3 at every corner and temperature (slice 0's untrimmed threshold below 0 uA at code 4 in that draw; no start-up state) | schematic | code 4 |
-| stability.pm_deg | >= 45 deg | 60.80 deg (slice 14's comparator, ss_cold); IREF regulator 67.7 deg or more, VCP generator 70.9 or more | schematic | code 4 |
-| power.total_mw | <= 5 mW | 3.18 mW at tt, IIN = 30 uA (logic 0.069 mW), with tf_logic whole | schematic | code 4 |
-| model.agree_lsb | <= 0.1 LSB | 0.027 LSB (ff_hot, sample 1); 0.010 to 0.027 over 15 runs | model against schematic | calibrated codes |
-| model.sndr_db | >= 24.0 dB | 24.22 dB (ff_hot, sample 5); 24.22 to 24.85 over 15 runs; SFDR 32.3 to 34.2 dB, ENOB 3.73 to 3.84, SNDR at 19.9 MHz 19.1 to 20.5 dB (printed, no row) | model | calibrated |
+| delay.t_dec_ns | <= 10 ns (stretch 7) | 8.12 ns (ss_cold, 100 C); 5.24 to 8.12 over the 9 runs; stretch missed in 2 | schematic, slices 12 to 14 extracted | code 4 |
+| delay.q_max_uans (own row) | <= 6 uA ns | 1.91 uA ns (ss_cold, -10 C) | schematic | code 4 |
+| delay.th_dev_lsb (own row) | <= 0.3 LSB | 0.228 LSB (ss_cold, -10 C) | schematic | code 4 |
+| trim.dnl_lsb | <= 0.5 LSB | 0.306 LSB (tt, sample 1); 0.183 to 0.306 over 30 runs | schematic | trimmed |
+| trim.inl_lsb | <= 0.5 LSB | 0.326 LSB (ff_hot, sample 9); met in all 30 runs | schematic | trimmed |
+| trim.span_lsb | >= 0.8 LSB | 0.92 LSB (ss_cold, sample 5); met in all 30 runs | schematic | trim reach |
+| trim.dnl_raw_lsb | stretch <= 0.5 | missed, 0.41 to 1.04 LSB | schematic | untrimmed |
+| tempco.inl_cold_lsb / inl_hot_lsb | <= 0.75 LSB | 0.343 / 0.377 LSB (15 runs) | schematic | trimmed at 27 C |
+| startup.wrong_outputs | = 0 | 0 in all 18 runs, judged against each slice's own threshold at code 4; against the ideal thresholds 6 in sample 3 (slice 0's untrimmed threshold below 0 uA) | schematic | code 4 |
+| startup.bias_err_pct | <= 5 % | missed: 2.74 to 8.24 % (8 of 18 runs over 5 %), the comparators' idle currents (the bias block's own currents 1.17 to 3.73 %) (pending startup_bias) | schematic | code 4 |
+| stability.pm_deg | >= 45 deg | 53.1 deg (slice 0's comparator, ss_cold); IREF regulator 67.7 deg or more, VCP generator 71.2 or more | schematic | code 4 |
+| power.total_mw | <= 5 mW | 3.35 mW at tt, IIN = 30 uA (logic 0.069 mW), with tf_logic whole | schematic | code 4 |
+| model.agree_lsb | <= 0.1 LSB | 0.037 LSB (ff_hot, sample 3); 0.014 to 0.037 over 15 runs | model against schematic | calibrated codes |
+| model.sndr_db | >= 24.0 dB | 24.76 dB; 24.76 to 25.10 over 15 runs; SFDR 34.9 to 38.1 dB, ENOB 3.82 to 3.88, SNDR at 19.9 MHz 21.9 to 22.9 dB (printed, no row) | model | calibrated |
 | logic.failures | = 0 | 0 of 3724 checks (cocotb on Icarus around the model) | RTL | |
 | reset.unknown_outputs | = 0 | 0 of 54 output bits, on the RTL and on the synthesised netlist | RTL, netlist | |
-| flow.setup_slack_ns / hold_slack_ns | >= 0 ns | 9.33 ns / 0.132 ns, worst of the slow and fast corners with a 5 % derate (500 cells, 5,682 um2) | routed logic | |
+| flow.setup_slack_ns / hold_slack_ns | >= 0 ns | 9.33 ns / 0.132 ns, worst of the slow and fast corners with a 5 % derate | routed logic | |
 | flow.violations | = 0 | 0 (detailed-route DRC, antenna, unrouted) | routed logic | |
-| planted faults | each fails its row | no_pedestal (staircase_typ), trim_msb_2units (model_agreement: 0.173 to 0.258 LSB in all 15 runs), bubble_no_inversion (logic_bench): each caught (no_pedestal: 2 of 32; bubble_no_inversion: 104 failures) | | |
+| planted faults | each fails its row | no_pedestal (staircase_typ: 2 of 32), trim_msb_2units (model_agreement: 0.175 to 0.265 LSB in all 15 runs), bubble_no_inversion (logic_bench: 104 failures), missing_via (tf_slice3's lvs): each caught | | |
 
 The drawn block alone (signoff/tf_slice3.toml: drc, lvs, pex, decision delay of slices 12 to 14
-with their real neighbours; SIGNOFF PASS in the same whole run): area 29,091 um2, X carries 59 to
-63 fF of wiring. Decision delay, nominal devices, code 4, in ns, extracted (whole run of 6f296cc):
+with their real neighbours; SIGNOFF PASS in the same whole run): hand placement at a 26.1 um
+column pitch, 83.7 x 118.1 um (9,959 um2), X carries 42.6 to 43.4 fF of wiring, the comparators'
+stage nodes A 9.3, S2 3.8, Q0 2.5, V 1.2 fF (doc/notes/layout-column-pitch.md). Decision delay,
+nominal devices, code 4, in ns, extracted (whole run of eb958a9):
 
 | corner | -10 C | 27 C | 100 C |
 |---|---|---|---|
-| tt | 6.30 | 6.60 | 8.25 |
-| ss_cold | 7.30 | 7.54 | 9.11 |
-| ff_hot | 5.80 | 6.12 | 7.77 |
+| tt | 5.14 | 5.45 | 6.82 |
+| ss_cold | 5.83 | 6.19 | 7.79 |
+| ff_hot | 4.82 | 5.09 | 6.33 |
 
-Drawing adds 2.5 to 3.2 ns, mostly the comparators' inner nodes (doc/notes/layout-x-wiring.md);
-the 12 undrawn slices carry no estimate for those nodes, so their schematic delays are optimistic
-(pending cmp_inner_wire_loads).
+The 12 undrawn slices carry the drawn slices' extracted loads (tf_cmp_wired and Cwx, written by
+tools/gen_slices.py from the extraction).
 
 ![layout of tf_slice3](doc/layout-tf_slice3.png)
 
 ## Known limits of this version
 
-- Threshold mismatch is over its budget (doc/notes/threshold-mismatch-budget.md): untrimmed, slice
-  14 has about 2 uA (0.5 LSB) of sigma, and in 1 of 10 samples some slices lie beyond the trim
-  reach (pending dnl_trimmed, startup).
-- tf_cmp departs from the specified class-AB complementary comparator (doc/design-comparator.md;
-  pending cmp_topology); the trim step is 8/7 uA (0.286 LSB), not 1 uA.
-- In the drawn block the reference mirror devices are interdigitated, their cascodes are not.
+- tf_cmp departs from the specified class-AB complementary comparator: four attempts did not hold
+  at ss, 1.62 V, -10 C (doc/notes/tf_cmp-class-ab-attempts.md; pending cmp_topology); the kept
+  third cut has its units resized for an offset of 0.11 to 0.16 uA sigma, and carries 44 uA of
+  units against the 40 uA a comparator of the power budget. The trim step is 8/7 uA (0.286 LSB),
+  not 1 uA.
+- The untrimmed thresholds still spread beyond their budget (dnl_untrimmed 0.41 to 1.04 LSB);
+  the trim reaches them in all 30 runs (doc/notes/threshold-mismatch-budget.md).
+- The comparators' idle currents inherit the bias chain's error: startup_bias is missed in 8 of
+  18 runs (doc/notes/bench-startup-comparator-idle-current.md).
+- In the drawn block the reference mirror devices are interdigitated, their cascodes are not; X
+  carries 43 fF (30 asked) and the comparator's node A 9.3 fF (3 asked) (pending layout_cascodes,
+  cmp_inner_wire_loads).
 - The staircase deck carries the logic that acts in it (tf_convert, with the trim registers'
-  reset code as ties), not tf_logic whole, whose 4052 transistors would triple the cost of each
-  staircase run (doc/notes/logic-deck-cost.md; pending staircase_logic); the power deck carries
-  tf_logic whole. No ngspice run exercises a calibration on the transistors: calibration runs on
-  the model with the logic's RTL.
-- CI time: the whole run of 5291892 took 182.2 CPU-minutes of user time, inside the 200 but over
-  the 170 that a quiet machine should read; the green run of 6f296cc took 254.7 on a host that ran
-  the same bench about twice as slow as two hours before, over the 200 (doc/ci-budget.md; pending ci_time).
-- The model's SNDR is met with 0.22 dB to spare; its dynamic loss (0.72 to 1.00 dB) exceeds the
-  0.9 dB budget in some samples.
+  reset code as ties), not tf_logic whole, which takes 2.2 times as long a run (the transient's
+  device evaluation: doc/notes/logic-deck-cost.md; pending staircase_logic); the power deck
+  carries tf_logic whole. No ngspice run exercises a calibration on the transistors: calibration
+  runs on the model with the logic's RTL.
+- CI time: the whole run of eb958a9 took 217.2 CPU-minutes of user time, over the 200
+  (doc/ci-budget.md; pending ci_time).
 - The logic's kit cell SPICE has no junction areas. tf_bias's regulated IREF input takes its own
   bias (about 1.5 uA) from a kit poly resistor, not from IREF (doc/design-mirrors.md).
 

@@ -9,6 +9,42 @@ earlier (user CPU of `signoff sim signoff/tatflash.toml BENCH --corner C` from `
 cells of commit 9c22436, the machine shared by 1 to 10 other runs), and are kept for the history
 of the benches' changes; their totals were projections, not measurements.
 
+## The whole run of commit eb958a9 (2026-12-25, clean clone, 8 cores)
+
+What it carries beyond the run of 6f296cc: the comparator resized for offset (input and
+second-stage units W = 2, L = 0.3, stage 1 at 20 uA; the same instance count), its bias copies at
+W = 3, L = 3, the drawn block at a 26.1 um column pitch (533 fingers against 523), the undrawn
+slices' estimated inner loads (tf_cmp_wired: ten capacitors a comparator), and the start-up
+bench with a DC sweep of the fifteen thresholds and an IIN step after each ramp (about 17 s more
+a run: doc/notes/bench-startup-own-thresholds.md).
+
+`env -i ... HOME=/tmp/ci/home CI=true /usr/bin/time -v bash .ci/run` on a clean clone with a copy
+of shared/ beside it, nothing else of this project running: **217.2 CPU-minutes of user time**
+(13 033.1 s), 2.8 of system time, 46 min 35 s of wall time, exit 0; tatflash SIGNOFF OPEN
+(startup_bias, pending), tf_slice3 SIGNOFF PASS, faults 3 of 3 and 1 of 1 caught. Largest
+resident set 3.45 GB (the power deck).
+
+Each bench's runs (run folder's first to last file time), run-minutes:
+
+| bench | runs | run-minutes | run times, s | against 5291892 / 6f296cc |
+|---|---|---|---|---|
+| trim | 30 | 40.1 | 55 to 143 | 32.1 / 50.4 |
+| model | 15 | 31.0 | 93 to 165 | 24.9 / 32.3 |
+| fault trim_msb_2units | 15 | 29.7 | 98 to 147 | not read / 44.3 |
+| staircase | 3 | 26.0 | 496 to 541 | 21.3 / 29.9 |
+| startup | 18 | 21.1 | 51 to 97 | 14.2 / 17.3 |
+| delay | 9 | 16.4 | 95 to 119 | 14.1 / 25.1 |
+| tempco | 15 | 16.3 | 37 to 83 | 12.8 / 16.4 |
+| power (tf_logic whole) | 1 | 13.7 | 823 | 11.6 / 13.7 |
+| tf_slice3: delay of the drawn block | 9 | 10.1 | 55 to 86 | not read / 11.1 |
+| fault no_pedestal | 1 | 8.0 | 480 | not read / 9.9 |
+| stability | 3 | 4.0 | 72 to 86 | 2.9 / 3.5 |
+| flow | 1 | 2.9 | 174 | 2.6 / 3.3 |
+
+Over the 200 by 17 CPU-minutes. The benches ran 1.1 to 1.3 times as long as in the run of
+5291892 (start-up 1.5 times, its new sweep); whether the host ran slower than then was not
+measured. ci_time stays pending.
+
 ## The whole runs of commits 5291892 and 6f296cc (2026-12-25, clean clones, 8 cores)
 
 What they carry beyond the run of 900aaeb below: the logic (tf_logic: tf_convert and the trim

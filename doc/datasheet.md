@@ -68,48 +68,50 @@ and CAL_IDX reads 15. rtl/tf_cal.sv gives every edge.
 
 ## Results
 
-All from the whole `.ci/run` on a clean clone of commit 6f296cc (2026-12-25, 8 cores), tatflash SIGNOFF OPEN (every row that failed stands on
-signoff/pending) and tf_slice3 SIGNOFF PASS. "Schematic" below means the transistor netlists with
-slices 12 to 14 simulated from their extraction (so every delay worst case, which falls on slice
-14, is an extracted figure); "model" means the real-number model with parameters from transistor
-runs of the same corner and sample. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, passives
-high), ff_hot (ff, 1.98 V, 100 C, passives low).
+All from the whole `.ci/run` on a clean clone of commit eb958a9 (2026-12-25, 8 cores), tatflash
+SIGNOFF OPEN (every row that failed stands on signoff/pending: startup_bias alone) and tf_slice3
+SIGNOFF PASS. "Schematic" below means the transistor netlists with slices 12 to 14 simulated from
+their extraction and the 12 undrawn slices carrying the drawn slices' extracted loads as
+estimates; "model" means the real-number model with parameters from transistor runs of the same
+corner and sample. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, passives high), ff_hot
+(ff, 1.98 V, 100 C, passives low).
 
 | figure | limit | result | source | trim | runs |
 |---|---|---|---|---|---|
 | staircase, correct codes of 32 conversions at 40 MS/s | 32 | 32 at tt, ss_cold and ff_hot | schematic, with tf_convert as transistors and the trim registers' code 4 as ties | code 4 | 3 |
-| decision delay at 2 uA overdrive, worst slice and step | <= 10 ns (stretch 7) | 9.54 ns at ss_cold, 100 C (slice 14's far step 0 -> T'+2 uA); 5.93 to 9.54 ns over the 9 runs; stretch missed in 5 | extracted (slice 14) | code 4 | 3 corners x 3 temperatures, nominal devices |
-| decision charge q of t0 + q/\|I\| | <= 6 uA ns (own row) | 2.08 to 2.80 uA ns | schematic | code 4 | 9 |
-| delay spread, near 2 uA steps | 1 ns rms (budget) | 0.57 to 0.75 ns rms | schematic | code 4 | 9 |
-| \|threshold error + 0.125 LSB\| | <= 0.3 LSB (own row) | 0.075 to 0.222 LSB | schematic | code 4 | 9 |
-| \|DNL\| after trim | <= 0.5 LSB | missed in sample 10 at tt (0.658) and ss_cold (0.688); 0.137 to 0.398 in the other 28 runs | schematic | trimmed | 3 corners x 10 samples |
-| \|INL\| after trim | <= 0.5 LSB | 0.125 to 0.455 LSB | schematic | trimmed | 30 |
+| decision delay at 2 uA overdrive, worst slice and step | <= 10 ns (stretch 7) | 8.12 ns at ss_cold, 100 C; 5.24 to 8.12 ns over the 9 runs; stretch missed in 2 | schematic, slices 12 to 14 extracted | code 4 | 3 corners x 3 temperatures, nominal devices |
+| decision charge q of t0 + q/\|I\| | <= 6 uA ns (own row) | 1.37 to 1.91 uA ns | schematic | code 4 | 9 |
+| delay spread, near 2 uA steps | 1 ns rms (budget) | 0.47 to 0.54 ns rms | schematic | code 4 | 9 |
+| \|threshold error + 0.125 LSB\| | <= 0.3 LSB (own row) | 0.075 to 0.228 LSB | schematic | code 4 | 9 |
+| \|DNL\| after trim | <= 0.5 LSB | 0.183 to 0.306 LSB | schematic | trimmed | 3 corners x 10 samples |
+| \|INL\| after trim | <= 0.5 LSB | 0.212 to 0.326 LSB | schematic | trimmed | 30 |
 | trim reach about the untrimmed threshold | >= 0.8 LSB | 0.92 to 0.99 LSB | schematic | reach | 30 |
-| \|DNL\| untrimmed | stretch <= 0.5 LSB | 0.44 to 1.11 LSB | schematic | untrimmed | 30 |
-| \|INL\| at -10 C, codes from 27 C | <= 0.75 LSB | 0.113 to 0.342 LSB | schematic | trimmed at 27 C | 3 corners x 5 samples |
-| \|INL\| at 100 C, codes from 27 C | <= 0.75 LSB | 0.239 to 0.387 LSB | schematic | trimmed at 27 C | 15 |
-| wrong comparator outputs after power-up and from either rail | 0 | 0 in 12 runs; 4 in sample 3 at every corner and temperature (slice 0's threshold below 0 uA at code 4 in that draw, no start-up state) | schematic | code 4 | 3 corners x 2 temperatures x 3 samples |
-| bias currents after power-up, error | <= 5 % | 1.17 to 3.68 % | schematic | code 4 | 18 |
-| phase margin, worst loop | >= 45 deg | comparators 60.8 deg or more (slice 14, ss_cold), IREF regulator 67.7, VCP generator 70.9 or more | schematic | code 4 | 3 |
-| power, IIN = 30 uA, 40 MS/s | <= 5 mW | 3.18 mW (analog 3.11, logic 0.069) | schematic, tf_logic whole | code 4 | 1 (tt) |
-| model against transistors, thresholds at the calibrated codes | <= 0.1 LSB | 0.010 to 0.027 LSB | model and schematic | calibrated by the logic on the model | 3 corners x 5 samples |
-| SNDR, 0 to 60 uA sine at 3.99 MHz, 40 MS/s | >= 24.0 dB | 24.22 to 24.85 dB (25.15 to 25.65 with no delay or noise; the ideal is 25.77) | model | calibrated | 15 |
-| SFDR, ENOB at 3.99 MHz | printed | 32.3 to 34.2 dB, 3.73 to 3.84 bits | model | calibrated | 15 |
-| SNDR at 19.9 MHz | printed | 19.1 to 20.5 dB | model | calibrated | 15 |
-| comparator input noise | printed (estimate) | 0.153 to 0.186 uA rms, from .noise | schematic (estimate) | code 4 | 15 |
+| \|DNL\| untrimmed | stretch <= 0.5 LSB | 0.41 to 1.04 LSB | schematic | untrimmed | 30 |
+| \|INL\| at -10 C, codes from 27 C | <= 0.75 LSB | 0.208 to 0.343 LSB | schematic | trimmed at 27 C | 3 corners x 5 samples |
+| \|INL\| at 100 C, codes from 27 C | <= 0.75 LSB | 0.228 to 0.377 LSB | schematic | trimmed at 27 C | 15 |
+| wrong comparator outputs after power-up, an IIN step 0 -> 60 -> 0 uA, and from either rail, against each slice's own threshold at code 4 | 0 | 0 in all 18 runs (against the ideal thresholds: 6 in sample 3, where slice 0's threshold lies below 0 uA) | schematic | code 4 | 3 corners x 2 temperatures x 3 samples |
+| bias currents and every comparator's idle current after power-up, error | <= 5 % | missed: 2.74 to 8.24 %, 8 of 18 runs over (the bias block's own currents 1.17 to 3.73 %) | schematic | code 4 | 18 |
+| phase margin, worst loop | >= 45 deg | comparators 53.1 deg or more (slice 0, ss_cold), IREF regulator 67.7, VCP generator 71.2 or more | schematic | code 4 | 3 |
+| power, IIN = 30 uA, 40 MS/s | <= 5 mW | 3.35 mW (analog 3.28, logic 0.069) | schematic, tf_logic whole | code 4 | 1 (tt) |
+| model against transistors, thresholds at the calibrated codes | <= 0.1 LSB | 0.014 to 0.037 LSB | model and schematic | calibrated by the logic on the model | 3 corners x 5 samples |
+| SNDR, 0 to 60 uA sine at 3.99 MHz, 40 MS/s | >= 24.0 dB | 24.76 to 25.10 dB (25.05 to 25.48 with no delay or noise; the ideal is 25.77) | model | calibrated | 15 |
+| SFDR, ENOB at 3.99 MHz | printed | 34.9 to 38.1 dB, 3.82 to 3.88 bits | model | calibrated | 15 |
+| SNDR at 19.9 MHz | printed | 21.9 to 22.9 dB | model | calibrated | 15 |
+| comparator input noise | printed (estimate) | 0.141 to 0.169 uA rms, from .noise | schematic (estimate) | code 4 | 15 |
 | logic bench failures | 0 | 0 of 3724 checks | RTL with the model | | 1 |
 | outputs unknown after reset | 0 | 0 of 54 bits, RTL and netlist | RTL, netlist | | 1 |
 | setup / hold slack, slow and fast, 5 % derate | >= 0 | 9.33 / 0.132 ns | routed logic (500 cells, 5,682 um2) | | 1 |
 | route DRC, antenna, unrouted | 0 | 0 | routed logic | | 1 |
 
 The drawn block alone (signoff/tf_slice3.toml, decision delay of slices 12 to 14 extracted, its
-neighbours from the schematic; nominal devices, code 4), in ns:
+neighbours from the schematic; nominal devices, code 4; hand placement at a 26.1 um column pitch,
+83.7 x 118.1 um), in ns:
 
 | corner | -10 C | 27 C | 100 C |
 |---|---|---|---|
-| tt | 6.30 | 6.60 | 8.25 |
-| ss_cold | 7.30 | 7.54 | 9.11 |
-| ff_hot | 5.80 | 6.12 | 7.77 |
+| tt | 5.14 | 5.45 | 6.82 |
+| ss_cold | 5.83 | 6.19 | 7.79 |
+| ff_hot | 4.82 | 5.09 | 6.33 |
 
 ## Curves
 
@@ -127,6 +129,7 @@ Each plot names its run in its title (tools/plot_datasheet.py, from that run's o
 
 ## Not in this version
 
-See signoff/pending: the threshold mismatch (dnl_trimmed, startup), the specified comparator
-topology, the staircase deck with the whole logic, the drawn block's cascodes and the undrawn
-slices' inner wire loads, the logic's junction areas, and CI time.
+See signoff/pending: the comparators' idle currents within 5 % (startup_bias), the specified
+comparator topology, the staircase deck with the whole logic, the drawn block's cascodes and its
+X and inner-node capacitances, the logic's junction areas, and CI time. The trim step is 8/7 uA
+(0.286 LSB), not the specification's 1 uA.
