@@ -9,9 +9,10 @@ between runs.
 
 Cost (tf_core with the drawn block's extraction, at tt, doc/ci-budget.md): ngspice copies the
 kit's model cards into every transistor instance, and in the plain mode that these benches run
-in (write_spiceinit) its expansion grows faster than the instance count, so a bench includes the listed cells with their parallel fingers merged into one
-kit instance each (merged_cells, tools/spice_parallel.py: 871 kit instances in tf_core instead
-of 1234; parse 12 s instead of 31 s in the trim deck); each DC analysis starts with a fresh
+in (write_spiceinit) its expansion grows faster than the instance count, so a bench includes the
+listed cells with their parallel fingers merged into one kit instance each (merged_cells,
+tools/spice_parallel.py: 871 kit instances in tf_core instead of 1234; parse 12 s instead of 31 s
+in the trim deck); each DC analysis starts with a fresh
 operating point, and often falls back to a fresh one at its next point too (DC_OPTIONS: a
 second or two each, by source stepping), while a sweep point costs about 12 ms. So a bench parses its
 deck once and drives one ngspice process (Session) through all its analyses, sets the trim codes
@@ -88,7 +89,8 @@ def env():
 # 1.0/0.15 (p) um, about twice that gate area, so it loads the comparator at least as much as the
 # flip-flop does, with 2 transistors in place of the flip-flop's 28. Each transistor instance
 # costs a run its evaluation at every time point and its share of ngspice's subcircuit expansion,
-# which in the plain mode grows faster than the instance count (doc/notes/bench-flop-load.md: the 15 flip-flops took about half of a delay run).
+# which in the plain mode grows faster than the instance count (doc/notes/bench-flop-load.md: the
+# 15 flip-flops took about half of a delay run).
 D_LOAD_CELL = "sky130_fd_sc_hd__inv_1"
 
 
