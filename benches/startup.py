@@ -80,7 +80,7 @@ IREF/7 = 8/7 uA):
   ped     tf_split XPP, the pedestal's 7 units                          8 uA
   cmpK    tf_cmp XMRP of slice K: the comparator's bias diode VPL, which carries XMRN's copy
           of one 4 uA VBC diode and which every pfet unit of the comparator copies (stage 1's
-          12 uA, stage 2's 8 uA, the clamps' replicas): its current is the comparator's
+          20 uA, stage 2's 8 uA, the clamps' replicas): its current is the comparator's
           idle current in units                                         4 uA
           In the drawn slices' extraction (no device names) it is the one pfet whose gate and
           one end are on net xcmpK_vpl and whose other end is on VDDA.
@@ -139,6 +139,8 @@ def subckt_body(text, cell):
 def cmp_bias_paths(text):
     """Instance path of every slice's XMRP (tf_cmp's VPL diode) in the deck, slice 0 first.
     text: the listed cells' netlist as the deck includes it (fingers merged)."""
+    # the undrawn slices' tf_cmp_wired is tf_cmp's device text with loads added
+    # (tools/gen_slices.py), so tf_cmp's XMRP is theirs too
     if not re.search(r"(?im)^XMRP\s+VPL\s+VPL\s+VDDA\s", subckt_body(text, "tf_cmp")):
         raise tfbench.BenchError("tf_cmp has no XMRP diode VPL VPL VDDA")
     paths = [f"xcore.xs{k}.xcmp.xmrp" for k in range(N) if k not in tfbench.DRAWN]

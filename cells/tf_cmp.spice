@@ -1,8 +1,6 @@
 * tf_cmp: current comparator of one tatflash slice
-* Ports: VDDA VSSA X VBC V. V = 1 (VDDA) when the net current into X is positive.
-* Third cut, input and second-stage units at W = 2, L = 0.3: class-A stage 1 on X, poly feedback, clamps of X at
-* fixed replica biases; every current a count of 4 uA units from VBC. Reasons: doc/design-comparator.md.
 .subckt tf_cmp VDDA VSSA X VBC V
+* ports, structure (third cut) and the reasons for the sizes: doc/design-comparator.md
 * bias replica: VBC's 4 uA into the pfet diode VPL, the gate of every pfet unit
 XMRN VPL VBC VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copies the VBC diode's 4 uA at its W/L; 3/3 (9 um2): the idle current's mismatch ~1.4 %
 XMRP VPL VPL VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the 4 uA pfet unit; 2/1 (not 1/0.5) for the units' matching: offset

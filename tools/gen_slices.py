@@ -77,7 +77,7 @@ def slice_text(k):
         f"* reference branch: {n} cascoded 2 uA units sink {n * UNIT_UA:g} uA from X",
         f"Xref VSSA VBN VCN X tf_refunit n={n}",
 
-        "* trim DAC: sources (c - 3.5) x 1 uA into X, c = 4 T2 + 2 T1 + T0",
+        "* trim DAC: sources (c - 3.5) x Iu into X, Iu = 8/7 uA, c = 4 T2 + 2 T1 + T0",
         "Xtrim VDDA VSSA X VBP VCP VBN VCN T2 T1 T0 tf_trim",
         "* comparator: V = 1 when the net current into X is positive (IIN above T_k)",
         f"Xcmp VDDA VSSA X VBC V {CMP_WIRED}",
