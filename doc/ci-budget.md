@@ -9,6 +9,15 @@ earlier (user CPU of `signoff sim signoff/tatflash.toml BENCH --corner C` from `
 cells of commit 9c22436, the machine shared by 1 to 10 other runs), and are kept for the history
 of the benches' changes; their totals were projections, not measurements.
 
+## The whole run of commit 81d7d36 (2026-12-25, clean clone, 8 cores)
+
+81d7d36 changes only comments against eb958a9 (tf_cmp's header, the slices' trim comment, the
+start-up bench's header; no device, bench or figure). The same way as below: **222.1
+CPU-minutes of user time** (13 328.9 s), 2.8 of system time, 47 min 4 s of wall time, exit 0;
+tatflash SIGNOFF OPEN (startup_bias, pending), spec 20 of 21, faults 3 of 3; tf_slice3 SIGNOFF
+PASS. Over the 200; the same work took 217.2 in the run below, so two runs of the same benches
+moved by 4.9 CPU-minutes.
+
 ## The whole run of commit eb958a9 (2026-12-25, clean clone, 8 cores)
 
 What it carries beyond the run of 6f296cc: the comparator resized for offset (input and
