@@ -3,8 +3,9 @@
 
 The feedback loops of the IP: each comparator's (X -> stage 1 -> A -> XMFB, the poly-resistor
 feedback -> X), tf_bias's regulated IREF input (VBI -> input devices -> pin -> XRFB -> VBI) and
-tf_bias's VCP generator (VCPD -> follower XVF -> VCP -> XVCP -> VCPD). tf_split has no loop
-(cascodes only).
+tf_bias's VCP generator (VCPD -> follower XVF -> VCP -> XVCP -> VCPD). Not measured here: the
+input node's loop in tf_split (the NMOS diode XND, gate on IIN, its drain back to IIN through its
+cascodes XNDC and XNDC2), lightly damped at low IIN (README.md, under the pin table).
 
 Method (Tian): the bench copies $SIGNOFF_NETLIST and breaks each loop at the first terminal of
 its feedback devices (XMFB in tf_cmp, and in tf_cmp_wired, the undrawn slices' comparator in a

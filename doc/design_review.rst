@@ -365,6 +365,13 @@ Review table
        measure the grid on a deck that reproduces the converter's spread
      - the note's table beside the trim bench's 30 runs
      - not built yet
+   * - Stability row claimed every loop; logic share read low
+     - input node's XND, XNDC, XNDC2 loop unmeasured; logic cells lack junction and wiring
+       capacitance
+     - low
+     - results tables name the measured loops and call the logic share low
+     - README, datasheet
+     - documents only
 
 Cases held against the plan
 ---------------------------

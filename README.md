@@ -56,6 +56,11 @@ The top level is `tatflash` in cells/tatflash.spice. Its pins:
 | CAL_BUSY, CAL_IDX3..CAL_IDX0 | outputs: calibration running, and the slice being searched (15 when idle) |
 | T44..T0 | outputs: the trim codes in use, slice k on T[3k+2:3k], MSB first; code 4 after reset |
 
+The input node is itself a feedback loop: the NMOS input diode XND in tf_split has its gate on
+IIN, and its drain returns to IIN through its two cascodes XNDC and XNDC2. This loop is lightly
+damped at low IIN, so a small step at IIN = 0 overshoots, more so with less capacitance on IIN
+than the 200 fF of the benches.
+
 CODE for the input present at capture edge n is valid after edge n+2 (two clocks of latency).
 To calibrate: raise CAL_START; two clock edges later CAL_BUSY rises with CAL_IDX = 0. While
 CAL_BUSY is high, hold IIN at the ideal threshold (k + 0.5) x 4 uA of slice k = CAL_IDX and step
@@ -114,8 +119,8 @@ corner at -10, 27 and 100 C (or -10 and 100). doc/datasheet.md gives each figure
 | tempco.inl_cold_lsb / inl_hot_lsb | <= 0.75 LSB | 0.343 / 0.377 LSB (15 runs) | schematic | trimmed at 27 C |
 | startup.wrong_outputs | = 0 | 0 in all 18 runs, judged against each slice's own threshold at code 4; against the ideal thresholds 6 in sample 3 (slice 0's untrimmed threshold below 0 uA) | schematic | code 4 |
 | startup.bias_err_pct | <= 5 % | missed: 2.74 to 8.24 % (8 of 18 runs over 5 %), the comparators' idle currents (the bias block's own currents 1.17 to 3.73 %) (pending startup_bias) | schematic | code 4 |
-| stability.pm_deg | >= 45 deg | 53.1 deg (slice 0's comparator, ss_cold); IREF regulator 67.7 deg or more, VCP generator 71.2 or more | schematic | code 4 |
-| power.total_mw | <= 5 mW | 3.35 mW at tt, IIN = 30 uA (logic 0.069 mW), with tf_logic whole | schematic | code 4 |
+| stability.pm_deg | >= 45 deg | 53.1 deg (slice 0's comparator, ss_cold); IREF regulator 67.7 deg or more, VCP generator 71.2 or more; these three loops only, not the input node's (under the pin table) | schematic | code 4 |
+| power.total_mw | <= 5 mW | 3.35 mW at tt, IIN = 30 uA (logic 0.069 mW, low: taken on the kit's plain cell SPICE, without the cells' junction and wiring capacitance, pending logic_junction_areas), with tf_logic whole | schematic | code 4 |
 | model.agree_lsb | <= 0.1 LSB | 0.037 LSB (ff_hot, sample 3); 0.014 to 0.037 over 15 runs | model against schematic | calibrated codes |
 | model.sndr_db | >= 24.0 dB | 24.76 dB; 24.76 to 25.10 over 15 runs; SFDR 34.9 to 38.1 dB, ENOB 3.82 to 3.88, SNDR at 19.9 MHz 21.9 to 22.9 dB (printed, no row) | model | calibrated |
 | logic.failures | = 0 | 0 of 3724 checks (cocotb on Icarus around the model) | RTL | |

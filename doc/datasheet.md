@@ -43,6 +43,11 @@ The benches drive IIN from an ideal source with 1 ns edges in parallel with 200 
 through 1 Ohm and 1 nH, CLK and the other inputs through 100 Ohm with 200 ps edges, and load each
 output with 10 fF.
 
+The input node is itself a feedback loop: the NMOS input diode XND in tf_split has its gate on
+IIN, and its drain returns to IIN through its two cascodes XNDC and XNDC2. This loop is lightly
+damped at low IIN, so a small step at IIN = 0 overshoots, more so with less capacitance on IIN
+than the 200 fF of the benches.
+
 ## Transfer function and trim
 
 Threshold of slice k: T_k = (k + 0.5) x 4 uA = 2, 6, ..., 58 uA; comparator k reads 1 when IIN is
@@ -91,8 +96,8 @@ corner and sample. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -10 C, passiv
 | \|INL\| at 100 C, codes from 27 C | <= 0.75 LSB | 0.228 to 0.377 LSB | schematic | trimmed at 27 C | 15 |
 | wrong comparator outputs after power-up, an IIN step 0 -> 60 -> 0 uA, and from either rail, against each slice's own threshold at code 4 | 0 | 0 in all 18 runs (against the ideal thresholds: 6 in sample 3, where slice 0's threshold lies below 0 uA) | schematic | code 4 | 3 corners x 2 temperatures x 3 samples |
 | bias currents and every comparator's idle current after power-up, error | <= 5 % | missed: 2.74 to 8.24 %, 8 of 18 runs over (the bias block's own currents 1.17 to 3.73 %) | schematic | code 4 | 18 |
-| phase margin, worst loop | >= 45 deg | comparators 53.1 deg or more (slice 0, ss_cold), IREF regulator 67.7, VCP generator 71.2 or more | schematic | code 4 | 3 |
-| power, IIN = 30 uA, 40 MS/s | <= 5 mW | 3.35 mW (analog 3.28, logic 0.069) | schematic, tf_logic whole | code 4 | 1 (tt) |
+| phase margin, worst of the comparators', IREF regulator's and VCP generator's loops (not the input node's, see Operating conditions) | >= 45 deg | comparators 53.1 deg or more (slice 0, ss_cold), IREF regulator 67.7, VCP generator 71.2 or more | schematic | code 4 | 3 |
+| power, IIN = 30 uA, 40 MS/s | <= 5 mW | 3.35 mW (analog 3.28, logic 0.069, low: taken on the kit's plain cell SPICE, without the cells' junction and wiring capacitance, pending logic_junction_areas) | schematic, tf_logic whole | code 4 | 1 (tt) |
 | model against transistors, thresholds at the calibrated codes | <= 0.1 LSB | 0.014 to 0.037 LSB | model and schematic | calibrated by the logic on the model | 3 corners x 5 samples |
 | SNDR, 0 to 60 uA sine at 3.99 MHz, 40 MS/s | >= 24.0 dB | 24.76 to 25.10 dB (25.05 to 25.48 with no delay or noise; the ideal is 25.77) | model | calibrated | 15 |
 | SFDR, ENOB at 3.99 MHz | printed | 34.9 to 38.1 dB, 3.82 to 3.88 bits | model | calibrated | 15 |
