@@ -15,13 +15,13 @@ of the benches' changes; their totals were projections, not measurements.
 81d7d36: no device, bench or figure). The same way as below: **169.1 CPU-minutes of user time**
 (10 148.4 s), 2.6 of system time, 37 min 56 s of wall time, exit 0; tatflash SIGNOFF OPEN
 (startup_bias, pending), spec 20 of 21, faults 3 of 3; tf_slice3 SIGNOFF PASS, faults 1 of 1.
-Nothing else of this project ran on the machine.
+Nothing else of this project ran on the machine but one `duplicates` call (seconds).
 
 Each bench's runs (run folder's first to last file time), run-minutes, against the run of eb958a9:
 trim 29.8 (40.1), fault trim_msb_2units 24.0 (29.7), model 22.9 (31.0), staircase 20.5 (26.0),
 startup 15.7 (21.1), delay 13.5 (16.4), tempco 12.9 (16.3), power 11.8 (13.7), tf_slice3's delay
 7.6 (10.1), fault no_pedestal 7.1 (8.0), flow 2.8 (2.9), stability 2.4 (4.0). Every bench ran
-0.74 to 0.97 times as long as a day earlier on the same work, so the host ran faster; its speed
+0.60 (stability) to 0.97 (flow) times as long as a day earlier on the same work, so the host ran faster; its speed
 was not measured. 169.1 is under the 200 and 0.9 CPU-minutes under the 170 asked of a quiet
 machine, while the same benches read 217.2 and 222.1 a day earlier: ci_time stays pending until
 the benches themselves cost less.
