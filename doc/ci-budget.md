@@ -21,10 +21,10 @@ Each bench's runs (run folder's first to last file time), run-minutes, against t
 trim 29.8 (40.1), fault trim_msb_2units 24.0 (29.7), model 22.9 (31.0), staircase 20.5 (26.0),
 startup 15.7 (21.1), delay 13.5 (16.4), tempco 12.9 (16.3), power 11.8 (13.7), tf_slice3's delay
 7.6 (10.1), fault no_pedestal 7.1 (8.0), flow 2.8 (2.9), stability 2.4 (4.0). Every bench ran
-0.60 (stability) to 0.97 (flow) times as long as a day earlier on the same work, so the host ran faster; its speed
-was not measured. 169.1 is under the 200 and 0.9 CPU-minutes under the 170 asked of a quiet
-machine, while the same benches read 217.2 and 222.1 a day earlier: ci_time stays pending until
-the benches themselves cost less.
+0.60 (stability) to 0.97 (flow) times as long as a day earlier on the same work, so the host ran
+faster; its speed was not measured. 169.1 is under the 200 and 0.9 CPU-minutes under the 170
+asked of a quiet machine, while the same benches read 217.2 and 222.1 a day earlier: ci_time
+stays pending until the benches themselves cost less.
 
 ## The whole run of commit 81d7d36 (2026-12-25, clean clone, 8 cores)
 
